@@ -1,0 +1,87 @@
+# ============================================================================
+# Makefile                jasrf-layout-kit views, tests and sign-off
+# ============================================================================
+
+SHELL    := bash
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+KITROOT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGICRC  := $(KITROOT)/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(KITROOT)/xschem/xschemrc
+
+CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+CONFIGS  := primitives
+KIT      := $(wildcard kit/*.tcl)
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+NETLIST  := $(CELLS:%=build/netlist/%.spice)
+EXTRACT  := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all gds lef netlist pex signoff test test-tcl test-py clean
+.DELETE_ON_ERROR:
+
+all: gds lef netlist
+
+gds: $(GDS)
+lef: $(LEF)
+netlist: $(NETLIST)
+pex: $(EXTRACT)
+
+# ----------------------------------------------------------------------------
+# Layout: one Magic process a cell, in build/mag/CELL
+# ----------------------------------------------------------------------------
+
+build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(KIT)
+	@mkdir -p build/log
+	magic -dnull -noconsole -rcfile $(MAGICRC) kit/build.tcl $* > build/log/$*.magic.log
+
+# ----------------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------------
+# xschem needs a .xschem folder in HOME, and runs that start together need
+# the undo buffer in memory. The kit's xschemrc reads PDK, so it is set here.
+# xschem exits 0 on a missing symbol, so the netlist is searched for it.
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist build/log $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist -N $*.spice $< > build/log/$*.xschem.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Extraction through signoff
+# ----------------------------------------------------------------------------
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/primitives.toml $*
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+# The tests run first and sign-off after them, whatever they gave, and the
+# target fails when any part failed.
+
+test: all pex
+	@status=0; \
+	$(MAKE) --no-print-directory test-tcl || status=1; \
+	$(MAKE) --no-print-directory test-py || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+test-tcl:
+	tclsh tests/kit.test
+
+test-py: all pex
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	@status=0; export TIMEFORMAT="signoff run: wall %R s, CPU %U s user and %S s system"; \
+	for config in $(CONFIGS); do \
+	    echo "signoff run signoff/$$config.toml"; time signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

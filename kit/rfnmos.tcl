@@ -1,0 +1,247 @@
+# ============================================================================
+# rfnmos.tcl              multi-finger RF nmos with its substrate ring
+# ============================================================================
+
+source [file join [file dirname [info script]] guardring.tcl]
+
+namespace eval jasrf::rfnmos {}
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+proc jasrf::rfnmos::spec {} {
+    return {
+        wf          {0.5 10.0 0.005 um}
+        nf          {2 120 2 {}}
+        l           {0.13 1.0 0.005 um}
+        gate_bus    {0.26 2.0 0.005 um}
+        bar         {0.5 10.0 0.005 um}
+        ring_width  {0.3 5.0 0.005 um}
+        ring_gap    {0.5 10.0 0.005 um}
+        ring_pitch  {0.36 5.0 0.005 um}
+        iso         {0 1 1 {}}
+        well_width  {1.5 5.0 0.005 um}
+    }
+}
+
+proc jasrf::rfnmos::defaults {} {
+    return {wf 5.0 nf 20 l 0.13 gate_bus 0.5 bar 1.0 ring_width 0.6 ring_gap 1.0
+            ring_pitch 0.36 iso 0 well_width 2.0}
+}
+
+proc jasrf::rfnmos::check {params} {
+    return [jasrf::check_dict rfnmos [spec] $params]
+}
+
+# ----------------------------------------------------------------------------
+# Finger pair
+# ----------------------------------------------------------------------------
+# Source column, gate, drain column, gate. The next pair's source column
+# closes the last gate, and the parent draws the last source column. Drain
+# columns rise on Metal2 to the drain bar above the top gate bus, source
+# columns fall to the source bar below the bottom one.
+
+proc jasrf::rfnmos::pair {name p} {
+    dict with p {}
+    set cut [jasrf::rule Cnt.a]
+    set gap [jasrf::rule Cnt.f]
+    set enclose [jasrf::rule Cnt.c]
+    set half [expr {$cut + 2 * $gap + $l}]
+
+    jasrf::unit $name {
+        jasrf::rect ndiff 0 0 [expr {2 * $half}] $wf
+        foreach x [list 0 $half] {
+            column $x $wf
+        }
+        foreach x [list [expr {$cut + $gap}] [expr {$half + $cut + $gap}]] {
+            jasrf::rect poly $x [expr {-[poly_reach]}] [expr {$x + $l}] [expr {$wf + [poly_reach]}]
+            set centre [expr {$x + $l / 2.0}]
+            foreach y [list [expr {$wf + [jasrf::rule Gat.c] + [jasrf::rule Cnt.d]}] \
+                            [expr {-[jasrf::rule Gat.c] - [jasrf::rule Cnt.d] - $cut}]] {
+                jasrf::rect pc [expr {$centre - $cut / 2.0}] $y [expr {$centre + $cut / 2.0}] [expr {$y + $cut}]
+            }
+        }
+        foreach y [list [expr {$wf + [jasrf::rule Gat.c]}] [expr {-[poly_reach]}]] {
+            jasrf::rect poly 0 $y [expr {2 * $half}] [expr {$y + [poly_bar]}]
+        }
+        foreach y [list [expr {$wf + [bus_gap]}] [expr {-[bus_gap] - $gate_bus}]] {
+            jasrf::rect m1 0 $y [expr {2 * $half}] [expr {$y + $gate_bus}]
+        }
+
+        # Metal2 columns
+        set top [expr {$wf + [bar_gap $gate_bus]}]
+        set bottom [expr {-[bar_gap $gate_bus]}]
+        jasrf::rect m2 [expr {$cut / 2.0 - [column_half]}] $bottom \
+            [expr {$cut / 2.0 + [column_half]}] [expr {$wf - [column_end]}]
+        jasrf::rect m2 [expr {$half + $cut / 2.0 - [column_half]}] [column_end] \
+            [expr {$half + $cut / 2.0 + [column_half]}] $top
+    }
+    return [expr {2 * $half}]
+}
+
+# One source or drain column: contacts, Metal1 and Via1, left edge at x.
+proc jasrf::rfnmos::column {x wf} {
+    set cut [jasrf::rule Cnt.a]
+    set enclose [jasrf::rule Cnt.c]
+    set centre [expr {$x + $cut / 2.0}]
+    set half [column_half]
+    set end [column_end]
+    jasrf::rect ndc $x $enclose [expr {$x + $cut}] [expr {$wf - $enclose}]
+    jasrf::rect m1 [expr {$centre - $half}] $end [expr {$centre + $half}] [expr {$wf - $end}]
+    set via [expr {[jasrf::rule V1.a] / 2.0 + [jasrf::via_border]}]
+    jasrf::rect via1 [expr {$centre - $via}] [expr {$end + [jasrf::rule V1.c1]}] \
+        [expr {$centre + $via}] [expr {$wf - $end - [jasrf::rule V1.c1]}]
+}
+
+# ----------------------------------------------------------------------------
+# Dimensions derived from the rules
+# ----------------------------------------------------------------------------
+
+# Metal column half width: a Via1 cut with more than V1.c on either side
+proc jasrf::rfnmos::column_half {} {
+    return 0.13
+}
+
+# Metal1 column end from the Activ edge: Cnt.c less the M1.c1 endcap
+proc jasrf::rfnmos::column_end {} {
+    return [expr {[jasrf::rule Cnt.c] - [jasrf::rule M1.c1]}]
+}
+
+# Poly bar beside the Activ: a contact with Cnt.d of poly above and below
+proc jasrf::rfnmos::poly_bar {} {
+    return [expr {[jasrf::rule Cnt.a] + 2 * [jasrf::rule Cnt.d]}]
+}
+
+proc jasrf::rfnmos::poly_reach {} {
+    return [expr {[jasrf::rule Gat.c] + [poly_bar]}]
+}
+
+# Gate bus from the Activ edge: the poly contact less the M1.c1 endcap, and
+# at least M1.e from the end of the Metal1 columns.
+proc jasrf::rfnmos::bus_gap {} {
+    set gap [expr {[jasrf::rule Gat.c] + [jasrf::rule Cnt.d] - [jasrf::rule M1.c1]}]
+    return [expr {max($gap, [column_end] * -1 + [jasrf::rule M1.e])}]
+}
+
+# Drain and source bars sit 0.3 um beyond the gate bus, so that they do not
+# overlap it and add gate to drain capacitance.
+proc jasrf::rfnmos::bar_gap {gate_bus} {
+    return [expr {[bus_gap] + $gate_bus + 0.3}]
+}
+
+# ----------------------------------------------------------------------------
+# Device with its ring
+# ----------------------------------------------------------------------------
+
+proc jasrf::rfnmos::draw {params} {
+    check $params
+    dict with params {}
+    set top [magic::cellname list self]
+    set cut [jasrf::rule Cnt.a]
+    set enclose [jasrf::rule Cnt.c]
+    set half [column_half]
+
+    # finger pairs
+    set pitch [pair ${top}_fp $params]
+    set pairs [expr {$nf / 2}]
+    jasrf::place ${top}_fp 0 0 $pairs 1 $pitch 0
+    set right [expr {$pairs * $pitch}]
+
+    # last source column and the Activ ends
+    jasrf::rect ndiff [expr {-$enclose}] 0 0 $wf
+    jasrf::rect ndiff $right 0 [expr {$right + $cut + $enclose}] $wf
+    column $right $wf
+    set centre [expr {$right + $cut / 2.0}]
+    set bottom [expr {-[bar_gap $gate_bus]}]
+    jasrf::rect m2 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$wf - [column_end]}]
+
+    # gate buses joined by side straps
+    set strap_gap [jasrf::rule M1.e]
+    set xl1 [expr {$cut / 2.0 - $half - $strap_gap}]
+    set xl0 [expr {$xl1 - $gate_bus}]
+    set xr0 [expr {$centre + $half + $strap_gap}]
+    set xr1 [expr {$xr0 + $gate_bus}]
+    set yb0 [expr {-[bus_gap] - $gate_bus}]
+    set yt1 [expr {$wf + [bus_gap] + $gate_bus}]
+    jasrf::rect m1 $xl0 $yb0 $xr1 [expr {$yb0 + $gate_bus}]
+    jasrf::rect m1 $xl0 [expr {$yt1 - $gate_bus}] $xr1 $yt1
+    jasrf::rect m1 $xl0 $yb0 $xl1 $yt1
+    jasrf::rect m1 $xr0 $yb0 $xr1 $yt1
+
+    # drain and source bars
+    set dy0 [expr {$wf + [bar_gap $gate_bus]}]
+    set sy1 [expr {-[bar_gap $gate_bus]}]
+    set bx0 [expr {$cut / 2.0 - $half}]
+    set bx1 [expr {$centre + $half}]
+    jasrf::rect m2 $bx0 $dy0 $bx1 [expr {$dy0 + $bar}]
+    jasrf::rect m2 $bx0 [expr {$sy1 - $bar}] $bx1 $sy1
+
+    set ports [dict create]
+    dict set ports D [jasrf::port D 1 m2 $bx0 $dy0 $bx1 [expr {$dy0 + $bar}]]
+    dict set ports G [jasrf::port G 2 m1 $xl0 $yb0 $xl1 $yt1]
+    dict set ports S [jasrf::port S 3 m2 $bx0 [expr {$sy1 - $bar}] $bx1 $sy1]
+
+    # rings
+    set outline [list $xl0 [expr {$sy1 - $bar}] $xr1 [expr {$dy0 + $bar}]]
+    if {$iso} {
+        set outline [isolation $outline $params $top ports]
+        set index 6
+    } else {
+        set index 4
+    }
+    lassign $outline x0 y0 x1 y1
+    set box [jasrf::guardring::ring ptap [expr {$x0 - $ring_gap}] [expr {$y0 - $ring_gap}] \
+        [expr {$x1 + $ring_gap}] [expr {$y1 + $ring_gap}] $ring_width $ring_pitch ${top}_rs]
+    lassign $box rx0 ry0 rx1 ry1
+    dict set ports VSS [jasrf::port VSS $index m1 [expr {$rx0 + $ring_width}] $ry0 \
+        [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
+
+    return [dict create bbox $box ports $ports]
+}
+
+# ----------------------------------------------------------------------------
+# Isolated p-well
+# ----------------------------------------------------------------------------
+# Body ring (B) in the isolated p-well, then the NWell ring with its ntap
+# (VISO) over the edge of the nBuLay. Returns the outline that the
+# substrate ring keeps its gap to.
+
+proc jasrf::rfnmos::isolation {outline params top portsname} {
+    upvar 1 $portsname ports
+    dict with params {}
+    lassign $outline x0 y0 x1 y1
+
+    # body ring
+    set box [jasrf::guardring::ring ptap [expr {$x0 - $ring_gap}] [expr {$y0 - $ring_gap}] \
+        [expr {$x1 + $ring_gap}] [expr {$y1 + $ring_gap}] $ring_width $ring_pitch ${top}_rb]
+    lassign $box bx0 by0 bx1 by1
+    dict set ports B [jasrf::port B 4 m1 [expr {$bx0 + $ring_width}] $by0 \
+        [expr {$bx1 - $ring_width}] [expr {$by0 + $ring_width}]]
+
+    # NWell ring with its ntap, nmosi.c from the body ring
+    set space [jasrf::snap_up [expr {[jasrf::rule nmosi.c] + 0.11}]]
+    set wx0 [expr {$bx0 - $space}]
+    set wy0 [expr {$by0 - $space}]
+    set wx1 [expr {$bx1 + $space}]
+    set wy1 [expr {$by1 + $space}]
+    set enclose [jasrf::rule NW.e]
+    set tap [expr {$well_width - 2 * $enclose}]
+    jasrf::guardring::ring ntap [expr {$wx0 - $enclose}] [expr {$wy0 - $enclose}] \
+        [expr {$wx1 + $enclose}] [expr {$wy1 + $enclose}] $tap $ring_pitch ${top}_rw
+    jasrf::band nwell $wx0 $wy0 $wx1 $wy1 $well_width
+    set ox0 [expr {$wx0 - $well_width}]
+    set oy0 [expr {$wy0 - $well_width}]
+    set ox1 [expr {$wx1 + $well_width}]
+    set oy1 [expr {$wy1 + $well_width}]
+    dict set ports VISO [jasrf::port VISO 5 m1 $wx0 [expr {$oy0 + $enclose}] $wx1 [expr {$wy0 - $enclose}]]
+
+    # nBuLay up to 0.3 um inside the outer NWell edge, so that NWell and
+    # nBuLay overlap by more than nmosi.d all round
+    set edge 0.3
+    jasrf::rect dnwell [expr {$ox0 + $edge}] [expr {$oy0 + $edge}] [expr {$ox1 - $edge}] [expr {$oy1 - $edge}]
+
+    # the substrate ring keeps NBL.f from the nBuLay
+    set keep [expr {[jasrf::rule NBL.f] - $edge}]
+    return [list [expr {$ox0 - $keep}] [expr {$oy0 - $keep}] [expr {$ox1 + $keep}] [expr {$oy1 + $keep}]]
+}

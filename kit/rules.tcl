@@ -1,0 +1,105 @@
+# ============================================================================
+# rules.tcl               SG13G2 rule values used by the generators
+# ============================================================================
+# Values in um (areas in um2), from "SG13G2 Layout Rules", Rev. 0.4. The
+# section of that document is given beside each group.
+
+namespace eval jasrf {
+    variable rule
+    array set rule {}
+}
+
+# ----------------------------------------------------------------------------
+# Grid (Section 3.1)
+# ----------------------------------------------------------------------------
+set jasrf::rule(grid)       0.005
+
+# ----------------------------------------------------------------------------
+# NWell (Section 5.1)
+# ----------------------------------------------------------------------------
+set jasrf::rule(NW.a)       0.62
+set jasrf::rule(NW.b)       0.62
+set jasrf::rule(NW.d)       0.31
+set jasrf::rule(NW.e)       0.24
+set jasrf::rule(NW.f)       0.24
+
+# ----------------------------------------------------------------------------
+# nBuLay (Section 5.3) and nmosi (Section 6.5)
+# ----------------------------------------------------------------------------
+set jasrf::rule(NBL.a)      1.00
+set jasrf::rule(NBL.e)      1.00
+set jasrf::rule(NBL.f)      0.50
+set jasrf::rule(nmosi.b)    1.24
+set jasrf::rule(nmosi.c)    0.39
+set jasrf::rule(nmosi.d)    0.62
+
+# ----------------------------------------------------------------------------
+# Activ (Section 5.5)
+# ----------------------------------------------------------------------------
+set jasrf::rule(Act.a)      0.15
+set jasrf::rule(Act.b)      0.21
+set jasrf::rule(Act.c)      0.23
+
+# ----------------------------------------------------------------------------
+# GatPoly (Section 5.8)
+# ----------------------------------------------------------------------------
+set jasrf::rule(Gat.a1)     0.13
+set jasrf::rule(Gat.b)      0.18
+set jasrf::rule(Gat.c)      0.18
+set jasrf::rule(Gat.d)      0.07
+
+# ----------------------------------------------------------------------------
+# pSD (Section 5.10)
+# ----------------------------------------------------------------------------
+set jasrf::rule(pSD.c1)     0.03
+set jasrf::rule(pSD.d)      0.18
+set jasrf::rule(pSD.j)      0.30
+
+# ----------------------------------------------------------------------------
+# Cont (Section 5.14)
+# ----------------------------------------------------------------------------
+set jasrf::rule(Cnt.a)      0.16
+set jasrf::rule(Cnt.b)      0.18
+set jasrf::rule(Cnt.b1)     0.20
+set jasrf::rule(Cnt.c)      0.07
+set jasrf::rule(Cnt.d)      0.07
+set jasrf::rule(Cnt.e)      0.14
+set jasrf::rule(Cnt.f)      0.11
+
+# ----------------------------------------------------------------------------
+# Metal1 (Section 5.16) and Metal2 to Metal5 (Section 5.17)
+# ----------------------------------------------------------------------------
+set jasrf::rule(M1.a)       0.16
+set jasrf::rule(M1.b)       0.18
+set jasrf::rule(M1.c1)      0.05
+set jasrf::rule(M1.e)       0.22
+set jasrf::rule(Mn.a)       0.20
+set jasrf::rule(Mn.b)       0.21
+set jasrf::rule(Mn.c1)      0.05
+set jasrf::rule(Mn.e)       0.24
+
+# ----------------------------------------------------------------------------
+# Via1 (Section 5.19) and Via2 to Via4 (Section 5.20)
+# ----------------------------------------------------------------------------
+set jasrf::rule(V1.a)       0.19
+set jasrf::rule(V1.b)       0.22
+set jasrf::rule(V1.b1)      0.29
+set jasrf::rule(V1.c)       0.01
+set jasrf::rule(V1.c1)      0.05
+set jasrf::rule(Vn.a)       0.19
+set jasrf::rule(Vn.b)       0.22
+set jasrf::rule(Vn.c)       0.005
+set jasrf::rule(Vn.c1)      0.05
+
+# ----------------------------------------------------------------------------
+# Latch-up (Section 7.2.2)
+# ----------------------------------------------------------------------------
+set jasrf::rule(LU.b)       20.0
+
+proc jasrf::rule {name} {
+    variable rule
+    if {![info exists rule($name)]} {
+        error "jasrf: no rule value named $name"
+    }
+    return $rule($name)
+}

@@ -1,0 +1,140 @@
+# ============================================================================
+# kit.test                parameter checks and grid helpers of the kit
+# ============================================================================
+# Runs in plain tclsh: the check procedures use no Magic command.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. kit rfnmos.tcl]
+
+set failures 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::failures $numTests(Failed)
+}
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+test snap-1 {snaps to 5 nm} {
+    list [jasrf::snap 0.1324] [jasrf::snap 0.1326] [jasrf::snap -0.0026]
+} {0.130 0.135 -0.005}
+
+test snap-2 {snap_up rounds up, past float noise} {
+    list [jasrf::snap_up [expr {0.1 * 4.9}]] [jasrf::snap_up 0.4901] [jasrf::snap_up 0.491] [jasrf::snap_up 0.49]
+} {0.490 0.495 0.495 0.490}
+
+test grid-1 {on_grid} {
+    list [jasrf::on_grid 2.005 0.005] [jasrf::on_grid 2.003 0.005] [jasrf::on_grid 8 2] [jasrf::on_grid 7 2]
+} {1 0 1 0}
+
+test rule-1 {an unknown rule is an error} -body {
+    jasrf::rule Cnt.zz
+} -returnCodes error -result {jasrf: no rule value named Cnt.zz}
+
+# ----------------------------------------------------------------------------
+# RF nmos dict
+# ----------------------------------------------------------------------------
+
+proc rf {args} {
+    return [dict merge [jasrf::rfnmos::defaults] $args]
+}
+
+test rf-ok {the defaults pass} {
+    expr {[jasrf::rfnmos::check [rf]] eq [rf]}
+} 1
+
+test rf-unknown {an unknown key is named} -body {
+    jasrf::rfnmos::check [rf fingers 8]
+} -returnCodes error -match glob -result {jasrf::rfnmos: unknown key fingers (known keys: *)}
+
+test rf-missing {a missing key is named with its range} -body {
+    jasrf::rfnmos::check [dict remove [rf] wf]
+} -returnCodes error -result {jasrf::rfnmos: key wf is missing (allowed 0.5 to 10.0 um on a 0.005 grid)}
+
+test rf-negative {a negative width} -body {
+    jasrf::rfnmos::check [rf wf -2.0]
+} -returnCodes error -result {jasrf::rfnmos: key wf is -2.0, out of range (allowed 0.5 to 10.0 um on a 0.005 grid)}
+
+test rf-offgrid {an off-grid width} -body {
+    jasrf::rfnmos::check [rf wf 2.003]
+} -returnCodes error -result {jasrf::rfnmos: key wf is 2.003, off its grid (allowed 0.5 to 10.0 um on a 0.005 grid)}
+
+test rf-fingers-0 {no fingers} -body {
+    jasrf::rfnmos::check [rf nf 0]
+} -returnCodes error -result {jasrf::rfnmos: key nf is 0, out of range (allowed 2 to 120, even)}
+
+test rf-fingers-odd {an odd finger count} -body {
+    jasrf::rfnmos::check [rf nf 7]
+} -returnCodes error -result {jasrf::rfnmos: key nf is 7, off its grid (allowed 2 to 120, even)}
+
+test rf-text {a word where a number belongs} -body {
+    jasrf::rfnmos::check [rf l short]
+} -returnCodes error -result {jasrf::rfnmos: key l is 'short', not a number (allowed 0.13 to 1.0 um on a 0.005 grid)}
+
+test rf-not-dict {an odd list is no dict} -body {
+    jasrf::rfnmos::check {wf 2.0 nf}
+} -returnCodes error -result {jasrf::rfnmos: the parameters are not a dict of key and value pairs}
+
+test rf-edges {each limit itself passes} {
+    set results {}
+    foreach {key value} {wf 0.5 wf 10.0 nf 2 nf 120 l 0.13 l 1.0 ring_gap 0.5 iso 1} {
+        lappend results [catch {jasrf::rfnmos::check [rf $key $value]}]
+    }
+    set results
+} {0 0 0 0 0 0 0 0}
+
+test rf-past-edges {one grid step past each limit fails} {
+    set results {}
+    foreach {key value} {wf 0.495 wf 10.005 nf 0 nf 122 l 0.125 l 1.005 ring_gap 0.495 iso 2 ring_pitch 0.355} {
+        lappend results [catch {jasrf::rfnmos::check [rf $key $value]}]
+    }
+    set results
+} {1 1 1 1 1 1 1 1 1}
+
+test rf-one-line {every error is one line} {
+    set lines {}
+    foreach bad [list [rf wf -1] [rf bogus 1] [dict remove [rf] nf] [rf nf x] [rf wf 1.001]] {
+        catch {jasrf::rfnmos::check $bad} message
+        lappend lines [llength [split $message \n]]
+    }
+    set lines
+} {1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Guard ring dict
+# ----------------------------------------------------------------------------
+
+proc ring {args} {
+    return [dict merge [jasrf::guardring::defaults] $args]
+}
+
+test ring-ok {the defaults pass} {
+    expr {[jasrf::guardring::check [ring]] eq [ring]}
+} 1
+
+test ring-kind {an unknown kind names the choices} -body {
+    jasrf::guardring::check [ring kind nwell]
+} -returnCodes error -result {jasrf::guardring: key kind is 'nwell' (allowed: ptap, ntap)}
+
+test ring-device {a pmos in a ptap ring is refused} -body {
+    jasrf::guardring::check [ring device pmos]
+} -returnCodes error -result {jasrf::guardring: key device is pmos, which a ptap ring can't hold (allowed: nmos in ptap, pmos in ntap, none)}
+
+test ring-pitch {a contact pitch under Cnt.a plus Cnt.b1} -body {
+    jasrf::guardring::check [ring pitch 0.355]
+} -returnCodes error -result {jasrf::guardring: key pitch is 0.355, out of range (allowed 0.36 to 5.0 um on a 0.005 grid)}
+
+test ring-width {a ring too narrow for a contact} -body {
+    jasrf::guardring::check [ring width 0.295]
+} -returnCodes error -result {jasrf::guardring: key width is 0.295, out of range (allowed 0.3 to 5.0 um on a 0.005 grid)}
+
+test ring-size {a negative inner size} -body {
+    jasrf::guardring::check [ring inner_w -20.0]
+} -returnCodes error -result {jasrf::guardring: key inner_w is -20.0, out of range (allowed 2.0 to 1000.0 um on a 0.005 grid)}
+
+cleanupTests
+exit [expr {$failures > 0}]

@@ -1,0 +1,114 @@
+# ============================================================================
+# test_build.py           built views: GDS size, bad dicts, arrayed devices
+# ============================================================================
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.tcl"))
+LIMIT_BYTES = 50 * 1024
+MAGICRC = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+# ----------------------------------------------------------------------------
+# GDS size
+# ----------------------------------------------------------------------------
+
+def gds_sizes(folder, cells):
+    """Size of each cell's GDS; a missing file is an error, not a pass."""
+    sizes = {}
+    for cell in cells:
+        path = folder / f"{cell}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} was not built")
+        sizes[cell] = path.stat().st_size
+    return sizes
+
+
+def test_cells_are_configured():
+    assert len(CELLS) >= 7
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_gds_under_50_kb(cell):
+    size = gds_sizes(ROOT / "build/gds", [cell])[cell]
+    assert size < LIMIT_BYTES, f"{cell}.gds is {size} bytes"
+
+
+def test_gds_size_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        gds_sizes(tmp_path, ["nocell"])
+
+
+def test_gds_size_limit_is_50_kb(tmp_path):
+    (tmp_path / "big.gds").write_bytes(b"\0" * LIMIT_BYTES)
+    (tmp_path / "small.gds").write_bytes(b"\0" * (LIMIT_BYTES - 1))
+    sizes = gds_sizes(tmp_path, ["big", "small"])
+    assert sizes["big"] >= LIMIT_BYTES > sizes["small"]
+
+
+# ----------------------------------------------------------------------------
+# A bad dict stops the build with one line
+# ----------------------------------------------------------------------------
+
+def build_copy(tmp_path, cell, text):
+    """Runs kit/build.tcl on a copy of the project's kit with one cell file."""
+    shutil.copytree(ROOT / "kit", tmp_path / "kit")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / f"{cell}.tcl").write_text(text)
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "kit/build.tcl", cell],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
+
+
+GOOD = (ROOT / "cells/rfnmos_w2_nf8.tcl").read_text()
+
+
+@pytest.mark.parametrize("change, key", [
+    (("wf          2.0", "wf          -2.0"), "wf"),
+    (("nf          8", "nf          0"), "nf"),
+    (("l           0.13", "l           0.132"), "l"),
+    (("ring_gap    1.0", "ring_gap    1.0\nring_space  1.0"), "ring_space"),
+    (("bar         1.0\n", ""), "bar"),
+])
+def test_bad_dict_one_line(tmp_path, change, key):
+    done = build_copy(tmp_path, "bad_cell", GOOD.replace(*change))
+    lines = [line for line in done.stderr.splitlines() if line.strip()]
+    assert done.returncode != 0
+    assert len(lines) == 1, done.stderr
+    assert re.search(rf"\bkey {key}\b", lines[0]), lines[0]
+    assert not (tmp_path / "build/gds/bad_cell.gds").exists()
+
+
+def test_good_dict_builds(tmp_path):
+    done = build_copy(tmp_path, "good_cell", GOOD)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "build/gds/good_cell.gds").stat().st_size > 0
+
+
+# ----------------------------------------------------------------------------
+# Arrayed finger pairs are one device to LVS
+# ----------------------------------------------------------------------------
+# The PA follower is drawn as 30 arrayed finger pairs. Magic extracts 60
+# fingers of 5 um, and its schematic holds one device of 300 um, so that the
+# sign-off LVS passes only where the parallel fingers merge.
+
+def devices(path):
+    found = []
+    for line in path.read_text().splitlines():
+        if re.match(r"(?i)^x\S*\s", line) and "sg13_lv_nmos" in line:
+            width = re.search(r"\bw=([\d.]+)u", line)
+            found.append(float(width[1]))
+    return found
+
+
+def test_follower_fingers_extracted():
+    extracted = ROOT / "build/extracted/rfnmos_w5_nf60.spice"
+    widths = devices(extracted)
+    assert len(widths) == 60 and set(widths) == {5.0}
+    assert devices(ROOT / "build/netlist/rfnmos_w5_nf60.spice") == [300.0]
