@@ -17,7 +17,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 NETLIST  := $(CELLS:%=build/netlist/%.spice)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef netlist pex signoff test test-tcl test-py clean
+.PHONY: all gds lef netlist pex pictures signoff test test-tcl test-py clean
 .DELETE_ON_ERROR:
 
 all: gds lef netlist
@@ -56,6 +56,16 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/primitives.toml $*
+
+# ----------------------------------------------------------------------------
+# Pictures of the layouts
+# ----------------------------------------------------------------------------
+
+pictures: $(CELLS:%=build/png/%.png)
+
+build/png/%.png: build/gds/%.gds tools/layout_png.py
+	@mkdir -p build/png
+	$(PYTHON) tools/layout_png.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -6,7 +6,7 @@ wf          5.0
 nf          60
 l           0.13
 gate_bus    0.8
-bar         3.0
+bar         4.0
 ring_width  0.6
 ring_gap    1.0
 ring_pitch  0.36

@@ -1,0 +1,93 @@
+==========================
+Design review of the plan
+==========================
+
+1 Findings of the first review
+==============================
+
+The plan of the kit and its two blocks went through a design review before design work began. The findings are listed in the following table with the case that fails, the severity, the fix now in the plan or the reason for none, and the test or run that covers each. Rows that a later phase covers name that phase, and nothing is claimed for them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A C_b cut to a twentieth leaves the 10 MHz ripple row unchanged, because the ripple reaches the die through 0.12 ohm while C_b is 318 ohm at 50 pF and 6.4 kohm at a twentieth.
+     - critical
+     - The entry cb_twentieth is kept and run on the schematic bench first. If it is not caught, it stays as a listed miss, and cb_twentieth_pae holds the row that C_b moves at 2.45 GHz. Neither C_b nor the bench is changed to force a catch.
+     - Fault entries cb_twentieth and cb_twentieth_pae, phase 4. Not built yet.
+   * - R2
+     - Separate settling steps in pa_large take about 132 CPU-minutes over nine corners, over 60 minutes of CI on two cores.
+     - critical
+     - One continuous stepped transient per corner, a budget of 80 CPU-minutes of simulation, and CI timed under two cores.
+     - The closing note of each landing gives the wall time of .ci/run on all cores and under ``taskset -c 0,1``. pa_large itself is phase 4.
+   * - R3
+     - A 60-finger follower drawn in one call writes 167 KB, a ring around 210 by 210 um 159 KB, since Magic writes every cut as its own boundary.
+     - major
+     - Finger pairs and ring tiles are unit cells placed with Magic's ``array``. The 60-finger follower with its ring writes 11.7 KB, the isolated one 20.8 KB and the 200 um ring 4.0 KB (``make gds`` of this landing).
+     - ``tests/test_build.py`` fails for any built GDS of 50 KB or more. LVS in ``signoff run`` matches the 60 arrayed fingers of 5 um to one schematic device of 300 um, and ``test_follower_fingers_extracted`` checks that the extracted netlist holds the 60 fingers.
+   * - R4
+     - The replica runs at 0.45 to 0.66 V of Vds and the follower at 1.2 V, so the follower carries 1.9 to 2.5 times N I_DAC over corners.
+     - major
+     - The ratio is taken from operating points at the follower's Vds, a constant-gm reference is preferred, and the quiescent window is set by pdc_idle_mw at ff_85 and s21_db at the slow corners.
+     - Sizing test and pdc_idle_mw and s21_db at nine corners, phases 3 and 4. Not built yet.
+   * - R5
+     - The source of a follower in the plain substrate swings to -0.8 V, where its junction to the substrate conducts 3.3 mA at 85 C.
+     - major
+     - The follower is an sg13_lv_nmos in an isolated p-well (nBuLay under an NWell ring, pin VISO) with its body on its own pin B, so that the PA can tie it to the source.
+     - rfnmos_iso_w5_nf60 passes drc, lvs, pex and lef in ``signoff run signoff/primitives.toml``, and its ft_ratio is measured at nine corners. The print of the lowest source voltage and the body current in pa_large is phase 4.
+   * - R6
+     - The package model sat between the source and the board network, so the gate saw no bond wire.
+     - major
+     - The order is source, board network, package, IN, and the same on OUT.
+     - pa_sp netlist order and its test, phase 4. Not built yet.
+   * - R7
+     - A wildcard fault row with no failing fault under it fails the run, and stretch rows would gate a release.
+     - major
+     - The locked list names each fault. A fault row is dropped while its fault is caught and put back when it is missed, stretch rows are not listed, and out_of_reach is set in the lock by its owner.
+     - ``signoff run`` with its lock check in CI at every landing. In this landing the rows primitives:faults:ring_spacing and ring_broken are dropped, since both faults are caught.
+   * - R8
+     - A layout fault built through plain ``make`` writes the pex view, which ``signoff extract`` refuses for a layout that fails LVS.
+     - minor
+     - Layout faults are built with the gds and netlist targets only.
+     - The entries ring_spacing and ring_broken build with ``make gds netlist``. strap_open_lvs and strap_open_gain are phase 4.
+   * - R9
+     - A follower biased at 0.45 mA (class B) has gm Z / (1 + gm Z) of 0.32 against 0.61 at 2.9 mA, about 5.8 dB less |S21|.
+     - major
+     - Class AB at 2 to 3 mA.
+     - s21_db at ss_m40 and ss_85, phase 4. Not built yet.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan gave the cases below. The PA and DAC are not built in this landing, so no simulation could show them yet. Each rule is written here for the part it belongs to, and each case stands on the pending list in the reason of the row that the part will close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Case
+     - Rule for the part
+     - State
+   * - S1
+     - The 1 nH gate bond wire resonates with the gate and pad capacitance at 9 to 13 GHz (1 nH with 0.19 pF gives 11.5 GHz), beyond the 10 GHz end of pa_sp. An .sp run linearises an unstable point without warning, and pa_large and pa_ripple read only the carrier, its sidebands and the supply power.
+     - The PA gets an own check on the extracted pa_top with the package: a transient without carrier, started by a small kick, with steps of 5 ps or less, that must decay at all nine corners. K is read to at least 15 GHz in that check.
+     - Not built yet. Listed under pa:spec:kf_min.
+   * - S2
+     - Every PA bench uses one nominal code, while the user can set D[4:0] to 31. At code 31 the follower idles near 31/16 of its nominal current, with a larger gm and a more negative input resistance, so K can fall below 1 at ff or -40 C.
+     - pa_sp computes kf_min and delta_max at several codes up to 31 at every corner and prints the worst. Gain and power figures stay at the nominal code.
+     - Not built yet. Listed under pa:spec:kf_min.
+   * - S3
+     - pa_idle can read only the PA's VDD pin, while pa_top has separate VDD pins for the PA and the DAC. At ff_85, 3.9 mW in the PA and 0.38 mW in the DAC pass their own rows and draw 4.28 mW from the 1.2 V supply.
+     - pdc_mw is the sum of the power into both VDD pins of pa_top, and the quiescent window is sized for that sum.
+     - Not built yet. Listed under pa:spec:pdc_idle_mw.
+   * - S4
+     - The drain is held at 1.2 V while the source swings to -0.6 to -0.85 V, so the thin-oxide follower sees 1.8 to 2.05 V of Vds at the negative peak and about 1.85 V from drain to gate. "SG13G2 Process Specification", Section 2.1, gives VGS at most 1.65 V at 125 C and BVDSS from 2.0 V (minimum) for the 1.2 V nmos at L = 0.13 um. The isolated p-well protects only the junction to the substrate, and the models do not age or break down.
+     - pa_large prints the peak Vds, Vgd and Vgs at P1dB at every corner against those ratings. Where they are exceeded, the follower becomes a stacked pair or a thick-oxide sg13_hv_nmos, which the rfnmos generator must then draw.
+     - Still open, by the ratings alone. Listed under pa:spec:p1db_in_dbm.

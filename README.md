@@ -1,0 +1,58 @@
+# jasrf-layout-kit
+
+jasrf-layout-kit is a set of Tcl layout generators for Magic 8.3 on the IHP SG13G2 open PDK. Each generator draws one primitive from a parameter dict, with every repeated structure (finger pair, ring tile) drawn once as a unit cell and placed as a Magic array, so that each GDS file stays under 50 KB. The kit is proven on two blocks: a 2.45 GHz common-drain power amplifier for BLE-class links, whose follower is the RF nmos of this kit in an isolated p-well, and the 5-bit current-steering DAC that sets its gate bias. Both sit in closed substrate-tie rings.
+
+## 1 Set-up
+
+On a machine with the tools below and the kit in `$PDK_ROOT/ihp-sg13g2`, two commands build and judge everything from source:
+
+    make            # GDS, mag, LEF and schematic netlists of every cell in build/
+    make test       # kit and Python tests, then signoff run on every configuration
+
+`.ci/run` does the same from a clean clone, installs the packages that it uses, and ends with a line of passed and failed steps.
+
+## 2 Tools
+
+The project needs the following tools, all used where they are installed.
+
+| tool | use |
+|------|-----|
+| Magic 8.3 | layout generation in batch, GDS and LEF output |
+| xschem | schematics and SPICE netlists of the cells |
+| ngspice | benches |
+| KLayout Python module (`$PYTHON_EXE`) | substrate-ring check |
+| tclsh 8.6 with tcltest | kit tests |
+| pytest | Python tests |
+| signoff | DRC, LVS, extraction, LEF, specification table, faults and lock |
+
+Sign-off is the installed `signoff` command, configured in `signoff/primitives.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+
+LVS runs through signoff, as Magic extraction matched by Netgen with pins and device sizes. The kit's KLayout LVS deck is not run. DRC is the kit's KLayout deck, run by signoff.
+
+## 3 Layout
+
+`make` builds each cell in its own Magic process, in `build/mag/CELL/`, from the dict in `cells/CELL.tcl`. The views are written to the following places.
+
+| view | path |
+|------|------|
+| GDS | build/gds/CELL.gds |
+| Magic cell and its unit cells | build/mag/CELL/ |
+| LEF | build/lef/CELL.lef |
+| schematic netlist | build/netlist/CELL.spice |
+| extracted netlist (`make pex`) | build/extracted/CELL.spice |
+
+A generator NAME lives in `kit/NAME.tcl` with three procedures: `jasrf::NAME::defaults` returns a full dict, `jasrf::NAME::check dict` stops with one line that names the key and its allowed range, and `jasrf::NAME::draw dict` draws into the current cell, labels every port on metal and returns the bounding box and the port positions. A cell file holds the generator's name and every key of its dict, for example:
+
+    generator   rfnmos
+    wf          5.0
+    nf          60
+
+The primitives of this release are listed in the following table.
+
+| generator | cells | ports |
+|-----------|-------|-------|
+| rfnmos | rfnmos_w2_nf8, rfnmos_w5_nf20, rfnmos_w5_nf60 | D G S VSS |
+| rfnmos (iso 1) | rfnmos_iso_w5_nf60 | D G S B VISO VSS |
+| guardring | gring_p_20, gring_p_200 (ptap), gring_n_20 (ntap in NWell) | D G S VSS, or D G S VDD |
+
+The design, budgets and rule values are described in doc/design.rst, and the findings of the design review with the test that covers each in doc/design_review.rst.
