@@ -52,6 +52,8 @@ def gds(tmp_path_factory):
     ("two_rings_left_open",  0, "diffusion loop broken near (3.360, 0.000)"),
     ("two_rings_right_open", 0, "diffusion loop broken near (10.360, 0.000)"),
     ("nested_rings",         1, None),
+    ("isolated",             1, None),
+    ("isolated_outer_open",  0, "diffusion loop broken near"),
     ("passives_inside",      1, None),
     ("resistor_outside",     0, "resistor at (10.005, 2.000)"),
     ("mim_outside",          0, "MIM at (10.005, 2.000)-(12.005, 4.000) um"),

@@ -111,9 +111,9 @@ def judge(shapes, dbu):
     reasons = []
     rings   = db.Region()
 
-    # nBuLay is read but not judged: the body ring of an isolated p-well
-    # is p+ outside NWell, so it counts as a ring like the substrate ring.
-    diffusion = (shapes["Activ"] & shapes["pSD"]) - shapes["NWell"]
+    # A p+ ring over nBuLay ties an isolated p-well, not the substrate, so
+    # only the ring outside it counts for a device in such a well.
+    diffusion = (shapes["Activ"] & shapes["pSD"]) - shapes["NWell"] - shapes["nBuLay"]
 
     # Loops
     for polygon in diffusion.each():

@@ -15,6 +15,7 @@ LAYERS = {
     "Metal1":   (8,   0),
     "pSD":      (14,  0),
     "NWell":    (31,  0),
+    "nBuLay":   (32,  0),
     "MIM":      (36,  0),
     "EXTBlock": (111, 0),
     "PolyRes":  (128, 0),
@@ -138,6 +139,17 @@ def nested(name):
     return case
 
 
+def isolated(name, outer_gap=0):
+    """Isolated p-well: body ring over nBuLay, NWell ring, substrate ring."""
+    case = Case(name)
+    ring(case, 0, 0, 16000, 16000, diffusion_gap=outer_gap)
+    case.draw("NWell", band(1500, 1500, 14500, 14500, 2000))
+    case.draw("nBuLay", (1800, 1800, 14200, 14200))
+    ring(case, 4000, 4000, 12000, 12000)
+    transistor(case, 7000, 7000)
+    return case
+
+
 def passives(name, resistor_x=3500, mim_x=6500):
     """Transistor, rppd and MIM in one ring from (0, 0) to (10, 6) um."""
     case = Case(name)
@@ -197,6 +209,8 @@ def cases():
         two_rings("two_rings_left_open", "left"),
         two_rings("two_rings_right_open", "right"),
         nested("nested_rings"),
+        isolated("isolated"),
+        isolated("isolated_outer_open", GRID),
         passives("passives_inside"),
         passives("resistor_outside", resistor_x=10000 + GRID),
         passives("mim_outside", mim_x=10000 + GRID),
