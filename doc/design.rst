@@ -77,6 +77,11 @@ With ``iso 1`` the device and a body ring (B) sit in a p-well isolated by nBuLay
 
 Magic extracts the fingers with their body on the p-well net, and ``signoff run`` passes drc, lvs, pex and lef for rfnmos_iso_w5_nf60 against a schematic whose device body is pin B. No 'tool:' row was needed. The p-well to nBuLay junction is not extracted, so the PA bench must add it at OUT, as the architecture states.
 
+2.4 Other dicts
+---------------
+
+Beyond the configured cells, three more dicts were built and run once through ``signoff run --only drc,lvs,lef`` in a throwaway configuration: 4 fingers of 1 um at l = 0.5 um, an isolated device of 2 fingers of 0.5 um with the narrowest rings, and an ntap ring of 7.33 by 6.01 um with a 2.5 um width and a 0.41 um pitch around its test pmos. All three passed. A first try of the ring at 3.01 um of inner height put the test device across the ring, and led to the check of the inner size in ``jasrf::guardring::check``.
+
 3 Guard ring
 ============
 

@@ -32,6 +32,13 @@ proc jasrf::guardring::check {params} {
     if {($device eq "nmos" && $kind ne "ptap") || ($device eq "pmos" && $kind ne "ntap")} {
         error "jasrf::guardring: key device is $device, which a $kind ring can't hold (allowed: nmos in ptap, pmos in ntap, none)"
     }
+    if {$device ne "none"} {
+        foreach key {inner_w inner_h} {
+            if {[dict get $params $key] < [device_room]} {
+                error "jasrf::guardring: key $key is [dict get $params $key], too small for the test device (allowed [device_room] to 1000.0 um with a device)"
+            }
+        }
+    }
     return $params
 }
 
@@ -142,6 +149,11 @@ proc jasrf::guardring::ring {kind x0 y0 x1 y1 width pitch prefix} {
 # ring, with its drain, gate and source on Metal1. A ring cell holds one, so
 # that LVS sees the ring tie a body, and stays within LU.a and LU.b of the
 # ring whatever the ring's size.
+
+# Inner size that holds the device 2 um from the corner with 2 um beyond it
+proc jasrf::guardring::device_room {} {
+    return 6.0
+}
 
 proc jasrf::guardring::device {type x y} {
     set cut [jasrf::rule Cnt.a]

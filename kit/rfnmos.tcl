@@ -46,7 +46,6 @@ proc jasrf::rfnmos::pair {name p} {
     dict with p {}
     set cut [jasrf::rule Cnt.a]
     set gap [jasrf::rule Cnt.f]
-    set enclose [jasrf::rule Cnt.c]
     set half [expr {$cut + 2 * $gap + $l}]
 
     jasrf::unit $name {

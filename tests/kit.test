@@ -136,5 +136,14 @@ test ring-size {a negative inner size} -body {
     jasrf::guardring::check [ring inner_w -20.0]
 } -returnCodes error -result {jasrf::guardring: key inner_w is -20.0, out of range (allowed 2.0 to 1000.0 um on a 0.005 grid)}
 
+test ring-room {a ring too small for its test device} -body {
+    jasrf::guardring::check [ring inner_h 5.995]
+} -returnCodes error -result {jasrf::guardring: key inner_h is 5.995, too small for the test device (allowed 6.0 to 1000.0 um with a device)}
+
+test ring-room-edge {the smallest ring that holds a device, and a small empty one} {
+    list [catch {jasrf::guardring::check [ring inner_w 6.0 inner_h 6.0]}] \
+        [catch {jasrf::guardring::check [ring inner_w 2.0 inner_h 2.0 device none]}]
+} {0 0}
+
 cleanupTests
 exit [expr {$failures > 0}]
