@@ -150,7 +150,12 @@ proc jasrf::guardring::ring {kind x0 y0 x1 y1 width pitch prefix} {
 # that LVS sees the ring tie a body, and stays within LU.a and LU.b of the
 # ring whatever the ring's size.
 
-# Inner size that holds the device 2 um from the corner with 2 um beyond it
+# The device sits device_offset from the inner corner. Its gate pad ends
+# 1.52 um above its Activ, so device_room leaves at least 2 um beyond it.
+proc jasrf::guardring::device_offset {} {
+    return 2.0
+}
+
 proc jasrf::guardring::device_room {} {
     return 6.0
 }
@@ -210,7 +215,7 @@ proc jasrf::guardring::draw {params} {
     set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
     set ports [dict create]
     if {$device ne "none"} {
-        set ports [device $device 2.0 2.0]
+        set ports [device $device [device_offset] [device_offset]]
     }
     set index [expr {$device eq "none" ? 1 : 4}]
     dict set ports $net [jasrf::port $net $index m1 0 $by0 $inner_w 0]

@@ -53,7 +53,7 @@ def gds(tmp_path_factory):
     ("two_rings_right_open", 0, "diffusion loop broken near (10.360, 0.000)"),
     ("nested_rings",         1, None),
     ("isolated",             1, None),
-    ("isolated_outer_open",  0, "diffusion loop broken near"),
+    ("isolated_outer_open",  0, "diffusion loop broken near (8.040, 0.000)-(8.045, 0.600) um"),
     ("passives_inside",      1, None),
     ("resistor_outside",     0, "resistor at (10.005, 2.000)"),
     ("mim_outside",          0, "MIM at (10.005, 2.000)-(12.005, 4.000) um"),
@@ -70,6 +70,13 @@ def test_verdict(gds, name, closed, reason):
         assert reason in stdout
     else:
         assert "open:" not in stdout
+
+
+def test_body_ring_is_no_substrate_tie(gds):
+    """With the substrate ring open, the closed body ring over nBuLay does not hold the gate."""
+    code, stdout, stderr = run(gds / "isolated_outer_open.gds", "isolated_outer_open")
+    assert code == 0, stderr
+    assert "gate at (7.420, 7.000)-(7.550, 9.000) um lies in no closed ring" in stdout
 
 
 @pytest.mark.parametrize("path, cell", [
