@@ -31,9 +31,12 @@ pex: $(EXTRACT)
 # Layout: one Magic process a cell, in build/mag/CELL
 # ----------------------------------------------------------------------------
 
-build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(KIT)
+# Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
+
+build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(KIT) tools/extblock.py tools/gds_stream.py
 	@mkdir -p build/log
 	magic -dnull -noconsole -rcfile $(MAGICRC) kit/build.tcl $* > build/log/$*.magic.log
+	$(PYTHON) tools/extblock.py build/gds/$*.gds $* >> build/log/$*.magic.log
 
 # ----------------------------------------------------------------------------
 # Schematic netlists

@@ -89,17 +89,121 @@ A ring is built from three tiles: a side tile one contact column wide, its turne
 
 The sign-off LVS refuses a schematic without a device for an analog cell. A bare ring is a single wire, so each ring cell holds one test transistor of 1 um by 0.13 um, 2 um from the inner corner, with its body tied through the ring: an nmos in a ptap ring and a pmos in an ntap ring. LVS then shows that the ring ties the body, and the device stays within the 20 um of LU.a and LU.b from its tie whatever the ring's size.
 
-4 Ring check
+4 rppd resistor
+===============
+
+4.1 Structure
+-------------
+
+``kit/rppd.tcl`` draws an rppd of width ``w`` as ``segments`` vertical stripes of straight length ``l``, ``ps`` apart. Stripe k is joined to stripe k + 1 by a bend, a bar ``w`` high across both stripes and the space between them, above the stripes for even k and below them for odd k. The number of bends is therefore ``segments - 1``, the b of the kit's PCell, and ``l`` is the PCell's l. Each end of the resistor carries a poly head with one row of contacts 0.20 um from the body (Rppd.c asks for exactly 0.20 um to the salicide block) and a Metal1 pad over it. PLUS is the head below the first stripe and MINUS the head at the free end of the last stripe. A closed ptap ring (VSS) at ``ring_gap`` from the poly ties the body, which the rppd model takes as its third terminal.
+
+With three stripes or more a bend runs beside each head, and its salicide block would come within Sal.e of the head contacts. The two end stripes then reach 1.42 um (``w`` + 0.42 um at w = 1 um) past the bend rows. The PCell's l of such a resistor is its whole straight length over the stripe count, which the generator reports and the schematic carries (25.0117 um for rppd_20k, whose stripes are drawn 24.065 um long).
+
+Magic 8.3 writes the body on PolyRes (128/0) and the heads on GatPoly, but no EXTBlock (111/0), since its output rule for that layer yields nothing. Without EXTBlock the resistor is no device to the sign-off LVS. ``tools/extblock.py`` therefore runs after Magic in the gds target and adds EXTBlock 0.18 um around all poly that touches PolyRes (Rppd.d), with gaps under EXTB.b closed. A GDS without PolyRes is left as written. Its tests, in ``tests/test_extblock.py`` with cases from ``tests/cases/extblock_cases.py``, cover a resistor beside a gate that must stay uncovered, two resistors 0.25 um apart that must share one shape, a resistor in an arrayed subcell, a second run that must change nothing, a cell with no resistor, and a missing, garbled, truncated or ambiguous input, which must fail. A last test checks the enclosure on every built rppd cell.
+
+``signoff extract`` gives a bent resistor the PCell's w, l, b and ps, so the extracted netlist and the kit's bend formula agree. Magic alone reports the area over the width, which counts each bend as 2 w + ps where the kit counts 2 w / 1.85 + ps.
+
+The kit's xschem symbol writes w, l and b but no ps, so a schematic simulates the model's default of 0.18 um. Every cell of this landing uses ps = 0.18 um, which ``tests/test_passives.py`` checks together with w, l and b of each schematic against the drawn size.
+
+4.2 Cells
+---------
+
+The cells are listed in the following table. R is the typical value of the kit model for the drawn size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - w, um
+     - Stripes, l, um
+     - R, ohm
+     - Use
+   * - rppd_500
+     - 1.0
+     - 1, 1.675
+     - 500.3
+     - low end of the range
+   * - rppd_2k0
+     - 1.0
+     - 1, 7.51
+     - 1999.5
+     - straight resistor of the DAC reference
+   * - rppd_10k
+     - 1.0
+     - 2, 18.69
+     - 9999.2
+     - R_Bias
+   * - rppd_20k
+     - 1.0
+     - 3, 24.065
+     - 19999.1
+     - top of the range
+
+R_Bias is estimated at 10 kohm from the feasibility network of the architecture. At 2.45 GHz the gate node carries the board inductor L of the input network (7.5 nH, 115 ohm of reactance) with Q = 12, a parallel loss of about 1.4 kohm. R_Bias lies across that node, so 10 kohm adds about a seventh to the loss of the network, while a tenth of it dominates the loss, which is the S21 drop that the fault r_bias_tenth must show. The board's DC block C (33 pF) lies on the gate's DC path through L, so R_Bias also sets a bias time constant of 0.33 us. The PA sizing of phase 3 fixes the final value.
+
+All four cells are 1 um wide, so that the head resistance (70 ohm for both heads) and the width offset of the model stay small beside the body. Their GDS files are 5.7 to 6.4 KB.
+
+4.3 Other dicts
+---------------
+
+Beyond the configured cells, five rppd dicts at the edges of the generator's ranges were built with ``tools/extblock.py`` applied and run once through the kit's two KLayout decks with the command lines that signoff uses: 0.5 um by 0.5 um straight, 0.5 um in three stripes of 2 um, 10 um in four stripes of 3 um, 0.5 um in five stripes at ps = 5 um, and 2 um in two stripes of 1 um, all with a ring of 0.3 um at the least ``ring_gap`` of 0.6 um. None gave a violation. LVS was not run on them.
+
+5 cap_cmim array
+================
+
+5.1 Structure
+-------------
+
+``kit/cmimarray.tcl`` draws one unit and places it ``nx`` by ``ny`` times as one array reference. A unit is a MIM of ``unit_w`` by ``unit_l`` with its TopVia1 field (Magic's ``mimcc``, 0.42 um cuts 0.36 um inside the MIM), a Metal5 plate 0.6 um larger on every side (MIM.c) and a TopMetal1 plate of the same size. Units sit 1.2 um apart, more than MIM.b, so that neighbouring Metal5 plates abut into one bottom plate and the TopMetal1 plates into one top plate. Outside the MIM both sheets are then 1.2 um strips, far from the 30 um at which the slit rules start. TOP is labelled on the TopMetal1 rim above the top row and BOT on the Metal5 rim below the bottom row. With ``ring 1`` a closed ptap ring (VSS) surrounds the array at ``ring_gap``.
+
+Magic writes each TopVia1 cut of the unit as its own boundary, so the GDS grows with the unit's area and not with the unit count. A 2 by 2 array of 30 um units with a ring, built once outside the configuration, wrote 39 KB, which is why ``unit_w`` and ``unit_l`` stop at 30 um. The extracted netlist holds one cap_cmim per unit with the top plate first, and LVS merges them against one schematic instance per unit (``C1[80:0]`` in xschem, not m=).
+
+5.2 Cells
+---------
+
+The cells are listed in the following table. C is the typical value of the kit model, 1.5 fF/um2 of area and 0.04 fF/um of edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Unit, um
+     - C, pF
+     - GDS
+     - Use
+   * - cmim_1p0
+     - 2 by 2
+     - 12.9
+     - 1.007
+     - 7.1 KB
+     - near 1 pF
+   * - cmim_5p4_ring
+     - 4 by 4
+     - 15
+     - 5.438
+     - 14.4 KB
+     - C_dec of the DAC, with a ring
+   * - cmim_27p5
+     - 9 by 9
+     - 15
+     - 27.53
+     - 9.9 KB
+     - C_b
+
+C_b is estimated at 27.5 pF, the value of the review's second feasibility design. It grounds the follower drain with 2.4 ohm at 2.45 GHz, and with the 1.1 nH of bond wire and ground return it resonates near 0.91 GHz, well below the band. At a twentieth (1.4 pF) that resonance moves to 4.1 GHz, near the minimum of K, which is the case that cb_twentieth_kf holds against kf_min. C_dec is a first value for the VBIAS node of the DAC and is fixed in phase 6.
+
+6 Ring check
 ============
 
 ``tools/ring_check.py`` reads a GDS cell with its arrays flattened. A substrate-tie ring is Activ with pSD outside NWell and nBuLay, contacted, with Metal1 over it. The body ring of an isolated p-well lies over nBuLay and ties the well, not the substrate, so a device in such a well counts as ringed only inside the substrate ring around it. A ring is closed when its diffusion is one loop around a hole and its Metal1 is a closed loop around the same hole. The check prints ``closed = 1`` only when a closed ring exists and every gate (GatPoly on Activ), resistor body (PolyRes, RES, or GatPoly under EXTBlock) and MIM lies inside the hole of one. Otherwise it prints ``closed = 0`` with the place of each gap or the device that lies outside. A missing file, a file that is not a GDS stream and a missing cell exit with status 2. The bench ``ring`` runs it on each cell of ``$SIGNOFF_NETLIST``.
 
 The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cases/ring_cases.py``. They include a closed ring, a gap of one grid step in diffusion and one in Metal1, devices one grid step outside, two devices in two rings, nested rings, an isolated p-well whose substrate ring has a gap of one grid step while its body ring is closed, rings of arrayed tiles around arrayed finger pairs, a ring without contacts, an ntap ring, and the refused inputs. gring_n_20 is an ntap ring, not a substrate tie, and is not given to the ring bench.
 
-5 Benches and figures
+7 Benches and figures
 =====================
 
-5.1 prim_rf
+7.1 prim_rf
 -----------
 
 Every device is biased at Vds = 1.2 V and Vgs = 0.95 V, which gives 0.21 to 0.23 mA/um at tt_27 (3.4 mA in 16 um, 23 mA in 100 um and 70 mA in 300 um), about 90% of the way up the fT curve. fT is the frequency where the short-circuit current gain crosses 1, with the gate fed by an AC current and the drain held by its DC source. ``ft_ratio`` is the fT of the extracted cell over the fT of the same kit device instantiated bare in the same deck.
@@ -129,15 +233,72 @@ At tt_27 the PA follower reaches 100.5 GHz extracted against 106.0 GHz bare. The
 
 The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT from the AC crossing of each bare device with gm / (2 pi Cgg) from its operating point at the same bias, with Cgg the intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the PSP model, within 15%. The difference is 11.8% at tt_27, from the gate feeding the drain through Cdg. With that path included the two agree within 0.1%, which a second test holds to 1%. A factor of 2 in Cgg, pi in place of 2 pi, or a halved or doubled AC fT each fail.
 
-5.2 ring
+7.2 ring
 --------
 
-``ring_closed`` is 1 for all six substrate-ringed cells in the same run, at tt_27 only, since the ring is geometry.
+``ring_closed`` is 1 for all eleven substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells and cmim_5p4_ring) in the run of section 7.3, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
 
-6 Faults
+7.3 prim_res and prim_cap
+-------------------------
+
+``prim_res`` holds PLUS of each rppd cell at 0.1 V with MINUS and the ring at 0 V, and R is 0.1 V over the current (the r3_cmc model reads the same at 10 mV). ``prim_cap`` drives TOP of each array with 1 V at 10 MHz with BOT and the ring at 0 V, and C is the imaginary part of the current into BOT over 2 pi f, which leaves out the capacitance of TOP to the substrate. The post step ``tools/passives.py`` reads the drawn size that the generator wrote to ``build/mag/CELL/CELL.ports``, computes R_drawn or C_drawn from the kit's typical model values, and prints ``error_pct`` = 100 |X / X_drawn - 1| for each cell.
+
+R_drawn follows the rppd subcircuit and its r3_cmc model: 260 ohm per square on w + 12 nm (6 nm from the subcircuit and 6 nm from the model's xw), 35e-6 ohm m / w for each head, and 2 / 1.85 (w + 6 nm) + ps of length for each bend. C_drawn follows cmim_core: 1.5 fF/um2 and 0.04 fF/um of edge.
+
+The figures below come from ``make -j8 test`` on this landing's tree (``build/signoff/primitives/spec/prim_res/*/post.log`` and ``prim_cap``), with the extracted netlists of ``parasitics = "c"``. They are given in the following table for each cell as the largest error over the nine corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - X at tt_27
+     - X_drawn
+     - error_pct, worst of nine corners
+     - Where
+   * - rppd_500
+     - 500.34 ohm
+     - 500.34 ohm
+     - 8.89
+     - ss_85
+   * - rppd_2k0
+     - 1999.45 ohm
+     - 1999.45 ohm
+     - 10.65
+     - ss_85
+   * - rppd_10k
+     - 9999.22 ohm
+     - 9999.22 ohm
+     - 11.12
+     - ss_85
+   * - rppd_20k
+     - 19999.1 ohm
+     - 19999.1 ohm
+     - 11.17
+     - ss_85
+   * - cmim_1p0
+     - 1.0123 pF
+     - 1.0067 pF
+     - 10.49
+     - ss_85
+   * - cmim_5p4_ring
+     - 5.4640 pF
+     - 5.4384 pF
+     - 10.42
+     - ss_85
+   * - cmim_27p5
+     - 27.661 pF
+     - 27.532 pF
+     - 10.42
+     - ss_85
+
+Both rows are met at all nine corners, res_error_pct at 11.17% and cap_error_pct at 10.49% against 15%. The spread is that of the kit's corners: res_wcs raises the sheet resistance by 10% and 85 C adds 1.1% more, while the heads, whose temperature coefficient is negative, pull the short rppd_500 back to 8.9%. cap_wcs raises the area capacitance by 10%. At tt_27 the resistors match their drawn value to 0.0003%, because a netlist of ``parasitics = "c"`` holds no wire resistance and the bends carry the PCell's values. The arrays read 0.47 to 0.55% above, which is the TopMetal1 to Metal5 coupling of the extracted wiring (26 fF in cmim_5p4_ring).
+
+The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (9999.22 ohm) and rppd_500 (500.34 ohm) and C_drawn of cmim_5p4_ring (5.4384 pF) are worked from the model values in the test and must match what the post step prints within 1%. A copy of ``tools/passives.py`` with the sheet term, the head term or the area term doubled must fail that match, and so must a doubled edge term on a 2 um unit, where the edge is 5% of C (on a 15 um unit it is 0.7%, under the 1% of the match). As a second simulation, the same file runs bare kit devices in ngspice at tt and 27 C (a straight rppd, one with two bends, a 0.5 um one with one bend and ps = 0.5 um, and one cap_cmim of 15 um), which agree with R_drawn and C_drawn within 0.01%.
+
+8 Faults
 ========
 
-The faults are listed in the following table. Each patch in ``tests/faults/`` starts with lines that say it is a deliberate test bug, and both are built with ``make gds netlist``.
+The faults are listed in the following table. Each patch in ``tests/faults/`` starts with lines that say it is a deliberate test bug, and each is built with ``make gds netlist``.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +314,15 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_broken
      - the right side of every ring left out
      - spec:ring_closed
-     - caught, closed = 0 at tt_27
+     - caught, closed = 0 at tt_27, on cmim_5p4_ring and the rppd cells too
+   * - ring_spacing_rppd
+     - the left side of every rppd ring 0.1 um from the poly
+     - drc
+     - caught: Sal.e and M1.b on each of the four rppd cells
 
-7 Open items
+The ring of a MIM array has no spacing fault. No rule of the kit's deck relates the ring's Activ and Metal1 to the Metal5 and TopMetal1 of the array, so a ring cut close to the array is still legal and no such entry could be caught. The broken ring is caught on cmim_5p4_ring, where the fault run's ring bench prints ``closed = 0`` with each MIM unit that lies in no closed ring.
+
+9 Open items
 ============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing the rows of the mirror, pair, unit-source array, cap_cmim array and rppd resistor stay open for the issues that build them, with every PA and DAC row and the views not built yet.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing the rows of the mirror, pair and unit-source array stay open for the issue that builds them, with every PA and DAC row and the views not built yet. Every cell is extracted with capacitance only, so the figures above hold no wire resistance.

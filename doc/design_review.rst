@@ -29,7 +29,7 @@ The plan of the kit and its two blocks went through a design review before desig
    * - R3
      - A 60-finger follower drawn in one call writes 167 KB, a ring around 210 by 210 um 159 KB, since Magic writes every cut as its own boundary.
      - major
-     - Finger pairs and ring tiles are unit cells placed with Magic's ``array``. The 60-finger follower with its ring writes 11.7 KB, the isolated one 20.8 KB and the 200 um ring 4.0 KB (``make gds`` of this landing).
+     - Finger pairs and ring tiles are unit cells placed with Magic's ``array``. The 60-finger follower with its ring writes 11.7 KB, the isolated one 20.8 KB and the 200 um ring 4.0 KB. MIM arrays are one unit placed as an array, so that C_b of 27.5 pF in 81 units writes 9.9 KB (``make gds`` of the passives landing). A unit's TopVia1 cuts are still written one by one, so the unit stops at 30 um.
      - ``tests/test_build.py`` fails for any built GDS of 50 KB or more. LVS in ``signoff run`` matches the 60 arrayed fingers of 5 um to one schematic device of 300 um, and ``test_follower_fingers_extracted`` checks that the extracted netlist holds the 60 fingers.
    * - R4
      - The replica runs at 0.45 to 0.66 V of Vds and the follower at 1.2 V, so the follower carries 1.9 to 2.5 times N I_DAC over corners.

@@ -80,6 +80,9 @@ puts $handle "bbox [lmap value [dict get $result bbox] {jasrf::snap $value}]"
 dict for {name where} [dict get $result ports] {
     puts $handle "port $name $where"
 }
+if {[dict exists $result drawn]} {
+    puts $handle "drawn [dict get $result drawn]"
+}
 close $handle
 puts "$cell: bbox [lmap value [dict get $result bbox] {jasrf::snap $value}]"
 quit -noprompt

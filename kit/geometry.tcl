@@ -20,6 +20,11 @@ proc jasrf::snap_up {value} {
     return [format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]]
 }
 
+# A length for a netlist or report, to 1 pm
+proc jasrf::fmt {value} {
+    return [string trimright [string trimright [format %.6f $value] 0] .]
+}
+
 proc jasrf::on_grid {value step} {
     set ratio [expr {double($value) / $step}]
     return [expr {abs($ratio - round($ratio)) < 1e-6}]

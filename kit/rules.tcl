@@ -92,6 +92,23 @@ set jasrf::rule(Vn.c)       0.005
 set jasrf::rule(Vn.c1)      0.05
 
 # ----------------------------------------------------------------------------
+# SalBlock and Rppd, by rule name; the section numbers were not read
+# ----------------------------------------------------------------------------
+set jasrf::rule(Sal.b)      0.42
+set jasrf::rule(Sal.e)      0.20
+set jasrf::rule(Rppd.a)     0.50
+set jasrf::rule(Rppd.c)     0.20
+set jasrf::rule(Rppd.d)     0.18
+
+# ----------------------------------------------------------------------------
+# MIM (Section 6.11)
+# ----------------------------------------------------------------------------
+set jasrf::rule(MIM.a)      1.14
+set jasrf::rule(MIM.b)      0.60
+set jasrf::rule(MIM.c)      0.60
+set jasrf::rule(MIM.d)      0.36
+
+# ----------------------------------------------------------------------------
 # Latch-up (Section 7.2.2)
 # ----------------------------------------------------------------------------
 set jasrf::rule(LU.b)       20.0

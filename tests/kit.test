@@ -8,6 +8,8 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. kit rfnmos.tcl]
+source [file join $here .. kit rppd.tcl]
+source [file join $here .. kit cmimarray.tcl]
 
 set failures 0
 proc ::tcltest::cleanupTestsHook {} {
@@ -144,6 +146,97 @@ test ring-room-edge {the smallest ring that holds a device, and a small empty on
     list [catch {jasrf::guardring::check [ring inner_w 6.0 inner_h 6.0]}] \
         [catch {jasrf::guardring::check [ring inner_w 2.0 inner_h 2.0 device none]}]
 } {0 0}
+
+# ----------------------------------------------------------------------------
+# rppd dict and drawn size
+# ----------------------------------------------------------------------------
+
+proc res {args} {
+    return [dict merge [jasrf::rppd::defaults] $args]
+}
+
+test res-ok {the defaults pass} {
+    expr {[jasrf::rppd::check [res]] eq [res]}
+} 1
+
+test res-narrow {a width under Rppd.a} -body {
+    jasrf::rppd::check [res w 0.495]
+} -returnCodes error -result {jasrf::rppd: key w is 0.495, out of range (allowed 0.5 to 10.0 um on a 0.005 grid)}
+
+test res-segments {a fraction of a segment} -body {
+    jasrf::rppd::check [res segments 2.5]
+} -returnCodes error -result {jasrf::rppd: key segments is 2.5, off its grid (allowed 1 to 20)}
+
+test res-space {a poly space under Gat.b} -body {
+    jasrf::rppd::check [res ps 0.175]
+} -returnCodes error -result {jasrf::rppd: key ps is 0.175, out of range (allowed 0.18 to 5.0 um on a 0.005 grid)}
+
+test res-unknown {a PCell key the generator does not take} -body {
+    jasrf::rppd::check [res b 2]
+} -returnCodes error -match glob -result {jasrf::rppd: unknown key b (known keys: *)}
+
+test res-missing {a missing length} -body {
+    jasrf::rppd::check [dict remove [res] l]
+} -returnCodes error -result {jasrf::rppd: key l is missing (allowed 0.5 to 200.0 um on a 0.005 grid)}
+
+test res-text {a value in ohm where a length belongs} -body {
+    jasrf::rppd::check [res l 10k]
+} -returnCodes error -result {jasrf::rppd: key l is '10k', not a number (allowed 0.5 to 200.0 um on a 0.005 grid)}
+
+test res-past-edges {one grid step past each limit fails, each limit passes} {
+    set results {}
+    foreach {key value} {w 0.5 w 10.0 l 0.5 l 200.0 segments 1 segments 20 ring_gap 0.6
+                         w 0.495 w 10.005 l 0.495 l 200.005 segments 0 segments 21 ring_gap 0.595} {
+        lappend results [catch {jasrf::rppd::check [res $key $value]}]
+    }
+    set results
+} {0 0 0 0 0 0 0 1 1 1 1 1 1 1}
+
+test res-push {end stripes reach past the bend rows from three stripes on} {
+    lmap segments {1 2 3 4} {jasrf::rppd::push [res w 1.0 segments $segments]}
+} {0.0 0.0 1.420 1.420}
+
+test res-drawn {the PCell's l spreads the push over the stripes} {
+    set straight {}
+    foreach segments {1 2 3} {
+        set size [jasrf::rppd::drawn [res w 1.0 l 10.0 segments $segments]]
+        lappend straight [dict get $size straight] [dict get $size bends] [format %.4f [dict get $size pcell_l]]
+    }
+    set straight
+} {10.0 0 10.0000 20.0 1 10.0000 32.84 2 10.9467}
+
+# ----------------------------------------------------------------------------
+# cap_cmim array dict
+# ----------------------------------------------------------------------------
+
+proc cap {args} {
+    return [dict merge [jasrf::cmimarray::defaults] $args]
+}
+
+test cap-ok {the defaults pass} {
+    expr {[jasrf::cmimarray::check [cap]] eq [cap]}
+} 1
+
+test cap-unit {a unit too large for a small GDS} -body {
+    jasrf::cmimarray::check [cap unit_w 30.005]
+} -returnCodes error -result {jasrf::cmimarray: key unit_w is 30.005, out of range (allowed 2.0 to 30.0 um on a 0.005 grid)}
+
+test cap-count {no columns} -body {
+    jasrf::cmimarray::check [cap nx 0]
+} -returnCodes error -result {jasrf::cmimarray: key nx is 0, out of range (allowed 1 to 30)}
+
+test cap-ring {a ring flag that is no flag} -body {
+    jasrf::cmimarray::check [cap ring yes]
+} -returnCodes error -result {jasrf::cmimarray: key ring is 'yes', not a number (allowed 0 to 1)}
+
+test cap-past-edges {one step past each limit fails, each limit passes} {
+    set results {}
+    foreach {key value} {unit_w 2.0 unit_l 30.0 nx 1 ny 30 ring 1
+                         unit_w 1.995 unit_l 30.005 nx 0 ny 31 ring 2} {
+        lappend results [catch {jasrf::cmimarray::check [cap $key $value]}]
+    }
+    set results
+} {0 0 0 0 0 1 1 1 1 1}
 
 cleanupTests
 exit [expr {$failures > 0}]

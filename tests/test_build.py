@@ -32,7 +32,11 @@ def gds_sizes(folder, cells):
 
 
 def test_cells_are_configured():
-    assert len(CELLS) >= 7
+    """Every cell file is signed off in the primitives configuration."""
+    text = (ROOT / "signoff/primitives.toml").read_text()
+    listed = re.search(r"^cells\s*=\s*\[(.*?)\]", text, re.MULTILINE | re.DOTALL)
+    assert listed, "no cells list in signoff/primitives.toml"
+    assert sorted(re.findall(r'"(\w+)"', listed[1])) == CELLS
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -67,17 +71,27 @@ def build_copy(tmp_path, cell, text):
 
 
 GOOD = (ROOT / "cells/rfnmos_w2_nf8.tcl").read_text()
+RES  = (ROOT / "cells/rppd_10k.tcl").read_text()
+CAP  = (ROOT / "cells/cmim_5p4_ring.tcl").read_text()
 
 
-@pytest.mark.parametrize("change, key", [
-    (("wf          2.0", "wf          -2.0"), "wf"),
-    (("nf          8", "nf          0"), "nf"),
-    (("l           0.13", "l           0.132"), "l"),
-    (("ring_gap    1.0", "ring_gap    1.0\nring_space  1.0"), "ring_space"),
-    (("bar         1.0\n", ""), "bar"),
+@pytest.mark.parametrize("text, change, key", [
+    (GOOD, ("wf          2.0", "wf          -2.0"), "wf"),
+    (GOOD, ("nf          8", "nf          0"), "nf"),
+    (GOOD, ("l           0.13", "l           0.132"), "l"),
+    (GOOD, ("ring_gap    1.0", "ring_gap    1.0\nring_space  1.0"), "ring_space"),
+    (GOOD, ("bar         1.0\n", ""), "bar"),
+    (RES,  ("w           1.0", "w           0.4"), "w"),
+    (RES,  ("segments    2", "segments    two"), "segments"),
+    (RES,  ("ps          0.18\n", ""), "ps"),
+    (RES,  ("l           18.69", "l           18.69\nb           1"), "b"),
+    (CAP,  ("unit_w      15.0", "unit_w      75.0"), "unit_w"),
+    (CAP,  ("nx          4", "nx          4.5"), "nx"),
+    (CAP,  ("ring        1", "ring        yes"), "ring"),
 ])
-def test_bad_dict_one_line(tmp_path, change, key):
-    done = build_copy(tmp_path, "bad_cell", GOOD.replace(*change))
+def test_bad_dict_one_line(tmp_path, text, change, key):
+    assert change[0] in text
+    done = build_copy(tmp_path, "bad_cell", text.replace(*change))
     lines = [line for line in done.stderr.splitlines() if line.strip()]
     assert done.returncode != 0
     assert len(lines) == 1, done.stderr

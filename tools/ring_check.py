@@ -9,6 +9,8 @@ import sys
 
 import klayout.db as db
 
+from gds_stream import read_layout
+
 # ------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------
@@ -31,8 +33,6 @@ LAYERS = {
 
 # Closings tried, smallest first, to locate a gap in a loop
 BRIDGE_STEPS_UM = (0.005, 0.05, 0.5, 2.0)
-
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class CheckError(Exception):
@@ -78,18 +78,7 @@ def bridge(pieces, hole, dbu):
 # ------------------------------------------------------------------------
 
 def load(path, name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such GDS file: {path}")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise CheckError(f"not a GDS stream: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {str(error).splitlines()[0]}")
-
+    layout = read_layout(path, CheckError)
     cell = layout.cell(name)
     if cell is None:
         raise CheckError(f"no cell {name} in {path}")

@@ -1,0 +1,162 @@
+# ============================================================================
+# rppd.tcl                straight or meandered rppd with its substrate ring
+# ============================================================================
+
+source [file join [file dirname [info script]] guardring.tcl]
+
+namespace eval jasrf::rppd {}
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+# l is the straight length of one stripe, as the l of the kit's PCell, and
+# segments - 1 is its bend count b. ps is the poly space between stripes.
+
+proc jasrf::rppd::spec {} {
+    return {
+        w           {0.5 10.0 0.005 um}
+        l           {0.5 200.0 0.005 um}
+        segments    {1 20 1 {}}
+        ps          {0.18 5.0 0.005 um}
+        ring_width  {0.3 5.0 0.005 um}
+        ring_gap    {0.6 10.0 0.005 um}
+        ring_pitch  {0.36 5.0 0.005 um}
+    }
+}
+
+proc jasrf::rppd::defaults {} {
+    return {w 1.0 l 10.0 segments 1 ps 0.18 ring_width 0.6 ring_gap 1.0 ring_pitch 0.36}
+}
+
+proc jasrf::rppd::check {params} {
+    return [jasrf::check_dict rppd [spec] $params]
+}
+
+# ----------------------------------------------------------------------------
+# Dimensions derived from the rules
+# ----------------------------------------------------------------------------
+
+# Contact row from the end of the resistor body: Rppd.c is both the least
+# and the most distance to the salicide block, which ends at the body.
+proc jasrf::rppd::cont_gap {} {
+    return [jasrf::rule Rppd.c]
+}
+
+# Poly head beyond the body: contact row and Cnt.d of poly past it
+proc jasrf::rppd::head {} {
+    return [expr {[cont_gap] + [jasrf::rule Cnt.a] + [jasrf::rule Cnt.d]}]
+}
+
+# With three stripes or more, a bend sits beside each head, and the salicide
+# block that Magic grows around the bend would come within Sal.e of the head
+# contacts. The end stripes then reach past the bend row by the bend's width
+# and Sal.b more. The push is counted in the drawn length.
+proc jasrf::rppd::push {params} {
+    dict with params {}
+    if {$segments < 3} {
+        return 0.0
+    }
+    return [jasrf::snap_up [expr {$w + [jasrf::rule Sal.b]}]]
+}
+
+# Straight length of all stripes and the bend count, for the PCell's l
+proc jasrf::rppd::drawn {params} {
+    dict with params {}
+    set straight [expr {$segments * $l + 2 * [push $params]}]
+    return [dict create straight $straight bends [expr {$segments - 1}] \
+        pcell_l [expr {$straight / $segments}]]
+}
+
+# ----------------------------------------------------------------------------
+# Head: poly, contact row and Metal1 pad below (dir -1) or above (dir 1)
+# the body end at y
+# ----------------------------------------------------------------------------
+
+proc jasrf::rppd::head_at {x y w dir} {
+    set cut [jasrf::rule Cnt.a]
+    set inset [jasrf::rule Cnt.d]
+    set cover [jasrf::rule M1.c1]
+    set far [expr {$y + $dir * [head]}]
+    set c0 [expr {$y + $dir * [cont_gap]}]
+    set c1 [expr {$c0 + $dir * $cut}]
+    jasrf::rect poly $x [expr {min($y, $far)}] [expr {$x + $w}] [expr {max($y, $far)}]
+    jasrf::rect pc [expr {$x + $inset}] [expr {min($c0, $c1)}] [expr {$x + $w - $inset}] [expr {max($c0, $c1)}]
+    set m0 [expr {min($c0, $c1) - $cover}]
+    set m1 [expr {max($c0, $c1) + $cover}]
+    jasrf::rect m1 [expr {$x + $inset - $cover}] $m0 [expr {$x + $w - $inset + $cover}] $m1
+    return [list [expr {$x + $inset - $cover}] $m0 [expr {$x + $w - $inset + $cover}] $m1]
+}
+
+# ----------------------------------------------------------------------------
+# Resistor with its ring
+# ----------------------------------------------------------------------------
+# Stripe k runs upward from y = 0 to l at x = k (w + ps). Bends join stripe
+# k to k + 1 above the top for even k and below the bottom for odd k, each
+# a bar w high across both stripes and the space between them.
+
+proc jasrf::rppd::draw {params} {
+    check $params
+    dict with params {}
+    set top [magic::cellname list self]
+    set pitch [expr {$w + $ps}]
+    set push [push $params]
+    set last [expr {$segments - 1}]
+
+    # stripes, with the end stripes reaching past the bend rows
+    for {set k 0} {$k < $segments} {incr k} {
+        set x [expr {$k * $pitch}]
+        set y0 0.0
+        set y1 $l
+        if {$k == 0} {
+            set y0 [expr {-$push}]
+        }
+        if {$k == $last} {
+            if {$last % 2 == 0} {
+                set y1 [expr {$l + $push}]
+            } else {
+                set y0 [expr {-$push}]
+            }
+        }
+        jasrf::rect pres $x $y0 [expr {$x + $w}] $y1
+        set ends($k) [list $y0 $y1]
+    }
+
+    # bends
+    for {set k 0} {$k < $last} {incr k} {
+        set x [expr {$k * $pitch}]
+        if {$k % 2 == 0} {
+            jasrf::rect pres $x $l [expr {$x + $pitch + $w}] [expr {$l + $w}]
+        } else {
+            jasrf::rect pres $x [expr {-$w}] [expr {$x + $pitch + $w}] 0
+        }
+    }
+
+    # heads: PLUS below the first stripe, MINUS at the free end of the last
+    set ports [dict create]
+    set plus [head_at 0 [lindex $ends(0) 0] $w -1]
+    set xl [expr {$last * $pitch}]
+    if {$last % 2 == 0} {
+        set minus [head_at $xl [lindex $ends($last) 1] $w 1]
+    } else {
+        set minus [head_at $xl [lindex $ends($last) 0] $w -1]
+    }
+    dict set ports PLUS [jasrf::port PLUS 1 m1 {*}$plus]
+    dict set ports MINUS [jasrf::port MINUS 2 m1 {*}$minus]
+
+    # substrate ring around the poly
+    set bottom [expr {-$push - [head]}]
+    set upper [expr {$l + ($segments > 1 ? $w : 0)}]
+    if {$last % 2 == 0} {
+        set upper [expr {max($upper, $l + $push + [head])}]
+    }
+    set right [expr {$last * $pitch + $w}]
+    set box [jasrf::guardring::ring ptap [expr {-$ring_gap}] [expr {$bottom - $ring_gap}] \
+        [expr {$right + $ring_gap}] [expr {$upper + $ring_gap}] $ring_width $ring_pitch ${top}_ring]
+    lassign $box rx0 ry0 rx1 ry1
+    dict set ports VSS [jasrf::port VSS 3 m1 [expr {$rx0 + $ring_width}] $ry0 \
+        [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
+
+    set size [drawn $params]
+    set sizes [dict create w $w l [jasrf::fmt [dict get $size pcell_l]] b [dict get $size bends] ps $ps]
+    return [dict create bbox $box ports $ports drawn $sizes]
+}

@@ -20,7 +20,7 @@ The project needs the following tools, all used where they are installed.
 | Magic 8.3 | layout generation in batch, GDS and LEF output |
 | xschem | schematics and SPICE netlists of the cells |
 | ngspice | benches |
-| KLayout Python module (`$PYTHON_EXE`) | substrate-ring check |
+| KLayout Python module (`$PYTHON_EXE`) | substrate-ring check, EXTBlock over rppd in the GDS |
 | tclsh 8.6 with tcltest | kit tests |
 | pytest | Python tests |
 | signoff | DRC, LVS, extraction, LEF, specification table, faults and lock |
@@ -54,5 +54,9 @@ The primitives of this release are listed in the following table.
 | rfnmos | rfnmos_w2_nf8, rfnmos_w5_nf20, rfnmos_w5_nf60 | D G S VSS |
 | rfnmos (iso 1) | rfnmos_iso_w5_nf60 | D G S B VISO VSS |
 | guardring | gring_p_20, gring_p_200 (ptap), gring_n_20 (ntap in NWell) | D G S VSS, or D G S VDD |
+| rppd | rppd_500, rppd_2k0 (straight), rppd_10k (R_Bias, two stripes), rppd_20k (three stripes) | PLUS MINUS VSS |
+| cmimarray | cmim_1p0, cmim_27p5 (C_b), cmim_5p4_ring (C_dec, with ring) | TOP BOT, or TOP BOT VSS |
+
+Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All cells are extracted with capacitance only (signoff's default `parasitics = "c"`).
 
 The design, budgets and rule values are described in doc/design.rst, and the findings of the design review with the test that covers each in doc/design_review.rst.
