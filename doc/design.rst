@@ -236,7 +236,7 @@ The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT fr
 7.2 ring
 --------
 
-``ring_closed`` is 1 for all eleven substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells and cmim_5p4_ring) in the run of section 7.3, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
+``ring_closed`` is 1 for all eleven substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells and cmim_5p4_ring) in the run named in section 7.3, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
 
 7.3 prim_res and prim_cap
 -------------------------
@@ -245,7 +245,7 @@ The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT fr
 
 R_drawn follows the rppd subcircuit and its r3_cmc model: 260 ohm per square on w + 12 nm (6 nm from the subcircuit and 6 nm from the model's xw), 35e-6 ohm m / w for each head, and 2 / 1.85 (w + 6 nm) + ps of length for each bend. C_drawn follows cmim_core: 1.5 fF/um2 and 0.04 fF/um of edge.
 
-The figures below come from ``make -j8 test`` on this landing's tree (``build/signoff/primitives/spec/prim_res/*/post.log`` and ``prim_cap``), with the extracted netlists of ``parasitics = "c"``. They are given in the following table for each cell as the largest error over the nine corners.
+The figures below come from ``.ci/run`` on a fresh clone of commit 2edfc4e under ``taskset -c 0,1`` (``build/signoff/primitives/spec/prim_res/*/post.log`` and the same for ``prim_cap``), with the extracted netlists of ``parasitics = "c"``. A run of ``make -j8 test`` on the same tree gave the same values. They are given in the following table for each cell as the largest error over the nine corners.
 
 .. list-table::
    :header-rows: 1
