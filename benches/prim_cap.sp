@@ -4,7 +4,7 @@ prim_cap capacitance of the cap_cmim arrays at 10 MHz
 * ============================================================================
 * TOP takes 1 V AC at 10 MHz, and BOT and the ring sit at 0 V. C is the
 * imaginary part of the current into BOT over 2 pi f, which is the coupling
-* from TOP to BOT; TOP's own capacitance to the substrate is left out.
+* from TOP to BOT. TOP's own capacitance to the substrate is left out.
 * tools/passives.py, the post step, prints C_drawn from the kit's typical
 * area and edge capacitance and error_pct per cell.
 *

@@ -10,8 +10,9 @@ namespace eval jasrf::cmimarray {}
 # Parameters
 # ----------------------------------------------------------------------------
 # unit_w and unit_l are the MIM of one unit, nx and ny the columns and rows.
-# Magic writes each TopVia1 cut of the unit on its own, so a unit of 30 um
-# writes about 30 KB, and the unit stops there.
+# Magic writes each TopVia1 cut of the unit on its own, so the GDS grows with
+# the unit. A 2 by 2 array of 30 um units with a ring wrote 39 KB, and the
+# unit stops there.
 
 proc jasrf::cmimarray::spec {} {
     return {

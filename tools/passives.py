@@ -19,8 +19,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Kit model values at the typical corner
 # ----------------------------------------------------------------------------
 # rppd: cornerRES.lib (res_typ) and the rppd subcircuit of resistors_mod.lib.
-# The subcircuit widens w by 6 nm and the r3_cmc model (xw) by 6 nm more;
-# each head adds rzspec / w; a bend adds 2 / kappa of a width plus ps.
+# The subcircuit widens w by 6 nm and the r3_cmc model (xw) by 6 nm more.
+# Each head adds rzspec / w, and a bend adds 2 / kappa of a width plus ps.
 RSH_RPPD    = 260.0       # ohm per square
 RZSPEC_RPPD = 35e-6       # ohm m, each head
 DW_SUBCKT   = 0.006e-6    # m
