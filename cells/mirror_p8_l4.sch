@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* mirror_p8_l4.sch
+* pmos mirror 1:8, L 4 um, with its two dummy fingers
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -20 80 20 80 {lab=IN}
+N 20 -80 20 -30 {lab=VDD}
+N -20 0 -60 0 {lab=IN}
+N 20 30 20 80 {lab=IN}
+N 20 0 60 0 {lab=VDD}
+N 180 -80 180 -30 {lab=VDD}
+N 140 0 100 0 {lab=IN}
+N 180 30 180 80 {lab=OUT}
+N 180 0 220 0 {lab=VDD}
+N 340 -80 340 -30 {lab=VDD}
+N 300 0 260 0 {lab=IN}
+N 340 30 340 80 {lab=VDD}
+N 340 0 380 0 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
+l=4.0u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M2
+l=4.0u
+w=32u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MD[1:0]
+l=4.0u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l1 lab=IN}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l2 lab=IN}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 100 0 0 0 {name=l5 lab=IN}
+C {devices/lab_pin.sym} 180 -80 0 0 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 220 0 2 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 340 -80 0 0 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 260 0 0 0 {name=l9 lab=IN}
+C {devices/lab_pin.sym} 340 80 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 380 0 2 0 {name=l11 lab=VDD}
+C {devices/iopin.sym} -160 -160 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -160 -140 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -160 -120 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -160 -100 0 0 {name=p4 lab=SUB}
+C {devices/lab_pin.sym} 180 80 0 0 {name=l12 lab=OUT}
