@@ -10,6 +10,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. kit rfnmos.tcl]
 source [file join $here .. kit rppd.tcl]
 source [file join $here .. kit cmimarray.tcl]
+source [file join $here .. kit mirror.tcl]
+source [file join $here .. kit ccpair.tcl]
 
 set failures 0
 proc ::tcltest::cleanupTestsHook {} {
@@ -237,6 +239,140 @@ test cap-past-edges {one step past each limit fails, each limit passes} {
     }
     set results
 } {0 0 0 0 0 1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Mirror dict
+# ----------------------------------------------------------------------------
+
+proc mirror {args} {
+    return [dict merge [jasrf::mirror::defaults] $args]
+}
+
+test mirror-ok {the defaults pass, with ratio 1} {
+    list [expr {[jasrf::mirror::check [mirror]] eq [mirror]}] [jasrf::mirror::ratio IOOI]
+} {1 1}
+
+test mirror-ratios {ratios 1 to 8 from the pattern} {
+    list [jasrf::mirror::ratio IO] [jasrf::mirror::ratio OOIOO] [jasrf::mirror::ratio OOOOIOOOO] \
+        [jasrf::mirror::ratio OOIOOOOIOO]
+} {1 4 8 4}
+
+test mirror-ratio-9 {a ratio of 9 is past the range} -body {
+    jasrf::mirror::check [mirror pattern OOOOIOOOOO]
+} -returnCodes error -result {jasrf::mirror: key pattern is 'OOOOIOOOOO', with 1 I and 9 O (allowed: I and O letters, O a whole 1 to 8 times I, at most 40 letters)}
+
+test mirror-ratio-part {three outputs for two inputs} -body {
+    jasrf::mirror::check [mirror pattern OIOIO]
+} -returnCodes error -match glob -result {jasrf::mirror: key pattern is 'OIOIO', with 2 I and 3 O (*}
+
+test mirror-no-input {no input pair} -body {
+    jasrf::mirror::check [mirror pattern OOOO]
+} -returnCodes error -match glob -result {jasrf::mirror: key pattern is 'OOOO', with 0 I and 4 O (*}
+
+test mirror-letters {a letter other than I and O} -body {
+    jasrf::mirror::check [mirror pattern IOXI]
+} -returnCodes error -match glob -result {jasrf::mirror: key pattern is 'IOXI' (allowed: *}
+
+test mirror-pattern-missing {a missing pattern names its range} -body {
+    jasrf::mirror::check [dict remove [mirror] pattern]
+} -returnCodes error -match glob -result {jasrf::mirror: key pattern is missing (allowed: *}
+
+test mirror-type {an unknown device type names the choices} -body {
+    jasrf::mirror::check [mirror type npn]
+} -returnCodes error -result {jasrf::mirror: key type is 'npn' (allowed: nmos, pmos)}
+
+test mirror-unknown {an unknown key is named} -body {
+    jasrf::mirror::check [mirror ratio 4]
+} -returnCodes error -match glob -result {jasrf::mirror: unknown key ratio (known keys: *)}
+
+test mirror-not-dict {an odd list is no dict} -body {
+    jasrf::mirror::check {type nmos wf}
+} -returnCodes error -result {jasrf::mirror: the parameters are not a dict of key and value pairs}
+
+test mirror-past-edges {one step past each limit fails, each limit passes} {
+    set results {}
+    foreach {key value} {wf 0.5 l 20.0 dummies 2 ring_gap 0.5
+                         wf 0.495 l 20.005 dummies 3 ring_gap 0.495} {
+        lappend results [catch {jasrf::mirror::check [mirror $key $value]}]
+    }
+    set results
+} {0 0 0 0 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Common-centroid pair dict
+# ----------------------------------------------------------------------------
+
+proc pair {args} {
+    return [dict merge [jasrf::ccpair::defaults] $args]
+}
+
+test pair-ok {the defaults pass} {
+    expr {[jasrf::ccpair::check [pair]] eq [pair]}
+} 1
+
+test pair-patterns {patterns on one centroid pass} {
+    lmap pattern {ABBA BAAB ABBAABBA AABBBBAA ABABBABA} {
+        catch {jasrf::ccpair::check [pair pattern $pattern]}
+    }
+} {0 0 0 0 0}
+
+test pair-letters {a letter other than A and B} -body {
+    jasrf::ccpair::check [pair pattern ABCA]
+} -returnCodes error -result {jasrf::ccpair: key pattern is 'ABCA' (allowed: A and B letters, as many A as B on one centroid, at most 40 letters)}
+
+test pair-lower {lower-case letters} -body {
+    jasrf::ccpair::check [pair pattern abba]
+} -returnCodes error -result {jasrf::ccpair: key pattern is 'abba' (allowed: A and B letters, as many A as B on one centroid, at most 40 letters)}
+
+test pair-counts {more B than A} -body {
+    jasrf::ccpair::check [pair pattern ABBAB]
+} -returnCodes error -result {jasrf::ccpair: key pattern is 'ABBAB', with 2 A and 3 B (allowed: A and B letters, as many A as B on one centroid, at most 40 letters)}
+
+test pair-centroid {equal counts on centroids apart} -body {
+    jasrf::ccpair::check [pair pattern AABB]
+} -returnCodes error -result {jasrf::ccpair: key pattern is 'AABB', with the A centroid at letter 0.5 and the B centroid at 2.5 (allowed: A and B letters, as many A as B on one centroid, at most 40 letters)}
+
+test pair-long {a pattern past 40 letters} -body {
+    jasrf::ccpair::check [pair pattern [string repeat ABBA 10]AB]
+} -returnCodes error -match glob -result {jasrf::ccpair: key pattern is 'ABBAABBA*AB' (allowed: *at most 40 letters)}
+
+test pair-missing {a missing pattern is named with its range} -body {
+    jasrf::ccpair::check [dict remove [pair] pattern]
+} -returnCodes error -result {jasrf::ccpair: key pattern is missing (allowed: A and B letters, as many A as B on one centroid, at most 40 letters)}
+
+test pair-dummies {three dummies an end} -body {
+    jasrf::ccpair::check [pair dummies 3]
+} -returnCodes error -result {jasrf::ccpair: key dummies is 3, out of range (allowed 1 to 2)}
+
+test pair-length {a length past 20 um} -body {
+    jasrf::ccpair::check [pair l 20.005]
+} -returnCodes error -result {jasrf::ccpair: key l is 20.005, out of range (allowed 0.13 to 20.0 um on a 0.005 grid)}
+
+test pair-type {a device type the row can't draw} -body {
+    jasrf::ccpair::check [pair type npn]
+} -returnCodes error -result {jasrf::ccpair: key type is 'npn' (allowed: nmos, pmos)}
+
+test pair-not-dict {an odd list is no dict} -body {
+    jasrf::ccpair::check {type nmos pattern}
+} -returnCodes error -result {jasrf::ccpair: the parameters are not a dict of key and value pairs}
+
+test pair-past-edges {one grid step past each limit fails, each limit passes} {
+    set results {}
+    foreach {key value} {wf 0.5 wf 10.0 l 0.13 l 20.0 dummies 1 dummies 2 ring_gap 0.5 ring_pitch 0.36
+                         wf 0.495 wf 10.005 l 0.125 l 20.005 dummies 0 dummies 3 ring_gap 0.495 ring_pitch 0.355} {
+        lappend results [catch {jasrf::ccpair::check [pair $key $value]}]
+    }
+    set results
+} {0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1}
+
+test pair-one-line {every error is one line} {
+    set lines {}
+    foreach bad [list [pair pattern ABCA] [pair pattern ABBAB] [pair pattern AABB] [pair l 0] [pair color red]] {
+        catch {jasrf::ccpair::check $bad} message
+        lappend lines [llength [split $message \n]]
+    }
+    set lines
+} {1 1 1 1 1}
 
 cleanupTests
 exit [expr {$failures > 0}]
