@@ -111,6 +111,34 @@ proc jasrf::fingers::unit {name type wf l} {
 }
 
 # ----------------------------------------------------------------------------
+# Gate contact
+# ----------------------------------------------------------------------------
+# Poly pad and contact of the gate whose left edge is gx, on side t above or
+# b below a row whose lower Activ edge is y.
+
+proc jasrf::fingers::contact {gx y wf l side} {
+    set cut [jasrf::rule Cnt.a]
+    set reach [jasrf::rule Gat.c]
+    set pad [pad]
+    set centre [expr {$gx + $l / 2.0}]
+    set width [expr {max($l, $pad)}]
+    if {$side eq "t"} {
+        set py0 [expr {$y + $wf + $reach}]
+    } elseif {$side eq "b"} {
+        set py0 [expr {$y - $reach - $pad}]
+    } else {
+        error "jasrf::fingers: gate side '$side' is neither t nor b"
+    }
+    jasrf::rect poly [expr {$centre - $width / 2.0}] $py0 [expr {$centre + $width / 2.0}] [expr {$py0 + $pad}]
+    set cy0 [expr {$py0 + [jasrf::rule Cnt.d]}]
+    if {$l < $pad} {
+        jasrf::rect pc [expr {$centre - $cut / 2.0}] $cy0 [expr {$centre + $cut / 2.0}] [expr {$cy0 + $cut}]
+    } else {
+        jasrf::rect pc [expr {$gx + [jasrf::rule Cnt.d]}] $cy0 [expr {$gx + $l - [jasrf::rule Cnt.d]}] [expr {$cy0 + $cut}]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Row
 # ----------------------------------------------------------------------------
 # A row of gates whose lower left Activ corner is x y. sides gives t or b
@@ -137,26 +165,8 @@ proc jasrf::fingers::row {prefix type wf l sides strips x y} {
     column $type $last $y $wf
 
     # gate contacts
-    set reach [jasrf::rule Gat.c]
-    set pad [pad]
     for {set i 0} {$i < $count} {incr i} {
-        set gx [gate_x $x $i $l]
-        set centre [expr {$gx + $l / 2.0}]
-        set width [expr {max($l, $pad)}]
-        if {[lindex $sides $i] eq "t"} {
-            set py0 [expr {$y + $wf + $reach}]
-        } elseif {[lindex $sides $i] eq "b"} {
-            set py0 [expr {$y - $reach - $pad}]
-        } else {
-            error "jasrf::fingers: gate side '[lindex $sides $i]' is neither t nor b"
-        }
-        jasrf::rect poly [expr {$centre - $width / 2.0}] $py0 [expr {$centre + $width / 2.0}] [expr {$py0 + $pad}]
-        set cy0 [expr {$py0 + [jasrf::rule Cnt.d]}]
-        if {$l < $pad} {
-            jasrf::rect pc [expr {$centre - $cut / 2.0}] $cy0 [expr {$centre + $cut / 2.0}] [expr {$cy0 + $cut}]
-        } else {
-            jasrf::rect pc [expr {$gx + [jasrf::rule Cnt.d]}] $cy0 [expr {$gx + $l - [jasrf::rule Cnt.d]}] [expr {$cy0 + $cut}]
-        }
+        contact [gate_x $x $i $l] $y $wf $l [lindex $sides $i]
     }
 
     # Metal2 strips

@@ -12,6 +12,7 @@ source [file join $here .. kit rppd.tcl]
 source [file join $here .. kit cmimarray.tcl]
 source [file join $here .. kit mirror.tcl]
 source [file join $here .. kit ccpair.tcl]
+source [file join $here .. kit unitarray.tcl]
 
 set failures 0
 proc ::tcltest::cleanupTestsHook {} {
@@ -373,6 +374,113 @@ test pair-one-line {every error is one line} {
     }
     set lines
 } {1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Unit-source array dict and centroids
+# ----------------------------------------------------------------------------
+
+proc units {args} {
+    return [dict merge [jasrf::unitarray::defaults] $args]
+}
+
+set order_range {allowed: rows strings of columns characters, 1 to 5 for the groups of 1, 2, 4, 8 and 16 units, d for the rest}
+
+# The 31 units in order, then spares, cut into rows
+proc fill {rows columns} {
+    set text 1[string repeat 2 2][string repeat 3 4][string repeat 4 8][string repeat 5 16]
+    append text [string repeat d [expr {$rows * $columns - 31}]]
+    set order {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend order [string range $text [expr {$i * $columns}] [expr {($i + 1) * $columns - 1}]]
+    }
+    return $order
+}
+
+test units-ok {the defaults pass} {
+    expr {[jasrf::unitarray::check [units]] eq [units]}
+} 1
+
+test units-count {a unit moved from group 16 to group 8} -body {
+    jasrf::unitarray::check [units order {43545354 45251545 545d5254 45354535}]
+} -returnCodes error -result "jasrf::unitarray: key order has 9 units of group 8 (character 4), not 8 ($order_range)"
+
+test units-count-spare {a spare where group 1 belongs} -body {
+    jasrf::unitarray::check [units order {53545354 4525d545 545d5254 45354535}]
+} -returnCodes error -result "jasrf::unitarray: key order has 0 units of group 1 (character 1), not 1 ($order_range)"
+
+test units-rows {one row too few} -body {
+    jasrf::unitarray::check [units order {53545354 45251545 545d5254}]
+} -returnCodes error -result "jasrf::unitarray: key order has 3 rows, not 4 ($order_range)"
+
+test units-length {a row one unit short} -body {
+    jasrf::unitarray::check [units order {53545354 4525154 545d5254 45354535}]
+} -returnCodes error -result "jasrf::unitarray: key order row 2 '4525154' has 7 characters, not 8 ($order_range)"
+
+test units-character {a character that names no group} -body {
+    jasrf::unitarray::check [units order {53545354 45251545 545x5254 45354535}]
+} -returnCodes error -result "jasrf::unitarray: key order row 3 '545x5254' holds 'x' ($order_range)"
+
+test units-group-6 {a group past 16} -body {
+    jasrf::unitarray::check [units order {53545354 45251545 54565254 45354535}]
+} -returnCodes error -result "jasrf::unitarray: key order row 3 '54565254' holds '6' ($order_range)"
+
+test units-not-list {an order that is no list} -body {
+    jasrf::unitarray::check [units order "\{53545354 45251545"]
+} -returnCodes error -result "jasrf::unitarray: key order is not a list of row strings ($order_range)"
+
+test units-missing {no order} -body {
+    jasrf::unitarray::check [dict remove [units] order]
+} -returnCodes error -result "jasrf::unitarray: key order is missing ($order_range)"
+
+test units-rows-range {nine rows} -body {
+    jasrf::unitarray::check [units rows 9]
+} -returnCodes error -result {jasrf::unitarray: key rows is 9, out of range (allowed 1 to 8)}
+
+test units-columns-range {seventeen columns} -body {
+    jasrf::unitarray::check [units columns 17]
+} -returnCodes error -result {jasrf::unitarray: key columns is 17, out of range (allowed 2 to 16)}
+
+test units-l-range {a length past 20 um} -body {
+    jasrf::unitarray::check [units l 20.005]
+} -returnCodes error -result {jasrf::unitarray: key l is 20.005, out of range (allowed 0.13 to 20.0 um on a 0.005 grid)}
+
+test units-too-few {too few places for 31 units} -body {
+    jasrf::unitarray::check [units rows 3 order [fill 3 8]]
+} -returnCodes error -result {jasrf::unitarray: keys rows and columns give 3 by 8 units (allowed rows times columns at least 32)}
+
+test units-unknown {a type key, which the array does not take} -body {
+    jasrf::unitarray::check [units type nmos]
+} -returnCodes error -match glob -result {jasrf::unitarray: unknown key type (known keys: *)}
+
+test units-edges {each limit itself passes, one step past fails} {
+    set results {}
+    foreach {rows columns} {2 16 8 16 8 4 4 8} {
+        lappend results [catch {jasrf::unitarray::check [units rows $rows columns $columns order [fill $rows $columns]]}]
+    }
+    foreach {key value} {wf 0.5 wf 10.0 l 0.13 l 20.0 ring_gap 0.5
+                         wf 0.495 wf 10.005 l 0.125 ring_gap 0.495 ring_pitch 0.355 ring_width 0.295} {
+        lappend results [catch {jasrf::unitarray::check [units $key $value]}]
+    }
+    set results
+} {0 0 0 0 0 0 0 0 0 1 1 1 1 1 1}
+
+test units-one-line {every error is one line} {
+    set lines {}
+    foreach bad [list [units order {1 2}] [units order {53545354 45251545 545x5254 45354535}] \
+                     [units rows 0] [units rows 3 order [fill 3 8]] [dict remove [units] order]] {
+        catch {jasrf::unitarray::check $bad} message
+        lappend lines [llength [split $message \n]]
+    }
+    set lines
+} {1 1 1 1 1}
+
+test units-centroids {the cell's order: every group centred but group 1, half a unit off} {
+    jasrf::unitarray::centroids [dict get [units] order] 4.76 5.9
+} {1 2.380 2.950 2 0.000 0.000 4 0.000 0.000 8 0.000 0.000 16 0.000 0.000}
+
+test units-centroids-offset {a group bunched at one end} {
+    jasrf::unitarray::centroids [fill 4 8] 1.0 1.0
+} {1 -3.500 1.500 2 -2.000 1.500 4 1.000 1.500 8 0.000 0.625 16 0.000 -0.875}
 
 cleanupTests
 exit [expr {$failures > 0}]

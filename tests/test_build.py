@@ -73,6 +73,7 @@ def build_copy(tmp_path, cell, text):
 GOOD = (ROOT / "cells/rfnmos_w2_nf8.tcl").read_text()
 RES  = (ROOT / "cells/rppd_10k.tcl").read_text()
 CAP  = (ROOT / "cells/cmim_5p4_ring.tcl").read_text()
+UNIT = (ROOT / "cells/units_4x8.tcl").read_text()
 
 
 @pytest.mark.parametrize("text, change, key", [
@@ -88,6 +89,8 @@ CAP  = (ROOT / "cells/cmim_5p4_ring.tcl").read_text()
     (CAP,  ("unit_w      15.0", "unit_w      75.0"), "unit_w"),
     (CAP,  ("nx          4", "nx          4.5"), "nx"),
     (CAP,  ("ring        1", "ring        yes"), "ring"),
+    (UNIT, ("53545354 45251545", "53545354 45251555"), "order"),
+    (UNIT, ("rows        4", "rows        9"), "rows"),
 ])
 def test_bad_dict_one_line(tmp_path, text, change, key):
     assert change[0] in text
