@@ -193,17 +193,94 @@ The cells are listed in the following table. C is the typical value of the kit m
 
 C_b is estimated at 27.5 pF, the value of the review's second feasibility design. It grounds the follower drain with 2.4 ohm at 2.45 GHz, and with the 1.1 nH of bond wire and ground return it resonates near 0.91 GHz, well below the band. At a twentieth (1.4 pF) that resonance moves to 4.1 GHz, near the minimum of K, which is the case that cb_twentieth_kf holds against kf_min. C_dec is a first value for the VBIAS node of the DAC and is fixed in phase 6.
 
-6 Ring check
+6 Matched devices
+=================
+
+6.1 Finger row
+--------------
+
+The mirror, the pair and the unit-source array are drawn from one finger row in ``kit/fingers.tcl``. The row holds sg13_lv_nmos or sg13_lv_pmos fingers of width ``wf`` and length ``l``. Its unit cell is one diffusion column (contacts, Metal1, Via1 and Metal2) with the gate to its right, placed as one array along the row, and the last column is drawn in the cell. Each gate takes a poly pad with its contact either above or below the row, under a Metal1 gate bus 0.3 um high, so that two devices can share one row with their gates contacted on opposite sides. Each column carries a Metal2 strip. A drain strip rises to a Metal3 bus above the row and ends in a Via2 there, and a source strip falls to a Metal2 bus below it, so the drain and source combs never cross.
+
+Every row ends in dummy fingers (``dummies`` at each end), whose diffusion columns are tied to the sources. Around an nmos lies a closed ptap ring (SUB), which is the body. A pmos sits in an NWell with an ntap ring that a Metal2 tab ties to the sources, and a ptap ring (SUB) lies outside the NWell at ``ring_gap``, so every matched cell sits in a closed substrate-tie ring. The ring faults of Section 9 cut these rings too.
+
+6.2 Current mirror
+------------------
+
+``kit/mirror.tcl`` takes the order of the finger pairs as ``pattern``, a string of I (input) and O (output) letters, where each letter is two fingers around one drain column. The ratio is the count of O over the count of I, a whole number from 1 to 8, and the generator refuses any other pattern in one line. Input drains reach the Metal3 bus IN and output drains the bus OUT above it. A Metal2 stub at the left end ties the gate bus to IN, which makes the input device diode-connected. The dummy gates lie on the gate bus with both diffusions on the rail, so each dummy is a device shorted from drain to source. The schematic holds them as ``MD[1:0]`` with the same ties, and LVS drops them on both sides. The cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Type
+     - Pattern
+     - Input W
+     - Output W
+     - L
+     - GDS
+   * - mirror_n1_l8
+     - nmos
+     - IOOI
+     - 4 um (4 x 1 um)
+     - 4 um
+     - 8 um
+     - 22.9 KB
+   * - mirror_n4_l8
+     - nmos
+     - OOIOO
+     - 2 um (2 x 1 um)
+     - 8 um
+     - 8 um
+     - 26.2 KB
+   * - mirror_p1_l2
+     - pmos
+     - IOOI
+     - 8 um (4 x 2 um)
+     - 8 um
+     - 2 um
+     - 15.9 KB
+   * - mirror_p8_l4
+     - pmos
+     - OOOOIOOOO
+     - 4 um (2 x 2 um)
+     - 32 um
+     - 4 um
+     - 27.8 KB
+
+The nmos cells are long because the kit's thin-oxide nmos keeps a high output conductance down to long channels. In ngspice sweeps of bare kit mirrors (W 2 um, not kept in the repository), a 1:1 nmos mirror at L = 1 um and 2.5 uA/um moved by +13.9% and -38% with the output 0.3 V above and below the input, and one at L = 8 um and 10 uA/um by +1.3% and -2.4% at tt_27. A pmos mirror at L = 2 um and 5 uA/um stayed within 2.1% at tt_27 and at ss and ff at -40 and 85 C. The gate contacts are drawn in the cell and not in the unit, so the GDS grows with ``l``. At l = 8 um the nmos cells write 23 to 26 KB.
+
+6.3 Common-centroid pair
+------------------------
+
+``kit/ccpair.tcl`` draws two devices A and B in one row in the order of ``pattern``. Each letter is a finger pair, the counts of A and B must be equal and their centroids must coincide (ABBA, BAAB, ABBAABBA), and any other pattern is refused in one line. The gates of A are contacted above the row onto the Metal1 bus GA and those of B below it onto the bus GB. The drains rise to the Metal3 buses DA and DB and the sources fall to the Metal2 bus S below GB. Each dummy gate is contacted above the row on a Metal1 piece of its own, joined to the Metal1 of the outer source column, so the dummies are off devices tied to S. The pmos pair ties its NWell to S. Both cells use wf = 2 um and the pattern ABBA, so each device has W = 8 um in four fingers. ccpair_n_l3 (nmos, L = 3 um) is 14.3 KB and ccpair_p_l1 (pmos, L = 1 um) is 14.2 KB.
+
+6.4 Unit-source array
+---------------------
+
+``kit/unitarray.tcl`` draws ``rows`` by ``columns`` pmos unit sources and a full ring of dummy units around them, rows + 2 by columns + 2 units in all. A unit is one finger pair of ``wf`` by ``l`` with both gate contacts, drawn once and arrayed into a row cell, and the row cell is arrayed over the rows. The row cell also holds the gate bus, the Metal2 source rail and an ntap strip under the rail, which keeps every P+ diffusion within the 20 um of LU.a of a well tie on large arrays. Active drain strips rise to one of five Metal3 tracks above their row, one track a group, and each track ends in a Via3 on one of five Metal4 spines right of the array, which are the ports O1 to O16. A Metal1 strap on the left joins the gate buses (G), and a Metal2 strap joins the rails and the ntap ring (S). Dummy units have their gates on G and their drains on S.
+
+The key ``order`` gives one string a row, top row first, with one character a unit: 1 to 5 for the groups of 1, 2, 4, 8 and 16 units, and d for a spare drawn as a dummy. The generator checks the counts and the shape, prints the order and the centroid offset of each group when it builds, and writes the order into the drawn line of the ports file. The order of units_4x8 is shown below, as printed in ``build/log/units_4x8.magic.log``.
+
+::
+
+    53545354
+    45251545
+    545d5254
+    45354535
+
+Groups 2, 4, 8 and 16 are point-symmetric about the array centre, so their centroid offset is 0. Group 1 has one unit and lies next to the centre, 2.38 um and 2.95 um from it (half a unit pitch and half a row pitch), and the spare takes the place opposite. units_4x8 has units of 2 um by 2 um (two fingers of 1 um), 29 dummy units and a 19.1 KB GDS. The extracted netlist holds 120 fingers, with 2, 4, 8, 16 and 32 on O1 to O16 and 58 shorted dummies on S.
+
+7 Ring check
 ============
 
 ``tools/ring_check.py`` reads a GDS cell with its arrays flattened. A substrate-tie ring is Activ with pSD outside NWell and nBuLay, contacted, with Metal1 over it. The body ring of an isolated p-well lies over nBuLay and ties the well, not the substrate, so a device in such a well counts as ringed only inside the substrate ring around it. A ring is closed when its diffusion is one loop around a hole and its Metal1 is a closed loop around the same hole. The check prints ``closed = 1`` only when a closed ring exists and every gate (GatPoly on Activ), resistor body (PolyRes, RES, or GatPoly under EXTBlock) and MIM lies inside the hole of one. Otherwise it prints ``closed = 0`` with the place of each gap or the device that lies outside. A missing file, a file that is not a GDS stream and a missing cell exit with status 2. The bench ``ring`` runs it on each cell of ``$SIGNOFF_NETLIST``.
 
 The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cases/ring_cases.py``. They include a closed ring, a gap of one grid step in diffusion and one in Metal1, devices one grid step outside, two devices in two rings, nested rings, an isolated p-well whose substrate ring has a gap of one grid step while its body ring is closed, rings of arrayed tiles around arrayed finger pairs, a ring without contacts, an ntap ring, and the refused inputs. gring_n_20 is an ntap ring, not a substrate tie, and is not given to the ring bench.
 
-7 Benches and figures
+8 Benches and figures
 =====================
 
-7.1 prim_rf
+8.1 prim_rf
 -----------
 
 Every device is biased at Vds = 1.2 V and Vgs = 0.95 V, which gives 0.21 to 0.23 mA/um at tt_27 (3.4 mA in 16 um, 23 mA in 100 um and 70 mA in 300 um), about 90% of the way up the fT curve. fT is the frequency where the short-circuit current gain crosses 1, with the gate fed by an AC current and the drain held by its DC source. ``ft_ratio`` is the fT of the extracted cell over the fT of the same kit device instantiated bare in the same deck.
@@ -233,12 +310,12 @@ At tt_27 the PA follower reaches 100.5 GHz extracted against 106.0 GHz bare. The
 
 The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT from the AC crossing of each bare device with gm / (2 pi Cgg) from its operating point at the same bias, with Cgg the intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the PSP model, within 15%. The difference is 11.8% at tt_27, from the gate feeding the drain through Cdg. With that path included the two agree within 0.1%, which a second test holds to 1%. A factor of 2 in Cgg, pi in place of 2 pi, or a halved or doubled AC fT each fail.
 
-7.2 ring
+8.2 ring
 --------
 
-``ring_closed`` is 1 for all eleven substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells and cmim_5p4_ring) in the run named in section 7.3, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
+``ring_closed`` is 1 for all eighteen substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells, cmim_5p4_ring, the four mirrors, the two pairs and units_4x8) in the run named in Section 8.4, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
 
-7.3 prim_res and prim_cap
+8.3 prim_res and prim_cap
 -------------------------
 
 ``prim_res`` holds PLUS of each rppd cell at 0.1 V with MINUS and the ring at 0 V, and R is 0.1 V over the current (the r3_cmc model reads the same at 10 mV). ``prim_cap`` drives TOP of each array with 1 V at 10 MHz with BOT and the ring at 0 V, and C is the imaginary part of the current into BOT over 2 pi f, which leaves out the capacitance of TOP to the substrate. The post step ``tools/passives.py`` reads the drawn size that the generator wrote to ``build/mag/CELL/CELL.ports``, computes R_drawn or C_drawn from the kit's typical model values, and prints ``error_pct`` = 100 |X / X_drawn - 1| for each cell.
@@ -295,7 +372,63 @@ Both rows are met at all nine corners, res_error_pct at 11.17% and cap_error_pct
 
 The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (9999.22 ohm) and rppd_500 (500.34 ohm) and C_drawn of cmim_5p4_ring (5.4384 pF) are worked from the model values in the test and must match what the post step prints within 1%. A copy of ``tools/passives.py`` with the sheet term, the head term or the area term doubled must fail that match, and so must a doubled edge term on a 2 um unit, where the edge is 5% of C (on a 15 um unit it is 0.7%, under the 1% of the match). As a second simulation, the same file runs bare kit devices in ngspice at tt and 27 C (a straight rppd, one with two bends, a 0.5 um one with one bend and ps = 0.5 um, and one cap_cmim of 15 um), which agree with R_drawn and C_drawn within 0.01%.
 
-8 Faults
+8.4 prim_mirror
+---------------
+
+``prim_mirror`` feeds IN of each mirror with an ideal current, from vdd for the nmos and to ground for the pmos, with the rail at its supply and SUB at 0 V. OUT follows V(IN) through a unit-gain controlled source and an offset source of +0.3 V, then -0.3 V, so each operating point sets OUT against the V(IN) that it solves. The deck prints the input current and both output currents of each cell. The post step ``tools/matching.py mirror`` takes the ratio N from the drawn line of the ports file, computes Iout / (N Iin) - 1 for both sides and prints ``ratio_error_pct`` as the larger magnitude, with the side that gave it.
+
+The error of each cell falls as its input current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation. Each input current is therefore the highest that keeps OUT within 0.3 V beyond the rail at all nine corners: 14 uA/um for the nmos cells (56 and 28 uA), 11 uA/um for mirror_p1_l2 (88 uA) and 5 uA/um for mirror_p8_l4 (20 uA). V(IN) of the nmos cells then lies between 0.86 V (ff_m40) and 1.19 V (ss_85), which leaves a source that feeds IN from a 1.2 V rail almost no headroom at ss_85. With 10 uA/um, where V(IN) stays at or below 1.03 V, the worst nmos error was 3.12% at ff_85 in a ``signoff sim`` of the same deck, so the nmos mirrors meet the row only at this high Vgs. The DAC copies its reference with pmos mirrors, which meet it with more margin.
+
+The figures below come from ``.ci/run`` on a fresh clone of commit 775d3b4 (``build/signoff/primitives/spec/prim_mirror/*/post.log``). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Above at tt_27
+     - Below at tt_27
+     - ratio_error_pct, worst of nine corners
+     - Where
+   * - mirror_n1_l8
+     - +1.06%
+     - -1.84%
+     - 2.31
+     - ff_m40
+   * - mirror_n4_l8
+     - +1.04%
+     - -1.85%
+     - 2.40
+     - ff_85
+   * - mirror_p1_l2
+     - -0.99%
+     - +0.42%
+     - 1.39
+     - ff_85
+   * - mirror_p8_l4
+     - -0.71%
+     - +0.25%
+     - 1.12
+     - ff_85
+
+The row is met at all nine corners, at 2.40% against 3%. The worse side is below the input for every nmos cell and above it for every pmos cell at every corner.
+
+The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.012 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points. The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.38% predicted against 0.71%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, and a missing run log, a garbled or missing current, a zero input current and a missing or wrong drawn line, each of which must fail.
+
+8.5 prim_pair and prim_pair_p
+-----------------------------
+
+Both devices of the pair are diode-connected and each takes 20 uA (nmos) or 15 uA (pmos) from an ideal source, and ``offset_mv`` is 1000 (V(GA) - V(GB)). At these currents Id/gm of the extracted devices is 0.11 V, which is moderate inversion. signoff accepts one value a sample for a statistic, so ``prim_pair`` measures ccpair_n_l3 for the locked row and ``prim_pair_p`` measures ccpair_p_l1 for the project's row ``pair_offset_mv_p``, which holds it to the same limits.
+
+In the run above, the 30 samples at tt_27 gave a mean of -0.03 mV and a sigma of 1.17 mV for ccpair_n_l3 (mean plus and minus 3 sigma from -3.55 to +3.49 mV), and 0.09 mV and 0.92 mV for ccpair_p_l1 (-2.66 to +2.84 mV). Both rows are met against 5 mV.
+
+Pelgrom's law with the kit's mismatch parameters (A_vt of 3.9 mV um and A_beta of 0.5% um for the nmos, 2.2 mV um and 0.33% um for the pmos, from the kit's moslv mismatch library) gives sigma = sqrt(2) sqrt(A_vt^2 + (Id/gm A_beta)^2) / sqrt(W L). For W L = 24 um2 and 8 um2 that is 1.137 mV and 1.115 mV. ``tests/test_matching.py`` runs the same 30 seeds on the extracted cells and holds the sample sigma within 30% of it (1.173 mV, +3%, and 0.915 mV, -18%). A factor of 2 on either side fails the comparison. A 30-sample sigma has a standard error of about 13%, so the pmos figure lies 1.4 standard errors below its prediction.
+
+8.6 prim_units
+--------------
+
+S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, with SUB at 0 V. ``unit_ua`` is the current of the single unit on O1 in uA. At tt_27 the unit draws 5.05 uA with a Vdsat of 0.29 V against 0.6 V of Vsd. In the run above the 30 samples gave a mean of 5.054 uA and a sigma of 0.030 uA, a ``unit_sigma`` of 0.0059 against 0.02.
+
+9 Faults
 ========
 
 The faults are listed in the following table. Each patch in ``tests/faults/`` starts with lines that say it is a deliberate test bug, and each is built with ``make gds netlist``.
@@ -314,15 +447,19 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_broken
      - the right side of every ring left out
      - spec:ring_closed
-     - caught, closed = 0 at tt_27, on cmim_5p4_ring and the rppd cells too
+     - caught, closed = 0 at tt_27 on each of the eighteen ringed cells
    * - ring_spacing_rppd
      - the left side of every rppd ring 0.1 um from the poly
      - drc
      - caught: Sal.e and M1.b on each of the four rppd cells
+   * - ring_spacing_fingers
+     - the left side of every finger-row ring 0.1 um from the row
+     - drc
+     - caught: M1.b on each of the four mirrors, the two pairs and units_4x8, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on units_4x8
 
 The ring of a MIM array has no spacing fault. No rule of the kit's deck relates the ring's Activ and Metal1 to the Metal5 and TopMetal1 of the array, so a ring cut close to the array is still legal and no such entry could be caught. The broken ring is caught on cmim_5p4_ring, where the fault run's ring bench prints ``closed = 0`` with each MIM unit that lies in no closed ring.
 
-9 Open items
-============
+10 Open items
+=============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing the rows of the mirror, pair and unit-source array stay open for the issue that builds them, with every PA and DAC row and the views not built yet. Every cell is extracted with capacitance only, so the figures above hold no wire resistance.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with capacitance only, so the figures above hold no wire resistance. The unit-source array has one configured size, units_4x8, and the matching rows are judged at tt_27 only, as the locked rows state.
