@@ -13,15 +13,7 @@ namespace eval jasrf::ccpair {}
 # and B for the other. Both take as many letters, on one centroid.
 
 proc jasrf::ccpair::spec {} {
-    return {
-        type        {choice {nmos pmos}}
-        wf          {0.5 10.0 0.005 um}
-        l           {0.13 20.0 0.005 um}
-        dummies     {1 2 1 {}}
-        ring_width  {0.3 5.0 0.005 um}
-        ring_gap    {0.5 10.0 0.005 um}
-        ring_pitch  {0.36 5.0 0.005 um}
-    }
+    return [jasrf::fingers::spec]
 }
 
 proc jasrf::ccpair::defaults {} {
@@ -29,17 +21,8 @@ proc jasrf::ccpair::defaults {} {
             ring_pitch 0.36}
 }
 
-# The pattern is checked apart from the numbers, by its letters.
 proc jasrf::ccpair::check {params} {
-    if {[catch {dict size $params}]} {
-        error "jasrf::ccpair: the parameters are not a dict of key and value pairs"
-    }
-    if {![dict exists $params pattern]} {
-        error "jasrf::ccpair: key pattern is missing ([pattern_range])"
-    }
-    letters [dict get $params pattern]
-    jasrf::check_dict ccpair [spec] [dict remove $params pattern]
-    return $params
+    return [jasrf::fingers::check ccpair [spec] $params [pattern_range] jasrf::ccpair::letters]
 }
 
 proc jasrf::ccpair::pattern_range {} {
@@ -198,14 +181,9 @@ proc jasrf::ccpair::draw {params} {
     set outline [list [expr {-$enclose}] $s0 \
         [expr {[jasrf::fingers::column_x 0 $count $l] + [jasrf::rule Cnt.a] + $enclose}] \
         [lindex [dict get $levels DB] 1]]
-    set rings [jasrf::fingers::rings $type $outline $ring_gap $ring_width $ring_pitch $top]
-    # ntap ring to S by a Metal2 tab
-    if {$type eq "pmos"} {
-        lassign [dict get $rings well] wx0 wy0 wx1 wy1
-        set middle [jasrf::snap [expr {($left + $right) / 2.0}]]
-        jasrf::rect m2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] $s0
-        jasrf::via_stack 1 2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] [expr {$wy0 + $ring_width}]
-    }
+    set middle [jasrf::snap [expr {($left + $right) / 2.0}]]
+    set tie [expr {$type eq "pmos" ? [list $middle $s0] : ""}]
+    set rings [jasrf::fingers::rings $type $outline $ring_gap $ring_width $ring_pitch $top $tie]
     lassign [dict get $rings sub] rx0 ry0 rx1 ry1
     dict set ports SUB [jasrf::port SUB 6 m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]

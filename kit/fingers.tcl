@@ -75,6 +75,36 @@ proc jasrf::fingers::bottom_bus {y} {
 }
 
 # ----------------------------------------------------------------------------
+# Dicts with a pattern
+# ----------------------------------------------------------------------------
+# The keys of a mirror or a pair. Its pattern is checked by the generator's
+# own procedure, the other keys against the spec.
+
+proc jasrf::fingers::spec {} {
+    return {
+        type        {choice {nmos pmos}}
+        wf          {0.5 10.0 0.005 um}
+        l           {0.13 20.0 0.005 um}
+        dummies     {1 2 1 {}}
+        ring_width  {0.3 5.0 0.005 um}
+        ring_gap    {0.5 10.0 0.005 um}
+        ring_pitch  {0.36 5.0 0.005 um}
+    }
+}
+
+proc jasrf::fingers::check {generator spec params range checker} {
+    if {[catch {dict size $params}]} {
+        error "jasrf::$generator: the parameters are not a dict of key and value pairs"
+    }
+    if {![dict exists $params pattern]} {
+        error "jasrf::$generator: key pattern is missing ($range)"
+    }
+    $checker [dict get $params pattern]
+    jasrf::check_dict $generator $spec [dict remove $params pattern]
+    return $params
+}
+
+# ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
 # Contacts, Metal1, Via1 and Metal2 over one diffusion column whose left
@@ -213,10 +243,11 @@ proc jasrf::fingers::stub {x0 bus1 bus3} {
 # Rings
 # ----------------------------------------------------------------------------
 # Around the outline of an nmos: a ptap ring. Around a pmos: an ntap ring in
-# the NWell, then a ptap ring outside the NWell. Returns the outer box and
-# the two rings' boxes.
+# the NWell, then a ptap ring outside the NWell. A tie, given as the centre x
+# and the lower edge y of a Metal2 rail, joins the ntap ring to that rail by
+# a Metal2 tab. Returns the outer box and the rings' boxes.
 
-proc jasrf::fingers::rings {type outline gap width pitch prefix} {
+proc jasrf::fingers::rings {type outline gap width pitch prefix {tie {}}} {
     lassign $outline x0 y0 x1 y1
     set inner [list [expr {$x0 - $gap}] [expr {$y0 - $gap}] [expr {$x1 + $gap}] [expr {$y1 + $gap}]]
     if {$type eq "nmos"} {
@@ -231,6 +262,11 @@ proc jasrf::fingers::rings {type outline gap width pitch prefix} {
     set nx1 [expr {$wx1 + $enclose}]
     set ny1 [expr {$wy1 + $enclose}]
     jasrf::rect nwell $nx0 $ny0 $nx1 $ny1
+    if {$tie ne ""} {
+        lassign $tie middle rail
+        jasrf::rect m2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] $rail
+        jasrf::via_stack 1 2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] [expr {$wy0 + $width}]
+    }
     set box [jasrf::guardring::ring ptap [expr {$nx0 - $gap}] [expr {$ny0 - $gap}] \
         [expr {$nx1 + $gap}] [expr {$ny1 + $gap}] $width $pitch ${prefix}_rs]
     return [dict create outer $box sub $box well $well]

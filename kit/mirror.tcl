@@ -13,15 +13,7 @@ namespace eval jasrf::mirror {}
 # and O for the output. The ratio is the count of O over the count of I.
 
 proc jasrf::mirror::spec {} {
-    return {
-        type        {choice {nmos pmos}}
-        wf          {0.5 10.0 0.005 um}
-        l           {0.13 20.0 0.005 um}
-        dummies     {1 2 1 {}}
-        ring_width  {0.3 5.0 0.005 um}
-        ring_gap    {0.5 10.0 0.005 um}
-        ring_pitch  {0.36 5.0 0.005 um}
-    }
+    return [jasrf::fingers::spec]
 }
 
 proc jasrf::mirror::defaults {} {
@@ -29,17 +21,8 @@ proc jasrf::mirror::defaults {} {
             ring_pitch 0.36}
 }
 
-# The pattern is checked apart from the numbers, by ratio.
 proc jasrf::mirror::check {params} {
-    if {[catch {dict size $params}]} {
-        error "jasrf::mirror: the parameters are not a dict of key and value pairs"
-    }
-    if {![dict exists $params pattern]} {
-        error "jasrf::mirror: key pattern is missing ([pattern_range])"
-    }
-    ratio [dict get $params pattern]
-    jasrf::check_dict mirror [spec] [dict remove $params pattern]
-    return $params
+    return [jasrf::fingers::check mirror [spec] $params [pattern_range] jasrf::mirror::ratio]
 }
 
 proc jasrf::mirror::pattern_range {} {
@@ -145,13 +128,9 @@ proc jasrf::mirror::draw {params} {
 
     # rings
     set outline [list $left $r0 $right $o1]
-    set rings [jasrf::fingers::rings $type $outline $ring_gap $ring_width $ring_pitch $top]
-    if {$type eq "pmos"} {
-        lassign [dict get $rings well] wx0 wy0 wx1 wy1
-        set middle [jasrf::snap [expr {($left + $right) / 2.0}]]
-        jasrf::rect m2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] $r0
-        jasrf::via_stack 1 2 [expr {$middle - 0.3}] $wy0 [expr {$middle + 0.3}] [expr {$wy0 + $ring_width}]
-    }
+    set middle [jasrf::snap [expr {($left + $right) / 2.0}]]
+    set tie [expr {$type eq "pmos" ? [list $middle $r0] : ""}]
+    set rings [jasrf::fingers::rings $type $outline $ring_gap $ring_width $ring_pitch $top $tie]
     lassign [dict get $rings sub] rx0 ry0 rx1 ry1
     dict set ports SUB [jasrf::port SUB 4 m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]

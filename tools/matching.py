@@ -14,6 +14,7 @@ import re
 import statistics
 import sys
 
+import passives
 from passives import NUMBER
 
 RAW = ("iin", "iout_above", "iout_below")
@@ -50,26 +51,10 @@ def worse(error_above, error_below):
 
 def read_drawn(path):
     """The drawn line of a mirror's ports file: type nmos or pmos, numbers else."""
-    if not os.path.isfile(path):
-        raise MatchingError(f"no ports file {path}; build the cell first")
-    with open(path, errors="replace") as stream:
-        lines = [line.split() for line in stream if line.startswith("drawn ")]
-    if len(lines) != 1:
-        raise MatchingError(f"{path} holds {len(lines)} drawn lines, not 1")
-    words = lines[0][1:]
-    if len(words) % 2:
-        raise MatchingError(f"{path}: drawn line is not key and value pairs")
-    sizes = {}
-    for key, value in zip(words[::2], words[1::2]):
-        if key == "type":
-            if value not in ("nmos", "pmos"):
-                raise MatchingError(f"{path}: drawn type is '{value}', not nmos or pmos")
-            sizes[key] = value
-        elif re.fullmatch(NUMBER, value):
-            sizes[key] = float(value)
-        else:
-            raise MatchingError(f"{path}: drawn {key} is '{value}', not a number")
-    return sizes
+    try:
+        return passives.read_drawn(path, {"type": ("nmos", "pmos")})
+    except passives.PassiveError as error:
+        raise MatchingError(str(error)) from None
 
 
 def drawn_ratio(path):

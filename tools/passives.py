@@ -67,8 +67,10 @@ def error_pct(measured, drawn):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_drawn(path):
-    """The drawn line of a generator's ports file, as a dict of numbers."""
+def read_drawn(path, choices=None):
+    """The drawn line of a generator's ports file, as a dict of numbers, and
+    of words for the keys whose allowed words choices names."""
+    choices = choices or {}
     if not os.path.isfile(path):
         raise PassiveError(f"no ports file {path}; build the cell first")
     with open(path, errors="replace") as stream:
@@ -80,9 +82,14 @@ def read_drawn(path):
         raise PassiveError(f"{path}: drawn line is not key and value pairs")
     sizes = {}
     for key, value in zip(words[::2], words[1::2]):
-        if not re.fullmatch(NUMBER, value):
+        if key in choices:
+            if value not in choices[key]:
+                raise PassiveError(f"{path}: drawn {key} is '{value}', not {' or '.join(choices[key])}")
+            sizes[key] = value
+        elif re.fullmatch(NUMBER, value):
+            sizes[key] = float(value)
+        else:
             raise PassiveError(f"{path}: drawn {key} is '{value}', not a number")
-        sizes[key] = float(value)
     return sizes
 
 
