@@ -308,10 +308,8 @@ proc jasrf::unitarray::draw {params} {
 
     # rings and well tie
     set outline [list $gx0 $r0 $far [expr {$upper + $g1}]]
-    set rings [jasrf::fingers::rings pmos $outline $ring_gap $ring_width $ring_pitch $top]
-    lassign [dict get $rings well] wx0 wy0 wx1 wy1
-    jasrf::rect m2 $s0 $wy0 $s1 $r0
-    jasrf::via_stack 1 2 $s0 $wy0 $s1 [expr {$wy0 + $ring_width}]
+    set tie [list [expr {($s0 + $s1) / 2.0}] $r0]
+    set rings [jasrf::fingers::rings pmos $outline $ring_gap $ring_width $ring_pitch $top $tie]
     lassign [dict get $rings sub] rx0 ry0 rx1 ry1
     dict set ports SUB [jasrf::port SUB 8 m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
