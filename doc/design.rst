@@ -270,6 +270,8 @@ The key ``order`` gives one string a row, top row first, with one character a un
 
 Groups 2, 4, 8 and 16 are point-symmetric about the array centre, so their centroid offset is 0. Group 1 has one unit and lies next to the centre, 2.38 um and 2.95 um from it (half a unit pitch and half a row pitch), and the spare takes the place opposite. units_4x8 has units of 2 um by 2 um (two fingers of 1 um), 29 dummy units and a 19.1 KB GDS. The extracted netlist holds 120 fingers, with 2, 4, 8, 16 and 32 on O1 to O16 and 58 shorted dummies on S.
 
+A second size, units_2x16, has the same unit in two rows of 16 with the order ``5453545125453545 54535452d5453545``. It is point-symmetric in the same way, with group 1 and the spare on the two places next to the centre, and has 41 dummy units and an 18.4 KB GDS.
+
 7 Ring check
 ============
 
@@ -313,7 +315,7 @@ The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT fr
 8.2 ring
 --------
 
-``ring_closed`` is 1 for all eighteen substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells, cmim_5p4_ring, the four mirrors, the two pairs and units_4x8) in the run named in Section 8.4, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
+``ring_closed`` is 1 for all nineteen substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells, cmim_5p4_ring, the four mirrors, the two pairs and the two unit-source arrays) in the run named in Section 8.4, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
 
 8.3 prim_res and prim_cap
 -------------------------
@@ -428,6 +430,8 @@ Pelgrom's law with the kit's mismatch parameters (A_vt of 3.9 mV um and A_beta o
 
 S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, with SUB at 0 V. ``unit_ua`` is the current of the single unit on O1 in uA. At tt_27 the unit draws 5.05 uA with a Vdsat of 0.29 V against 0.6 V of Vsd. In the run above the 30 samples gave a mean of 5.054 uA and a sigma of 0.030 uA, a ``unit_sigma`` of 0.0059 against 0.02.
 
+``prim_units_2x16`` is the same deck on units_2x16, for the project's row ``unit_sigma_2x16`` with the same limit, since a sample prints one value. In a ``signoff run signoff/primitives.toml`` of the working tree after commit a7d9cec, with units_2x16 added, its 30 samples gave a mean of 5.049 uA and a sigma/mean of 0.0081. The two arrays draw their samples in different device orders, and the two figures lie 16% below and above their mean, within the spread of 30-sample estimates.
+
 9 Faults
 ========
 
@@ -447,7 +451,7 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_broken
      - the right side of every ring left out
      - spec:ring_closed
-     - caught, closed = 0 at tt_27 on each of the eighteen ringed cells
+     - caught, closed = 0 at tt_27 on each of the nineteen ringed cells
    * - ring_spacing_rppd
      - the left side of every rppd ring 0.1 um from the poly
      - drc
@@ -455,11 +459,11 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_spacing_fingers
      - the left side of every finger-row ring 0.1 um from the row
      - drc
-     - caught: M1.b on each of the four mirrors, the two pairs and units_4x8, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on units_4x8
+     - caught: M1.b on each of the four mirrors, the two pairs and the two unit-source arrays, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on the arrays
 
 The ring of a MIM array has no spacing fault. No rule of the kit's deck relates the ring's Activ and Metal1 to the Metal5 and TopMetal1 of the array, so a ring cut close to the array is still legal and no such entry could be caught. The broken ring is caught on cmim_5p4_ring, where the fault run's ring bench prints ``closed = 0`` with each MIM unit that lies in no closed ring.
 
 10 Open items
 =============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with capacitance only, so the figures above hold no wire resistance. The unit-source array has one configured size, units_4x8, and the matching rows are judged at tt_27 only, as the locked rows state.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with capacitance only, so the figures above hold no wire resistance. The matching rows are judged at tt_27 only, as the locked rows state.

@@ -58,9 +58,9 @@ The primitives of this release are listed in the following table.
 | cmimarray | cmim_1p0, cmim_27p5 (C_b), cmim_5p4_ring (C_dec, with ring) | TOP BOT, or TOP BOT VSS |
 | mirror | mirror_n1_l8, mirror_n4_l8 (nmos), mirror_p1_l2, mirror_p8_l4 (pmos) | IN OUT VSS SUB, or IN OUT VDD SUB |
 | ccpair | ccpair_n_l3 (nmos), ccpair_p_l1 (pmos) | DA GA DB GB S SUB |
-| unitarray | units_4x8 (31 pmos unit sources of the DAC) | G S O1 O2 O4 O8 O16 SUB |
+| unitarray | units_4x8, units_2x16 (31 pmos unit sources of the DAC) | G S O1 O2 O4 O8 O16 SUB |
 
-The mirror, the pair and the unit-source array are drawn from one finger row (`kit/fingers.tcl`), with dummy fingers at both ends of each row and a ptap ring (SUB) around the nmos, or an ntap ring tied to the sources inside an outer ptap ring around the pmos. The unit-source array prints its group order and each group's centroid offset in `build/log/units_4x8.magic.log`.
+The mirror, the pair and the unit-source array are drawn from one finger row (`kit/fingers.tcl`), with dummy fingers at both ends of each row and a ptap ring (SUB) around the nmos, or an ntap ring tied to the sources inside an outer ptap ring around the pmos. The unit-source array prints its group order and each group's centroid offset in `build/log/CELL.magic.log`.
 
 Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All cells are extracted with capacitance only (signoff's default `parasitics = "c"`).
 
