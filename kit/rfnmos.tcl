@@ -2,7 +2,7 @@
 # rfnmos.tcl              multi-finger RF nmos with its substrate ring
 # ============================================================================
 
-source [file join [file dirname [info script]] guardring.tcl]
+source [file join [file dirname [info script]] fingers.tcl]
 
 namespace eval jasrf::rfnmos {}
 
@@ -62,19 +62,19 @@ proc jasrf::rfnmos::pair {name p} {
             }
         }
         foreach y [list [expr {$wf + [jasrf::rule Gat.c]}] [expr {-[poly_reach]}]] {
-            jasrf::rect poly 0 $y [expr {2 * $half}] [expr {$y + [poly_bar]}]
+            jasrf::rect poly 0 $y [expr {2 * $half}] [expr {$y + [jasrf::fingers::pad]}]
         }
-        foreach y [list [expr {$wf + [bus_gap]}] [expr {-[bus_gap] - $gate_bus}]] {
+        foreach y [list [expr {$wf + [jasrf::fingers::bus_gap]}] [expr {-[jasrf::fingers::bus_gap] - $gate_bus}]] {
             jasrf::rect m1 0 $y [expr {2 * $half}] [expr {$y + $gate_bus}]
         }
 
         # Metal2 columns
         set top [expr {$wf + [bar_gap $gate_bus]}]
         set bottom [expr {-[bar_gap $gate_bus]}]
-        jasrf::rect m2 [expr {$cut / 2.0 - [column_half]}] $bottom \
-            [expr {$cut / 2.0 + [column_half]}] [expr {$wf - [column_end]}]
-        jasrf::rect m2 [expr {$half + $cut / 2.0 - [column_half]}] [column_end] \
-            [expr {$half + $cut / 2.0 + [column_half]}] $top
+        jasrf::rect m2 [expr {$cut / 2.0 - [jasrf::fingers::half]}] $bottom \
+            [expr {$cut / 2.0 + [jasrf::fingers::half]}] [expr {$wf - [jasrf::fingers::column_end]}]
+        jasrf::rect m2 [expr {$half + $cut / 2.0 - [jasrf::fingers::half]}] [jasrf::fingers::column_end] \
+            [expr {$half + $cut / 2.0 + [jasrf::fingers::half]}] $top
     }
     return [expr {2 * $half}]
 }
@@ -84,8 +84,8 @@ proc jasrf::rfnmos::column {x wf} {
     set cut [jasrf::rule Cnt.a]
     set enclose [jasrf::rule Cnt.c]
     set centre [expr {$x + $cut / 2.0}]
-    set half [column_half]
-    set end [column_end]
+    set half [jasrf::fingers::half]
+    set end [jasrf::fingers::column_end]
     jasrf::rect ndc $x $enclose [expr {$x + $cut}] [expr {$wf - $enclose}]
     jasrf::rect m1 [expr {$centre - $half}] $end [expr {$centre + $half}] [expr {$wf - $end}]
     set via [expr {[jasrf::rule V1.a] / 2.0 + [jasrf::via_border]}]
@@ -96,37 +96,16 @@ proc jasrf::rfnmos::column {x wf} {
 # ----------------------------------------------------------------------------
 # Dimensions derived from the rules
 # ----------------------------------------------------------------------------
-
-# Metal column half width: a Via1 cut with more than V1.c on either side
-proc jasrf::rfnmos::column_half {} {
-    return 0.13
-}
-
-# Metal1 column end from the Activ edge: Cnt.c less the M1.c1 endcap
-proc jasrf::rfnmos::column_end {} {
-    return [expr {[jasrf::rule Cnt.c] - [jasrf::rule M1.c1]}]
-}
-
-# Poly bar beside the Activ: a contact with Cnt.d of poly above and below
-proc jasrf::rfnmos::poly_bar {} {
-    return [expr {[jasrf::rule Cnt.a] + 2 * [jasrf::rule Cnt.d]}]
-}
+# Column, poly bar and gate bus sizes are those of the finger rows.
 
 proc jasrf::rfnmos::poly_reach {} {
-    return [expr {[jasrf::rule Gat.c] + [poly_bar]}]
-}
-
-# Gate bus from the Activ edge: the poly contact less the M1.c1 endcap, and
-# at least M1.e from the end of the Metal1 columns.
-proc jasrf::rfnmos::bus_gap {} {
-    set gap [expr {[jasrf::rule Gat.c] + [jasrf::rule Cnt.d] - [jasrf::rule M1.c1]}]
-    return [expr {max($gap, [column_end] * -1 + [jasrf::rule M1.e])}]
+    return [expr {[jasrf::rule Gat.c] + [jasrf::fingers::pad]}]
 }
 
 # Drain and source bars sit 0.3 um beyond the gate bus, so that they do not
 # overlap it and add gate to drain capacitance.
 proc jasrf::rfnmos::bar_gap {gate_bus} {
-    return [expr {[bus_gap] + $gate_bus + 0.3}]
+    return [expr {[jasrf::fingers::bus_gap] + $gate_bus + 0.3}]
 }
 
 # ----------------------------------------------------------------------------
@@ -139,7 +118,7 @@ proc jasrf::rfnmos::draw {params} {
     set top [magic::cellname list self]
     set cut [jasrf::rule Cnt.a]
     set enclose [jasrf::rule Cnt.c]
-    set half [column_half]
+    set half [jasrf::fingers::half]
 
     # finger pairs
     set pitch [pair ${top}_fp $params]
@@ -153,7 +132,7 @@ proc jasrf::rfnmos::draw {params} {
     column $right $wf
     set centre [expr {$right + $cut / 2.0}]
     set bottom [expr {-[bar_gap $gate_bus]}]
-    jasrf::rect m2 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$wf - [column_end]}]
+    jasrf::rect m2 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$wf - [jasrf::fingers::column_end]}]
 
     # gate buses joined by side straps
     set strap_gap [jasrf::rule M1.e]
@@ -161,8 +140,8 @@ proc jasrf::rfnmos::draw {params} {
     set xl0 [expr {$xl1 - $gate_bus}]
     set xr0 [expr {$centre + $half + $strap_gap}]
     set xr1 [expr {$xr0 + $gate_bus}]
-    set yb0 [expr {-[bus_gap] - $gate_bus}]
-    set yt1 [expr {$wf + [bus_gap] + $gate_bus}]
+    set yb0 [expr {-[jasrf::fingers::bus_gap] - $gate_bus}]
+    set yt1 [expr {$wf + [jasrf::fingers::bus_gap] + $gate_bus}]
     jasrf::rect m1 $xl0 $yb0 $xr1 [expr {$yb0 + $gate_bus}]
     jasrf::rect m1 $xl0 [expr {$yt1 - $gate_bus}] $xr1 $yt1
     jasrf::rect m1 $xl0 $yb0 $xl1 $yt1
