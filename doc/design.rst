@@ -430,7 +430,7 @@ Pelgrom's law with the kit's mismatch parameters (A_vt of 3.9 mV um and A_beta o
 
 S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, with SUB at 0 V. ``unit_ua`` is the current of the single unit on O1 in uA. At tt_27 the unit draws 5.05 uA with a Vdsat of 0.29 V against 0.6 V of Vsd. In the run above the 30 samples gave a mean of 5.054 uA and a sigma of 0.030 uA, a ``unit_sigma`` of 0.0059 against 0.02.
 
-``prim_units_2x16`` is the same deck on units_2x16, for the project's row ``unit_sigma_2x16`` with the same limit, since a sample prints one value. In a ``signoff run signoff/primitives.toml`` of the working tree after commit a7d9cec, with units_2x16 added, its 30 samples gave a mean of 5.049 uA and a sigma/mean of 0.0081. The two arrays draw their samples in different device orders, and the two figures lie 16% below and above their mean, within the spread of 30-sample estimates.
+``prim_units_2x16`` is the same deck on units_2x16, for the project's row ``unit_sigma_2x16`` with the same limit, since a sample prints one value. In ``.ci/run`` on a fresh clone of commit e5933b8, its 30 samples gave a mean of 5.049 uA and a sigma/mean of 0.0081. The two arrays draw their samples in different device orders, and the two figures lie 16% below and above their mean, within the spread of 30-sample estimates.
 
 9 Faults
 ========

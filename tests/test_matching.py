@@ -427,6 +427,7 @@ def test_agrees_at_the_edges():
     ("prim_pair", "ccpair_n_l3", "offset_mv", -5.0, 5.0),
     ("prim_pair_p", "ccpair_p_l1", "offset_mv", -5.0, 5.0),
     ("prim_units", "units_4x8", "unit_ua", 4.0, 6.0),
+    ("prim_units_2x16", "units_2x16", "unit_ua", 4.0, 6.0),
 ])
 def test_sample_bench_prints_one_figure(tmp_path, bench, cell, name, low, high):
     log = ngspice(tmp_path, bench_deck(bench, [cell], section="mos_tt_mismatch", seed=1))
