@@ -56,8 +56,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # ----------------------------------------------------------------------------
 # Extraction through signoff
 # ----------------------------------------------------------------------------
+# The configuration sets parasitics = "rc", so a change to it extracts again.
 
-build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/primitives.toml
 	signoff extract signoff/primitives.toml $*
 
 # ----------------------------------------------------------------------------

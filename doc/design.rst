@@ -282,12 +282,21 @@ The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cas
 8 Benches and figures
 =====================
 
+Every bench simulates the netlists that ``signoff`` extracts with ``parasitics = "rc"``, which ``signoff/primitives.toml`` sets in its library table, so each of the 22 cells and any cell added to the list is extracted with wire resistance. signoff's traps name diodes, varactors and cells without MOS as places where Magic's resistance extraction can fail. None of the cells needed "c": with "rc" on all 22, ``signoff run`` passed drc, lvs, pex, lef, spec and faults, the rppd, cmim and guard-ring cells included. What Magic writes is the following.
+
+- Each net comes in pieces named ``NET__*``, joined by resistors. The follower rfnmos_w5_nf60 holds 328 resistors, 71 on its drain net and 72 on its source net, and units_4x8 holds 1,053.
+- The gate net of each RF cell is one node, shared by all fingers, behind a single resistor from the port (0.76 ohm in the follower). The poly of the gates and bars is not split, so the resistance of the gate fingers and bars, which sets fmax, is not in the netlist. fT, as the current gain is measured, does not depend on a resistor in series with the gate.
+- Each rppd carries ``postsim=1``, with which the kit's model leaves out its contact resistance (4.5 ohm um / w a head) and the extracted wiring takes its place, 5.0 ohm at each end of rppd_500.
+- Magic also writes a 1e15 ohm resistor from each floating node to ground (``Rfloat``), and a 1 mohm one from the untied substrate node of a MIM array without a ring, in both forms.
+
+``tests/test_build.py`` fails when the extracted netlist of one of the four RF cells has no resistor on its drain, gate or source net, when the follower has fewer than 60 on its drain or source net, or when any configured cell has no resistor on its ports at all. The Rfloat resistor is not counted, since it touches no port. Its cases in ``tests/cases/extracted/`` are an RC netlist, which passes, and three that must fail: the same cell with capacitance only, one whose gate net has no resistor, and garbled or missing netlists.
+
 8.1 prim_rf
 -----------
 
 Every device is biased at Vds = 1.2 V and Vgs = 0.95 V, which gives 0.21 to 0.23 mA/um at tt_27 (3.4 mA in 16 um, 23 mA in 100 um and 70 mA in 300 um), about 90% of the way up the fT curve. fT is the frequency where the short-circuit current gain crosses 1, with the gate fed by an AC current and the drain held by its DC source. ``ft_ratio`` is the fT of the extracted cell over the fT of the same kit device instantiated bare in the same deck.
 
-The figures below come from ``signoff run signoff/primitives.toml`` of this landing, in ``build/signoff/primitives/spec/values.csv``. They are given in the following table as the least over the four cells at each corner and for each cell over the nine corners.
+The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_rf/*/run.log``), on the RC netlists. They are given in the following table for each cell as the least over the nine corners, with the figure of the capacitance-only netlists that the previous landing measured.
 
 .. list-table::
    :header-rows: 1
@@ -295,22 +304,34 @@ The figures below come from ``signoff run signoff/primitives.toml`` of this land
    * - Cell
      - ft_ratio, least of nine corners
      - Where
+     - At tt_27
+     - With capacitance only
    * - rfnmos_w2_nf8
-     - 0.837
+     - 0.828
      - ss_85
+     - 0.838
+     - 0.837 (ss_85)
    * - rfnmos_w5_nf20
-     - 0.933
+     - 0.915
      - ss_85
+     - 0.921
+     - 0.933 (ss_85)
    * - rfnmos_w5_nf60
-     - 0.935
-     - ss_85
+     - 0.908
+     - ss_m40
+     - 0.911
+     - 0.935 (ss_85)
    * - rfnmos_iso_w5_nf60
-     - 0.935
-     - ss_85
+     - 0.909
+     - ss_m40
+     - 0.912
+     - 0.935 (ss_85)
 
-At tt_27 the PA follower reaches 100.5 GHz extracted against 106.0 GHz bare. The small cell loses most, since its wiring is a larger part of its gate capacitance.
+The row is met at all nine corners, at 0.828 against 0.75. At tt_27 the PA follower reaches 96.6 GHz extracted against 106.0 GHz bare (100.5 GHz with capacitance only), and draws 66.7 mA against 70.0 mA, because the source wiring (0.17 ohm from the port to the mean finger) takes part of the fixed Vgs. Against the capacitance-only figures, the resistance costs the 5 um cells 2 to 3% of fT and the small cell 1%. The small cell still loses most in all, since its wiring capacitance is a larger part of its gate capacitance.
 
 The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT from the AC crossing of each bare device with gm / (2 pi Cgg) from its operating point at the same bias, with Cgg the intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the PSP model, within 15%. The difference is 11.8% at tt_27, from the gate feeding the drain through Cdg. With that path included the two agree within 0.1%, which a second test holds to 1%. A factor of 2 in Cgg, pi in place of 2 pi, or a halved or doubled AC fT each fail.
+
+The same file runs the deck on the RC netlists of the four cells, as ``make pex`` writes them, and first checks that each holds wire resistors on its drain, gate or source net. It sums gm, Cgg and Cdg over the fingers of each cell from the operating point, adds the extracted capacitance from the gate net to all other nets to Cgg and the part to the drain net to Cdg, and holds the AC crossing of the cell within 3% of gm / (2 pi sqrt(Cgg^2 - Cdg^2)). The crossing lay 0.8% below it for rfnmos_w2_nf8 and 2.3% below it for the follower, where the source and drain wiring (gm Rs of 0.04) lowers fT. The textbook term Cgd (Rs + Rd) overshoots to 1.7% above, so it is not used. Leaving out the wiring capacitance, which is 19% of the gate capacitance of the small cell and 8% of the follower's, fails for every cell, and so do a doubled Cgg, a halved gm and a doubled fT.
 
 8.2 ring
 --------
@@ -324,7 +345,7 @@ The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT fr
 
 R_drawn follows the rppd subcircuit and its r3_cmc model: 260 ohm per square on w + 12 nm (6 nm from the subcircuit and 6 nm from the model's xw), 35e-6 ohm m / w for each head, and 2 / 1.85 (w + 6 nm) + ps of length for each bend. C_drawn follows cmim_core: 1.5 fF/um2 and 0.04 fF/um of edge.
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 2edfc4e under ``taskset -c 0,1`` (``build/signoff/primitives/spec/prim_res/*/post.log`` and the same for ``prim_cap``), with the extracted netlists of ``parasitics = "c"``. A run of ``make -j8 test`` on the same tree gave the same values. They are given in the following table for each cell as the largest error over the nine corners.
+The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_res/*/post.log`` and the same for ``prim_cap``), on the RC netlists. They are given in the following table for each cell as the largest error over the nine corners.
 
 .. list-table::
    :header-rows: 1
@@ -335,24 +356,24 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 2edfc4e under
      - error_pct, worst of nine corners
      - Where
    * - rppd_500
+     - 501.40 ohm
      - 500.34 ohm
-     - 500.34 ohm
-     - 8.89
+     - 9.20
      - ss_85
    * - rppd_2k0
+     - 2000.51 ohm
      - 1999.45 ohm
-     - 1999.45 ohm
-     - 10.65
+     - 10.72
      - ss_85
    * - rppd_10k
+     - 10000.3 ohm
      - 9999.22 ohm
-     - 9999.22 ohm
-     - 11.12
+     - 11.13
      - ss_85
    * - rppd_20k
+     - 20000.2 ohm
      - 19999.1 ohm
-     - 19999.1 ohm
-     - 11.17
+     - 11.18
      - ss_85
    * - cmim_1p0
      - 1.0123 pF
@@ -370,7 +391,7 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 2edfc4e under
      - 10.42
      - ss_85
 
-Both rows are met at all nine corners, res_error_pct at 11.17% and cap_error_pct at 10.49% against 15%. The spread is that of the kit's corners: res_wcs raises the sheet resistance by 10% and 85 C adds 1.1% more, while the heads, whose temperature coefficient is negative, pull the short rppd_500 back to 8.9%. cap_wcs raises the area capacitance by 10%. At tt_27 the resistors match their drawn value to 0.0003%, because a netlist of ``parasitics = "c"`` holds no wire resistance and the bends carry the PCell's values. The arrays read 0.47 to 0.55% above, which is the TopMetal1 to Metal5 coupling of the extracted wiring (26 fF in cmim_5p4_ring).
+Both rows are met at all nine corners, res_error_pct at 11.18% and cap_error_pct at 10.49% against 15%. The spread is that of the kit's corners: res_wcs raises the sheet resistance by 10% and 85 C adds 1.1% more, while the heads, whose temperature coefficient is negative, pull the short rppd_500 back to 9.2%. cap_wcs raises the area capacitance by 10%. At tt_27 each resistor reads 1.06 ohm above its drawn value (0.21% of rppd_500, 0.005% of rppd_20k): with ``postsim=1`` the model leaves out 4.5 ohm of contact resistance at each head, and the extracted wiring puts back 5.03 ohm. With capacitance only the resistors matched their drawn value to 0.0003%. The arrays read 0.47 to 0.55% above, which is the TopMetal1 to Metal5 coupling of the extracted wiring (26 fF in cmim_5p4_ring).
 
 The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (9999.22 ohm) and rppd_500 (500.34 ohm) and C_drawn of cmim_5p4_ring (5.4384 pF) are worked from the model values in the test and must match what the post step prints within 1%. A copy of ``tools/passives.py`` with the sheet term, the head term or the area term doubled must fail that match, and so must a doubled edge term on a 2 um unit, where the edge is 5% of C (on a 15 um unit it is 0.7%, under the 1% of the match). As a second simulation, the same file runs bare kit devices in ngspice at tt and 27 C (a straight rppd, one with two bends, a 0.5 um one with one bend and ps = 0.5 um, and one cap_cmim of 15 um), which agree with R_drawn and C_drawn within 0.01%.
 
@@ -381,7 +402,7 @@ The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (99
 
 The error of each cell falls as its input current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation. Each input current is therefore the highest that keeps OUT within 0.3 V beyond the rail at all nine corners: 14 uA/um for the nmos cells (56 and 28 uA), 11 uA/um for mirror_p1_l2 (88 uA) and 5 uA/um for mirror_p8_l4 (20 uA). V(IN) of the nmos cells then lies between 0.86 V (ff_m40) and 1.19 V (ss_85), which leaves a source that feeds IN from a 1.2 V rail almost no headroom at ss_85. With 10 uA/um, where V(IN) stays at or below 1.03 V, the worst nmos error was 3.12% at ff_85 in a ``signoff sim`` of the same deck, so the nmos mirrors meet the row only at this high Vgs. The DAC copies its reference with pmos mirrors, which meet it with more margin.
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 775d3b4 (``build/signoff/primitives/spec/prim_mirror/*/post.log``). They are given in the following table.
+The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -397,22 +418,22 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 775d3b4 (``bu
      - 2.31
      - ff_m40
    * - mirror_n4_l8
-     - +1.04%
-     - -1.85%
-     - 2.40
+     - +1.03%
+     - -1.87%
+     - 2.43
      - ff_85
    * - mirror_p1_l2
-     - -0.99%
-     - +0.42%
-     - 1.39
+     - -1.00%
+     - +0.41%
+     - 1.40
      - ff_85
    * - mirror_p8_l4
-     - -0.71%
-     - +0.25%
-     - 1.12
+     - -0.76%
+     - +0.20%
+     - 1.17
      - ff_85
 
-The row is met at all nine corners, at 2.40% against 3%. The worse side is below the input for every nmos cell and above it for every pmos cell at every corner.
+The row is met at all nine corners, at 2.43% against 3% (2.40% with capacitance only). The wire resistance moved each cell's worst figure by at most 0.05 percentage points. The worse side is below the input for every nmos cell and above it for every pmos cell at every corner.
 
 The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.012 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points. The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.38% predicted against 0.71%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, and a missing run log, a garbled or missing current, a zero input current and a missing or wrong drawn line, each of which must fail.
 
@@ -421,16 +442,16 @@ The hand calculation in ``tests/test_matching.py`` takes the output current of m
 
 Both devices of the pair are diode-connected and each takes 20 uA (nmos) or 15 uA (pmos) from an ideal source, and ``offset_mv`` is 1000 (V(GA) - V(GB)). At these currents Id/gm of the extracted devices is 0.11 V, which is moderate inversion. signoff accepts one value a sample for a statistic, so ``prim_pair`` measures ccpair_n_l3 for the locked row and ``prim_pair_p`` measures ccpair_p_l1 for the project's row ``pair_offset_mv_p``, which holds it to the same limits.
 
-In the run above, the 30 samples at tt_27 gave a mean of -0.03 mV and a sigma of 1.17 mV for ccpair_n_l3 (mean plus and minus 3 sigma from -3.55 to +3.49 mV), and 0.09 mV and 0.92 mV for ccpair_p_l1 (-2.66 to +2.84 mV). Both rows are met against 5 mV.
+In the run above, the 30 samples at tt_27 gave a mean of -0.04 mV and a sigma of 1.17 mV for ccpair_n_l3 (mean plus and minus 3 sigma from -3.55 to +3.48 mV), and 0.10 mV and 0.92 mV for ccpair_p_l1 (-2.65 to +2.85 mV). Both rows are met against 5 mV.
 
 Pelgrom's law with the kit's mismatch parameters (A_vt of 3.9 mV um and A_beta of 0.5% um for the nmos, 2.2 mV um and 0.33% um for the pmos, from the kit's moslv mismatch library) gives sigma = sqrt(2) sqrt(A_vt^2 + (Id/gm A_beta)^2) / sqrt(W L). For W L = 24 um2 and 8 um2 that is 1.137 mV and 1.115 mV. ``tests/test_matching.py`` runs the same 30 seeds on the extracted cells and holds the sample sigma within 30% of it (1.173 mV, +3%, and 0.915 mV, -18%). A factor of 2 on either side fails the comparison. A 30-sample sigma has a standard error of about 13%, so the pmos figure lies 1.4 standard errors below its prediction.
 
 8.6 prim_units
 --------------
 
-S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, with SUB at 0 V. ``unit_ua`` is the current of the single unit on O1 in uA. At tt_27 the unit draws 5.05 uA with a Vdsat of 0.29 V against 0.6 V of Vsd. In the run above the 30 samples gave a mean of 5.054 uA and a sigma of 0.030 uA, a ``unit_sigma`` of 0.0059 against 0.02.
+S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, with SUB at 0 V. ``unit_ua`` is the current of the single unit on O1 in uA. At tt_27 the unit draws 5.05 uA with a Vdsat of 0.29 V against 0.6 V of Vsd. In the run above the 30 samples gave a mean of 5.049 uA and a sigma of 0.030 uA, a ``unit_sigma`` of 0.0059 against 0.02.
 
-``prim_units_2x16`` is the same deck on units_2x16, for the project's row ``unit_sigma_2x16`` with the same limit, since a sample prints one value. In ``.ci/run`` on a fresh clone of commit e5933b8, its 30 samples gave a mean of 5.049 uA and a sigma/mean of 0.0081. The two arrays draw their samples in different device orders, and the two figures lie 16% below and above their mean, within the spread of 30-sample estimates.
+``prim_units_2x16`` is the same deck on units_2x16, for the project's row ``unit_sigma_2x16`` with the same limit, since a sample prints one value. In the run above, its 30 samples gave a mean of 5.043 uA and a sigma/mean of 0.0081. The two arrays draw their samples in different device orders, and the two figures lie 16% below and above their mean, within the spread of 30-sample estimates.
 
 9 Faults
 ========
@@ -466,4 +487,4 @@ The ring of a MIM array has no spacing fault. No rule of the kit's deck relates 
 10 Open items
 =============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with capacitance only, so the figures above hold no wire resistance. The matching rows are judged at tt_27 only, as the locked rows state.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with wire resistance, but the gate net of an RF cell is one node behind one resistor (Section 8), so the netlists hold no gate resistance of the fingers; the PA's stability benches must take it from elsewhere or show that it does not matter. The matching rows are judged at tt_27 only, as the locked rows state.

@@ -129,3 +129,100 @@ def test_follower_fingers_extracted():
     widths = devices(extracted)
     assert len(widths) == 60 and set(widths) == {5.0}
     assert devices(ROOT / "build/netlist/rfnmos_w5_nf60.spice") == [300.0]
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlists hold wire resistance
+# ----------------------------------------------------------------------------
+# signoff/primitives.toml sets parasitics = "rc" for every cell, so Magic splits
+# each net into pieces (NET__*) joined by resistors. A net that lost its
+# resistors, because the setting lapsed or the extraction dropped them, shows
+# as a port with no resistor on it. Magic writes a floating-node resistor
+# (Rfloat) in both forms, so only resistors on a port's pieces count.
+
+CASES = ROOT / "tests/cases/extracted"
+RF_CELLS = ["rfnmos_w2_nf8", "rfnmos_w5_nf20", "rfnmos_w5_nf60", "rfnmos_iso_w5_nf60"]
+SPICE_NUMBER = re.compile(r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?")
+
+
+def wire_resistors(path, cell):
+    """Number of resistors on each port's net in the subcircuit cell of path."""
+    lines = path.read_text().splitlines()
+    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}(\s|$)", line)]
+    if len(heads) != 1:
+        raise ValueError(f"{path}: {len(heads)} subcircuits named {cell}")
+    ports = lines[heads[0]].split()[2:]
+    if not ports:
+        raise ValueError(f"{path}: {cell} has no ports")
+    counts = dict.fromkeys(ports, 0)
+    for line in lines[heads[0] + 1:]:
+        if re.match(r"(?i)^\.ends", line):
+            return counts
+        if not re.match(r"(?i)^r", line):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"{path}: unparsed resistor line '{line}'")
+        if not SPICE_NUMBER.fullmatch(fields[3]):
+            raise ValueError(f"{path}: unparsed resistor value in '{line}'")
+        for port in ports:
+            if any(node == port or node.startswith(port + "__") for node in fields[1:3]):
+                counts[port] += 1
+    raise ValueError(f"{path}: {cell} has no .ends")
+
+
+def unresisted(path, cell, ports):
+    """The ports of the list that carry no resistor."""
+    counts = wire_resistors(path, cell)
+    return [port for port in ports if counts.get(port, 0) == 0]
+
+
+# The four RF cells, the follower among them, carry resistors on drain, gate
+# and source, the nets whose wiring sets fT.
+@pytest.mark.parametrize("cell", RF_CELLS)
+def test_rf_cell_extracted_with_wire_resistance(cell):
+    assert unresisted(ROOT / f"build/extracted/{cell}.spice", cell, ["D", "G", "S"]) == []
+
+
+def test_follower_holds_resistors_on_every_finger():
+    counts = wire_resistors(ROOT / "build/extracted/rfnmos_w5_nf60.spice", "rfnmos_w5_nf60")
+    assert counts["D"] >= 60 and counts["S"] >= 60, counts
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_extracted_with_wire_resistance(cell):
+    counts = wire_resistors(ROOT / f"build/extracted/{cell}.spice", cell)
+    assert sum(counts.values()) > 0, counts
+
+
+def test_rc_case_passes():
+    assert unresisted(CASES / "rc.spice", "case_rc", ["D", "G", "S"]) == []
+
+
+def test_capacitance_only_case_fails():
+    assert unresisted(CASES / "c.spice", "case_rc", ["D", "G", "S"]) == ["D", "G", "S"]
+    assert sum(wire_resistors(CASES / "c.spice", "case_rc").values()) == 0
+
+
+def test_gate_without_resistor_fails():
+    assert unresisted(CASES / "no_gate_r.spice", "case_rc", ["D", "G", "S"]) == ["G"]
+
+
+@pytest.mark.parametrize("name, cell", [
+    ("garbled.spice", "case_rc"), ("garbled.spice", "case_value"), ("rc.spice", "nocell"), ("rc.spice", "case"),
+])
+def test_garbled_or_missing_netlist_raises(name, cell):
+    with pytest.raises(ValueError):
+        wire_resistors(CASES / name, cell)
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        wire_resistors(tmp_path / "absent.spice", "case_rc")
+
+
+def test_netlist_without_ends_raises(tmp_path):
+    text = (CASES / "rc.spice").read_text().replace(".ends case_rc\n", "")
+    (tmp_path / "cut.spice").write_text(text)
+    with pytest.raises(ValueError):
+        wire_resistors(tmp_path / "cut.spice", "case_rc")

@@ -81,18 +81,18 @@ def bench_deck():
     return "\n".join([lines[0], ".include cells.spice", ".temp 27", *body]) + "\n"
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    kit    = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder = tmp_path_factory.mktemp("prim_rf")
+def run_deck(folder, deck, cells=None):
+    """Runs deck in folder with the kit's start-up file, one thread, at tt."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
     # The kit's start-up file loads the OSDI models through $PDK, which the
     # shell may point at another kit, so PDK is set for this run alone.
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as init:
         init.write("\nset num_threads=1\n")
-    (folder / "cells.spice").write_text(STAND_INS)
-    (folder / "bench.sp").write_text(bench_deck())
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+    (folder / "bench.sp").write_text(deck)
 
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
@@ -103,6 +103,11 @@ def bench(tmp_path_factory):
     errors = re.findall(r"(?im)^.*\b(?:error|fatal)\b.*$", text)
     assert not errors, errors[:5]
     return Run(text, folder)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return run_deck(tmp_path_factory.mktemp("prim_rf"), bench_deck(), STAND_INS)
 
 
 # ------------------------------------------------------------------------
@@ -174,6 +179,153 @@ def test_intrinsic_cgg_alone_fails(bench):
     device = "w2_nf8"
     intrinsic = ft.ft_first_order(bench.op(device, "gm"), bench.op(device, "cgg"))
     assert not ft.agrees(bench.ac_ft(device), intrinsic, 0.15)
+
+
+# ------------------------------------------------------------------------
+# Second source on the extracted RC cells
+# ------------------------------------------------------------------------
+# signoff judges ft_ratio on the netlists that Magic extracts with wire
+# resistance (parasitics = "rc" in signoff/primitives.toml). Here the prim_rf
+# deck runs at tt and 27 C on those netlists, as make pex writes them to
+# build/extracted, and the AC crossing of each cell is held against
+# gm / (2 pi sqrt(Cgg^2 - Cdg^2)) from the operating point of its fingers, with
+# the wiring capacitance of the gate net added: all of it to Cgg, and the part
+# to the drain net to Cdg as well. The formula has no resistance in it. The
+# gate is fed by a current, so a resistor in series with the gate does not
+# change the current gain. The source and drain resistance does: in a run of
+# this deck the AC crossing lay 0.8% below the formula for rfnmos_w2_nf8 and
+# 2.3% below it for rfnmos_w5_nf60, where gm Rs is 0.04 (Rs and Rd of 0.17 ohm
+# each, from the mean finger voltages at the operating point). The textbook term
+# Cgd (Rs + Rd) added to 1 / (2 pi fT) overshoots to 1.7% above, so the gap is
+# left in the 3% tolerance, which is still far under the wiring's share of the
+# gate capacitance (19% in the small cell, 8% in the follower).
+
+EXTRACTED = ROOT / "build" / "extracted"
+CELLS     = {device: f"rfnmos_{device}" for device in DEVICES}
+
+
+def subcircuit(cell):
+    """Lines of the extracted subcircuit of cell, and its port names."""
+    lines = (EXTRACTED / f"{cell}.spice").read_text().splitlines()
+    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)]
+    assert len(heads) == 1, f"{cell}: {len(heads)} subcircuits"
+    ends = next(k for k in range(heads[0], len(lines)) if re.match(r"(?i)^\.ends", lines[k]))
+    return lines[heads[0] + 1:ends], lines[heads[0]].split()[2:]
+
+
+def on_net(node, net):
+    return node == net or node.startswith(net + "__")
+
+
+def fingers(cell):
+    body, _ = subcircuit(cell)
+    return [line.split()[0].lower() for line in body if re.match(r"(?i)^x", line) and "sg13_lv_nmos" in line]
+
+
+def gate_wiring(cell):
+    """Extracted capacitance from the gate net to all other nets, and to the drain net alone."""
+    body, _ = subcircuit(cell)
+    total = to_drain = 0.0
+    for line in body:
+        if not re.match(r"(?i)^c", line):
+            continue
+        _, first, second, value = line.split()
+        if on_net(first, "G") == on_net(second, "G"):
+            continue
+        total += float(value)
+        if on_net(first, "D") or on_net(second, "D"):
+            to_drain += float(value)
+    return total, to_drain
+
+
+def wire_resistors(cell):
+    body, _ = subcircuit(cell)
+    return [line for line in body if re.match(r"(?i)^r", line)
+            and any(on_net(node, net) for node in line.split()[1:3] for net in ("D", "G", "S"))]
+
+
+def extracted_deck():
+    """The prim_rf deck on the extracted cells, with a probe on every finger."""
+    lines = DECK.read_text().splitlines()
+    probes = []
+    for device, cell in CELLS.items():
+        for finger in fingers(cell):
+            for quantity in QUANTITIES[:5]:
+                probes.append(f"let op_{device}_{finger}_{quantity} = "
+                              f"@n.xcell_{device}.{finger}.nsg13_lv_nmos[{quantity}]")
+                probes.append(f"print op_{device}_{finger}_{quantity}")
+    body = []
+    for line in lines[1:]:
+        body.append(line)
+        if line == "op":
+            body += probes
+    includes = [f'.include "{EXTRACTED / cell}.spice"' for cell in CELLS.values()]
+    return "\n".join([lines[0], *includes, ".temp 27", *body]) + "\n"
+
+
+class Extracted(Run):
+    def total(self, device, quantity):
+        return sum(ft.figure(self.text, f"op_{device}_{finger}_{quantity}") for finger in fingers(CELLS[device]))
+
+    def cgg(self, device):
+        return sum(self.total(device, name) for name in ("cgg", "cgsol", "cgdol"))
+
+    def cdg(self, device):
+        return self.total(device, "cdg") + self.total(device, "cgdol")
+
+    def cell_ft(self, device):
+        return ft.figure(self.text, f"ft_rfnmos_{device}_ghz") * 1e9
+
+    def predicted(self, device, wiring=True):
+        c_gate, c_drain = gate_wiring(CELLS[device]) if wiring else (0.0, 0.0)
+        return ft.ft_with_feedthrough(self.total(device, "gm"), self.cgg(device) + c_gate,
+                                      self.cdg(device) + c_drain)
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    for cell in CELLS.values():
+        assert (EXTRACTED / f"{cell}.spice").is_file(), f"{cell} is not extracted: run make pex"
+    run = run_deck(tmp_path_factory.mktemp("prim_rf_rc"), extracted_deck())
+    return Extracted(run.text, run.folder)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_cell_is_an_rc_netlist(device):
+    assert len(wire_resistors(CELLS[device])) >= 10
+    assert len(fingers(CELLS[device])) == int(device.split("nf")[1])
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_crossing_within_3_percent_of_fingers_and_wiring(extracted, device):
+    measured, expected = extracted.cell_ft(device), extracted.predicted(device)
+    assert ft.agrees(measured, expected, 0.03), (measured, expected)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_wiring_left_out_fails(extracted, device):
+    measured = extracted.cell_ft(device)
+    assert not ft.agrees(measured, extracted.predicted(device, wiring=False), 0.03)
+
+
+def test_extracted_factor_of_two_fails(extracted):
+    device = "w2_nf8"
+    c_gate, c_drain = gate_wiring(CELLS[device])
+    gm, cgg, cdg = extracted.total(device, "gm"), extracted.cgg(device) + c_gate, extracted.cdg(device) + c_drain
+    measured = extracted.cell_ft(device)
+    assert ft.agrees(measured, ft.ft_with_feedthrough(gm, cgg, cdg), 0.03)
+    assert not ft.agrees(measured, ft.ft_with_feedthrough(gm, 2 * cgg, cdg), 0.03)
+    assert not ft.agrees(measured, ft.ft_with_feedthrough(gm / 2, cgg, cdg), 0.03)
+    assert not ft.agrees(2 * measured, ft.ft_with_feedthrough(gm, cgg, cdg), 0.03)
+
+
+# The cell loses fT against its bare twin in the same deck, as signoff's
+# ft_ratio row reads it at tt_27.
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_ratio_below_one(extracted, device):
+    ratio = ft.figure(extracted.text, f"ft_ratio_rfnmos_{device}")
+    assert 0.75 < ratio < 1.0
+    assert ratio == pytest.approx(extracted.cell_ft(device) / extracted.ac_ft(device), rel=1e-6)
 
 
 # ------------------------------------------------------------------------

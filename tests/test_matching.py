@@ -306,11 +306,15 @@ def spice_um(text):
 
 
 def gate_devices(cell, gate):
-    """w and l in um of every device of an extracted cell whose gate is gate."""
+    """w and l in um of every device of an extracted cell whose gate is on net gate.
+
+    With parasitics = "rc" a net comes in pieces named GATE__*, so a device
+    whose gate is on one of them counts."""
     found = []
     for line in extracted(cell).read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "XxMm" and len(words) > 5 and words[2] == gate:
+        if (words and words[0][0] in "XxMm" and len(words) > 5
+                and (words[2] == gate or words[2].startswith(gate + "__"))):
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
             found.append((spice_um(sizes["w"]), spice_um(sizes["l"])))
     return found

@@ -62,6 +62,6 @@ The primitives of this release are listed in the following table.
 
 The mirror, the pair and the unit-source array are drawn from one finger row (`kit/fingers.tcl`), with dummy fingers at both ends of each row and a ptap ring (SUB) around the nmos, or an ntap ring tied to the sources inside an outer ptap ring around the pmos. The unit-source array prints its group order and each group's centroid offset in `build/log/CELL.magic.log`.
 
-Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All cells are extracted with capacitance only (signoff's default `parasitics = "c"`).
+Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All 22 cells are extracted with wire resistance and capacitance: `signoff/primitives.toml` sets `parasitics = "rc"` for the whole library, so a cell added to the list takes it too, and every bench figure comes from these RC netlists. No cell is kept at capacitance only. The gate net of an RF cell comes out as one node behind one resistor, so the finger gate resistance is not in the netlist ("Kit design and status", Section 8).
 
 The design, budgets and rule values are described in doc/design.rst, and the findings of the design review with the test that covers each in doc/design_review.rst.
