@@ -296,7 +296,7 @@ Every bench simulates the netlists that ``signoff`` extracts with ``parasitics =
 
 Every device is biased at Vds = 1.2 V and Vgs = 0.95 V, which gives 0.21 to 0.23 mA/um at tt_27 (3.4 mA in 16 um, 23 mA in 100 um and 70 mA in 300 um), about 90% of the way up the fT curve. fT is the frequency where the short-circuit current gain crosses 1, with the gate fed by an AC current and the drain held by its DC source. ``ft_ratio`` is the fT of the extracted cell over the fT of the same kit device instantiated bare in the same deck.
 
-The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_rf/*/run.log``), on the RC netlists. They are given in the following table for each cell as the least over the nine corners, with the figure of the capacitance-only netlists that the previous landing measured.
+The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``build/signoff/primitives/spec/prim_rf/*/run.log``), on the RC netlists. They are given in the following table for each cell as the least over the nine corners, with the figure of the capacitance-only netlists that the previous landing measured.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ The same file runs the deck on the RC netlists of the four cells, as ``make pex`
 
 R_drawn follows the rppd subcircuit and its r3_cmc model: 260 ohm per square on w + 12 nm (6 nm from the subcircuit and 6 nm from the model's xw), 35e-6 ohm m / w for each head, and 2 / 1.85 (w + 6 nm) + ps of length for each bend. C_drawn follows cmim_core: 1.5 fF/um2 and 0.04 fF/um of edge.
 
-The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_res/*/post.log`` and the same for ``prim_cap``), on the RC netlists. They are given in the following table for each cell as the largest error over the nine corners.
+The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``build/signoff/primitives/spec/prim_res/*/post.log`` and the same for ``prim_cap``), on the RC netlists. They are given in the following table for each cell as the largest error over the nine corners.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (99
 
 The error of each cell falls as its input current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation. Each input current is therefore the highest that keeps OUT within 0.3 V beyond the rail at all nine corners: 14 uA/um for the nmos cells (56 and 28 uA), 11 uA/um for mirror_p1_l2 (88 uA) and 5 uA/um for mirror_p8_l4 (20 uA). V(IN) of the nmos cells then lies between 0.86 V (ff_m40) and 1.19 V (ss_85), which leaves a source that feeds IN from a 1.2 V rail almost no headroom at ss_85. With 10 uA/um, where V(IN) stays at or below 1.03 V, the worst nmos error was 3.12% at ff_85 in a ``signoff sim`` of the same deck, so the nmos mirrors meet the row only at this high Vgs. The DAC copies its reference with pmos mirrors, which meet it with more margin.
 
-The figures below come from RUN_FT (``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table.
+The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
