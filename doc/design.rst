@@ -289,7 +289,7 @@ Every bench simulates the netlists that ``signoff`` extracts with ``parasitics =
 - Each rppd carries ``postsim=1``, with which the kit's model leaves out its contact resistance (4.5 ohm um / w a head) and the extracted wiring takes its place, 5.0 ohm at each end of rppd_500.
 - Magic also writes a 1e15 ohm resistor from each floating node to ground (``Rfloat``), and a 1 mohm one from the untied substrate node of a MIM array without a ring, in both forms.
 
-``tests/test_build.py`` fails when the extracted netlist of one of the four RF cells has no resistor on its drain, gate or source net, when the follower has fewer than 60 on its drain or source net, or when any configured cell has no resistor on its ports at all. The Rfloat resistor is not counted, since it touches no port. Its cases in ``tests/cases/extracted/`` are an RC netlist, which passes, and three that must fail: the same cell with capacitance only, one whose gate net has no resistor, and garbled or missing netlists.
+``tests/test_build.py``, through the reader of extracted netlists in ``tests/spice.py`` that the fT test shares, fails when the extracted netlist of one of the four RF cells has no resistor on its drain, gate or source net, when the follower has fewer than 60 on its drain or source net, or when any configured cell has no resistor on its ports at all. The Rfloat resistor is not counted, since it touches no port. Its cases in ``tests/cases/extracted/`` are an RC netlist, which passes, and three that must fail: the same cell with capacitance only, one whose gate net has no resistor, and garbled or missing netlists.
 
 8.1 prim_rf
 -----------
@@ -327,11 +327,52 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``bu
      - 0.912
      - 0.935 (ss_85)
 
-The row is met at all nine corners, at 0.828 against 0.75. At tt_27 the PA follower reaches 96.6 GHz extracted against 106.0 GHz bare (100.5 GHz with capacitance only), and draws 66.7 mA against 70.0 mA, because the source wiring (0.17 ohm from the port to the mean finger) takes part of the fixed Vgs. Against the capacitance-only figures, the resistance costs the 5 um cells 2 to 3% of fT and the small cell 1%. The small cell still loses most in all, since its wiring capacitance is a larger part of its gate capacitance.
+The row is met at all nine corners, at 0.828 against 0.75. At tt_27 the PA follower reaches 96.6 GHz extracted against 106.0 GHz bare (100.5 GHz with capacitance only), and draws 66.7 mA against 70.0 mA, because the source wiring (0.169 ohm from the port to the mean finger, in the table below) takes part of the fixed Vgs. Against the capacitance-only figures, the resistance costs the 5 um cells 2 to 3% of fT and the small cell 1%. The small cell still loses most in all, since its wiring capacitance is a larger part of its gate capacitance.
 
 The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT from the AC crossing of each bare device with gm / (2 pi Cgg) from its operating point at the same bias, with Cgg the intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the PSP model, within 15%. The difference is 11.8% at tt_27, from the gate feeding the drain through Cdg. With that path included the two agree within 0.1%, which a second test holds to 1%. A factor of 2 in Cgg, pi in place of 2 pi, or a halved or doubled AC fT each fail.
 
-The same file runs the deck on the RC netlists of the four cells, as ``make pex`` writes them, and first checks that each holds wire resistors on its drain, gate or source net. It sums gm, Cgg and Cdg over the fingers of each cell from the operating point, adds the extracted capacitance from the gate net to all other nets to Cgg and the part to the drain net to Cdg, and holds the AC crossing of the cell within 3% of gm / (2 pi sqrt(Cgg^2 - Cdg^2)). The crossing lay 0.8% below it for rfnmos_w2_nf8 and 2.3% below it for the follower, where the source and drain wiring (gm Rs of 0.04) lowers fT. The textbook term Cgd (Rs + Rd) overshoots to 1.7% above, so it is not used. Leaving out the wiring capacitance, which is 19% of the gate capacitance of the small cell and 8% of the follower's, fails for every cell, and so do a doubled Cgg, a halved gm and a doubled fT.
+The same file runs the deck on the RC netlists of the four cells, as ``make pex`` writes them, and first checks that each holds wire resistors on its drain, gate or source net. It sums gm, Cgg and Cdg over the fingers of each cell from the operating point, and adds the extracted capacitance from the gate net to all other nets to Cgg and the part to the drain net to Cdg. The AC crossing of the cell must lie within 3% of gm / (2 pi sqrt(Cgg^2 - Cdg^2)). The source and drain wiring lowers fT, and Rs and Rd are read from the mean finger voltages at the operating point. The crossing must therefore also lie between that formula and the same formula with the textbook term Cgd (Rs + Rd) added to 1 / (2 pi fT), which takes more than the wiring does. The figures are given in the following table, from ``pytest -s tests/test_ft.py`` on commit FT_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - fT at tt_27
+     - Against the formula
+     - With Cgd (Rs + Rd)
+     - Rs, Rd
+     - gm Rs
+     - Wiring share of Cgg
+   * - rfnmos_w2_nf8
+     - 81.57 GHz
+     - -0.73%
+     - +0.67%
+     - 1.206, 1.381 ohm
+     - 0.015
+     - 18.6%
+   * - rfnmos_w5_nf20
+     - 96.66 GHz
+     - -1.43%
+     - +1.45%
+     - 0.365, 0.383 ohm
+     - 0.029
+     - 9.0%
+   * - rfnmos_w5_nf60
+     - 96.56 GHz
+     - -2.17%
+     - +1.77%
+     - 0.169, 0.171 ohm
+     - 0.040
+     - 8.2%
+   * - rfnmos_iso_w5_nf60
+     - 96.63 GHz
+     - -2.10%
+     - +1.84%
+     - 0.169, 0.171 ohm
+     - 0.040
+     - 8.2%
+
+Leaving out the wiring capacitance fails for every cell, and so do a doubled Cgg, a halved gm and a doubled fT. A crossing 3% higher, or the resistance term taken with the wrong sign, leaves the bracket.
 
 8.2 ring
 --------
@@ -487,4 +528,4 @@ The ring of a MIM array has no spacing fault. No rule of the kit's deck relates 
 10 Open items
 =============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with wire resistance, but the gate net of an RF cell is one node behind one resistor (Section 8), so the netlists hold no gate resistance of the fingers; the PA's stability benches must take it from elsewhere or show that it does not matter. The matching rows are judged at tt_27 only, as the locked rows state.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with wire resistance, but the gate net of an RF cell is one node behind one resistor (Section 8), so the netlists hold no gate resistance of the fingers; the PA's stability benches must take it from elsewhere or show that it does not matter. It stands on ``signoff/pending`` as the 'tool:' row ``unbuilt:check:rf_gate_resistance``. The matching rows are judged at tt_27 only, as the locked rows state.

@@ -10,6 +10,8 @@ import subprocess
 
 import pytest
 
+from spice import wire_resistors
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.tcl"))
 LIMIT_BYTES = 50 * 1024
@@ -137,38 +139,10 @@ def test_follower_fingers_extracted():
 # signoff/primitives.toml sets parasitics = "rc" for every cell, so Magic splits
 # each net into pieces (NET__*) joined by resistors. A net that lost its
 # resistors, because the setting lapsed or the extraction dropped them, shows
-# as a port with no resistor on it. Magic writes a floating-node resistor
-# (Rfloat) in both forms, so only resistors on a port's pieces count.
+# as a port with no resistor on it; spice.wire_resistors counts them.
 
 CASES = ROOT / "tests/cases/extracted"
 RF_CELLS = ["rfnmos_w2_nf8", "rfnmos_w5_nf20", "rfnmos_w5_nf60", "rfnmos_iso_w5_nf60"]
-SPICE_NUMBER = re.compile(r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?")
-
-
-def wire_resistors(path, cell):
-    """Number of resistors on each port's net in the subcircuit cell of path."""
-    lines = path.read_text().splitlines()
-    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}(\s|$)", line)]
-    if len(heads) != 1:
-        raise ValueError(f"{path}: {len(heads)} subcircuits named {cell}")
-    ports = lines[heads[0]].split()[2:]
-    if not ports:
-        raise ValueError(f"{path}: {cell} has no ports")
-    counts = dict.fromkeys(ports, 0)
-    for line in lines[heads[0] + 1:]:
-        if re.match(r"(?i)^\.ends", line):
-            return counts
-        if not re.match(r"(?i)^r", line):
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise ValueError(f"{path}: unparsed resistor line '{line}'")
-        if not SPICE_NUMBER.fullmatch(fields[3]):
-            raise ValueError(f"{path}: unparsed resistor value in '{line}'")
-        for port in ports:
-            if any(node == port or node.startswith(port + "__") for node in fields[1:3]):
-                counts[port] += 1
-    raise ValueError(f"{path}: {cell} has no .ends")
 
 
 def unresisted(path, cell, ports):

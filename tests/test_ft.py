@@ -3,9 +3,7 @@
 # ------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import ft  # noqa: E402
+import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "prim_rf.sp"
 TOOL = ROOT / "tools" / "ft.py"
@@ -81,33 +80,11 @@ def bench_deck():
     return "\n".join([lines[0], ".include cells.spice", ".temp 27", *body]) + "\n"
 
 
-def run_deck(folder, deck, cells=None):
-    """Runs deck in folder with the kit's start-up file, one thread, at tt."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-    # The kit's start-up file loads the OSDI models through $PDK, which the
-    # shell may point at another kit, so PDK is set for this run alone.
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    if cells is not None:
-        (folder / "cells.spice").write_text(cells)
-    (folder / "bench.sp").write_text(deck)
-
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    (folder / "bench.log").write_text(text)
-    assert done.returncode == 0, text[-2000:]
-    errors = re.findall(r"(?im)^.*\b(?:error|fatal)\b.*$", text)
-    assert not errors, errors[:5]
-    return Run(text, folder)
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    return run_deck(tmp_path_factory.mktemp("prim_rf"), bench_deck(), STAND_INS)
+    folder = tmp_path_factory.mktemp("prim_rf")
+    (folder / "cells.spice").write_text(STAND_INS)
+    return Run(spice.ngspice(folder, bench_deck(), "bench"), folder)
 
 
 # ------------------------------------------------------------------------
@@ -190,82 +167,83 @@ def test_intrinsic_cgg_alone_fails(bench):
 # build/extracted, and the AC crossing of each cell is held against
 # gm / (2 pi sqrt(Cgg^2 - Cdg^2)) from the operating point of its fingers, with
 # the wiring capacitance of the gate net added: all of it to Cgg, and the part
-# to the drain net to Cdg as well. The formula has no resistance in it. The
-# gate is fed by a current, so a resistor in series with the gate does not
-# change the current gain. The source and drain resistance does: in a run of
-# this deck the AC crossing lay 0.8% below the formula for rfnmos_w2_nf8 and
-# 2.3% below it for rfnmos_w5_nf60, where gm Rs is 0.04 (Rs and Rd of 0.17 ohm
-# each, from the mean finger voltages at the operating point). The textbook term
-# Cgd (Rs + Rd) added to 1 / (2 pi fT) overshoots to 1.7% above, so the gap is
-# left in the 3% tolerance, which is still far under the wiring's share of the
-# gate capacitance (19% in the small cell, 8% in the follower).
+# to the drain net to Cdg as well.
+#
+# That formula has no resistance in it. The gate is fed by a current, so a
+# resistor in series with the gate does not change the current gain, but the
+# source and drain wiring lowers fT. The textbook term Cgd (Rs + Rd), added to
+# 1 / (2 pi fT) with Rs and Rd read from the mean finger voltages at the
+# operating point, takes more than that. The crossing must therefore lie
+# between the formula with the term and the formula without it, and within 3%
+# of the latter. The figures of a run are in "Kit design and status",
+# Section 8.1.
 
 EXTRACTED = ROOT / "build" / "extracted"
 CELLS     = {device: f"rfnmos_{device}" for device in DEVICES}
+VDD       = 1.2
 
 
-def subcircuit(cell):
-    """Lines of the extracted subcircuit of cell, and its port names."""
-    lines = (EXTRACTED / f"{cell}.spice").read_text().splitlines()
-    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)]
-    assert len(heads) == 1, f"{cell}: {len(heads)} subcircuits"
-    ends = next(k for k in range(heads[0], len(lines)) if re.match(r"(?i)^\.ends", lines[k]))
-    return lines[heads[0] + 1:ends], lines[heads[0]].split()[2:]
+class Cell:
+    """The fingers and the gate wiring of an extracted RF cell."""
 
+    def __init__(self, device):
+        self.device = device
+        self.path   = EXTRACTED / f"{CELLS[device]}.spice"
+        _, body     = spice.subcircuit(self.path, CELLS[device])
+        self.fingers = []
+        for line in body:
+            if re.match(r"(?i)^x", line) and "sg13_lv_nmos" in line:
+                name, first, _, third = line.split()[:4]
+                drain, source = (first, third) if spice.on_net(first, "D") else (third, first)
+                assert spice.on_net(drain, "D") and spice.on_net(source, "S"), line
+                self.fingers.append((name.lower(), drain.lower(), source.lower()))
+        self.c_gate = self.c_gate_drain = 0.0
+        for line in body:
+            if re.match(r"(?i)^c", line):
+                _, first, second, value = line.split()
+                if spice.on_net(first, "G") != spice.on_net(second, "G"):
+                    self.c_gate += float(value)
+                    if spice.on_net(first, "D") or spice.on_net(second, "D"):
+                        self.c_gate_drain += float(value)
 
-def on_net(node, net):
-    return node == net or node.startswith(net + "__")
-
-
-def fingers(cell):
-    body, _ = subcircuit(cell)
-    return [line.split()[0].lower() for line in body if re.match(r"(?i)^x", line) and "sg13_lv_nmos" in line]
-
-
-def gate_wiring(cell):
-    """Extracted capacitance from the gate net to all other nets, and to the drain net alone."""
-    body, _ = subcircuit(cell)
-    total = to_drain = 0.0
-    for line in body:
-        if not re.match(r"(?i)^c", line):
-            continue
-        _, first, second, value = line.split()
-        if on_net(first, "G") == on_net(second, "G"):
-            continue
-        total += float(value)
-        if on_net(first, "D") or on_net(second, "D"):
-            to_drain += float(value)
-    return total, to_drain
-
-
-def wire_resistors(cell):
-    body, _ = subcircuit(cell)
-    return [line for line in body if re.match(r"(?i)^r", line)
-            and any(on_net(node, net) for node in line.split()[1:3] for net in ("D", "G", "S"))]
-
-
-def extracted_deck():
-    """The prim_rf deck on the extracted cells, with a probe on every finger."""
-    lines = DECK.read_text().splitlines()
-    probes = []
-    for device, cell in CELLS.items():
-        for finger in fingers(cell):
+    def probes(self):
+        lines = []
+        for finger, drain, source in self.fingers:
             for quantity in QUANTITIES[:5]:
-                probes.append(f"let op_{device}_{finger}_{quantity} = "
-                              f"@n.xcell_{device}.{finger}.nsg13_lv_nmos[{quantity}]")
-                probes.append(f"print op_{device}_{finger}_{quantity}")
+                lines.append(f"let op_{self.device}_{finger}_{quantity} = "
+                             f"@n.xcell_{self.device}.{finger}.nsg13_lv_nmos[{quantity}]")
+                lines.append(f"print op_{self.device}_{finger}_{quantity}")
+            lines.append(f"let vd_{self.device}_{finger} = v(xcell_{self.device}.{drain})")
+            lines.append(f"let vs_{self.device}_{finger} = v(xcell_{self.device}.{source})")
+            lines.append(f"print vd_{self.device}_{finger} vs_{self.device}_{finger}")
+        return lines
+
+
+def extracted_deck(cells):
+    """The prim_rf deck on the extracted cells, with probes on every finger."""
+    lines = DECK.read_text().splitlines()
+    assert f".param vdd = {VDD}" in lines, "prim_rf.sp no longer sets vdd to 1.2 V"
     body = []
     for line in lines[1:]:
         body.append(line)
         if line == "op":
-            body += probes
-    includes = [f'.include "{EXTRACTED / cell}.spice"' for cell in CELLS.values()]
+            body += [probe for cell in cells.values() for probe in cell.probes()]
+    includes = [f'.include "{cell.path}"' for cell in cells.values()]
     return "\n".join([lines[0], *includes, ".temp 27", *body]) + "\n"
 
 
 class Extracted(Run):
+    def __init__(self, text, folder, cells):
+        super().__init__(text, folder)
+        self.cells = cells
+
     def total(self, device, quantity):
-        return sum(ft.figure(self.text, f"op_{device}_{finger}_{quantity}") for finger in fingers(CELLS[device]))
+        return sum(ft.figure(self.text, f"op_{device}_{finger}_{quantity}")
+                   for finger, _, _ in self.cells[device].fingers)
+
+    def mean_voltage(self, device, side):
+        fingers = self.cells[device].fingers
+        return sum(ft.figure(self.text, f"v{side}_{device}_{finger}") for finger, _, _ in fingers) / len(fingers)
 
     def cgg(self, device):
         return sum(self.total(device, name) for name in ("cgg", "cgsol", "cgdol"))
@@ -276,30 +254,70 @@ class Extracted(Run):
     def cell_ft(self, device):
         return ft.figure(self.text, f"ft_rfnmos_{device}_ghz") * 1e9
 
+    def wiring_r(self, device):
+        """Source and drain resistance from the port to the mean finger, in ohm."""
+        drain_current = ft.figure(self.text, f"id_rfnmos_{device}_ma") * 1e-3
+        return (self.mean_voltage(device, "s") / drain_current,
+                (VDD - self.mean_voltage(device, "d")) / drain_current)
+
     def predicted(self, device, wiring=True):
-        c_gate, c_drain = gate_wiring(CELLS[device]) if wiring else (0.0, 0.0)
+        cell = self.cells[device]
+        c_gate, c_drain = (cell.c_gate, cell.c_gate_drain) if wiring else (0.0, 0.0)
         return ft.ft_with_feedthrough(self.total(device, "gm"), self.cgg(device) + c_gate,
                                       self.cdg(device) + c_drain)
+
+    def predicted_with_resistance(self, device):
+        rs, rd = self.wiring_r(device)
+        cdg = self.cdg(device) + self.cells[device].c_gate_drain
+        return 1 / (1 / self.predicted(device) + 2 * math.pi * cdg * (rs + rd))
 
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    for cell in CELLS.values():
-        assert (EXTRACTED / f"{cell}.spice").is_file(), f"{cell} is not extracted: run make pex"
-    run = run_deck(tmp_path_factory.mktemp("prim_rf_rc"), extracted_deck())
-    return Extracted(run.text, run.folder)
+    cells = {device: Cell(device) for device in DEVICES}
+    folder = tmp_path_factory.mktemp("prim_rf_rc")
+    return Extracted(spice.ngspice(folder, extracted_deck(cells), "bench"), folder, cells)
 
 
 @pytest.mark.parametrize("device", DEVICES)
 def test_extracted_cell_is_an_rc_netlist(device):
-    assert len(wire_resistors(CELLS[device])) >= 10
-    assert len(fingers(CELLS[device])) == int(device.split("nf")[1])
+    counts = spice.wire_resistors(EXTRACTED / f"{CELLS[device]}.spice", CELLS[device])
+    assert sum(counts[net] for net in ("D", "G", "S")) >= 10, counts
+    assert len(Cell(device).fingers) == int(device.split("nf")[1])
 
 
 @pytest.mark.parametrize("device", DEVICES)
 def test_extracted_crossing_within_3_percent_of_fingers_and_wiring(extracted, device):
     measured, expected = extracted.cell_ft(device), extracted.predicted(device)
     assert ft.agrees(measured, expected, 0.03), (measured, expected)
+
+
+# Run with pytest -s to print the figures that Section 8.1 of the design
+# document gives.
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_crossing_between_formulas_with_and_without_resistance(extracted, device):
+    measured = extracted.cell_ft(device)
+    upper, lower = extracted.predicted(device), extracted.predicted_with_resistance(device)
+    rs, rd = extracted.wiring_r(device)
+    cell = extracted.cells[device]
+    share = cell.c_gate / (extracted.cgg(device) + cell.c_gate)
+    print(f"\n{CELLS[device]}: fT {measured / 1e9:.2f} GHz, {100 * (measured / upper - 1):+.2f}% against the "
+          f"formula, {100 * (measured / lower - 1):+.2f}% against it with Cgd (Rs + Rd); Rs {rs:.3f} ohm, "
+          f"Rd {rd:.3f} ohm, gm Rs {extracted.total(device, 'gm') * rs:.3f}, wiring {100 * share:.1f}% of Cgg")
+    assert 0 < rs < 10 and 0 < rd < 10, (rs, rd)
+    assert lower <= measured <= upper, (lower, measured, upper)
+
+
+# A crossing 3% higher, or the resistance term taken with the wrong sign,
+# leaves the bracket.
+@pytest.mark.parametrize("device", DEVICES)
+def test_extracted_bracket_planted_fails(extracted, device):
+    measured, upper = extracted.cell_ft(device), extracted.predicted(device)
+    rs, rd = extracted.wiring_r(device)
+    cdg = extracted.cdg(device) + extracted.cells[device].c_gate_drain
+    wrong_sense = 1 / (1 / upper - 2 * math.pi * cdg * (rs + rd))
+    assert not 1.03 * measured <= upper
+    assert not wrong_sense <= measured
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -310,8 +328,9 @@ def test_extracted_wiring_left_out_fails(extracted, device):
 
 def test_extracted_factor_of_two_fails(extracted):
     device = "w2_nf8"
-    c_gate, c_drain = gate_wiring(CELLS[device])
-    gm, cgg, cdg = extracted.total(device, "gm"), extracted.cgg(device) + c_gate, extracted.cdg(device) + c_drain
+    cell = extracted.cells[device]
+    gm = extracted.total(device, "gm")
+    cgg, cdg = extracted.cgg(device) + cell.c_gate, extracted.cdg(device) + cell.c_gate_drain
     measured = extracted.cell_ft(device)
     assert ft.agrees(measured, ft.ft_with_feedthrough(gm, cgg, cdg), 0.03)
     assert not ft.agrees(measured, ft.ft_with_feedthrough(gm, 2 * cgg, cdg), 0.03)

@@ -14,10 +14,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "matching.py"
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import matching  # noqa: E402
+import spice  # noqa: E402
+from spice import MODELS  # noqa: E402
 
 MIRRORS = ("mirror_n1_l8", "mirror_n4_l8", "mirror_p1_l2", "mirror_p8_l4")
 SEEDS = range(1, 31)
@@ -62,20 +63,11 @@ def bench_deck(bench, cells, section="mos_tt", seed=None, control=None):
     return text
 
 
-# ngspice loads its devices on more than one thread unless told otherwise,
-# so every run is held to one.
+# The post step reads run.log in the run folder, as signoff writes it.
 def ngspice(folder, deck, name="deck"):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = (MODELS.parent / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
-    (folder / "run.log").write_text(done.stdout)
-    return done.stdout
+    log = spice.ngspice(folder, deck, name, timeout=120)
+    (folder / "run.log").write_text(log)
+    return log
 
 
 # ----------------------------------------------------------------------------

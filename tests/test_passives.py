@@ -3,9 +3,7 @@
 # ============================================================================
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,10 +12,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "passives.py"
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import passives  # noqa: E402
+import spice  # noqa: E402
+from spice import MODELS  # noqa: E402
 
 RES_CELLS = ("rppd_500", "rppd_2k0", "rppd_10k", "rppd_20k")
 CAP_CELLS = ("cmim_1p0", "cmim_5p4_ring", "cmim_27p5")
@@ -143,14 +142,8 @@ print cap
 
 @pytest.fixture(scope="module")
 def bare(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bare")
-    shutil.copy(MODELS.parent / ".spiceinit", folder / ".spiceinit")
-    (folder / "bare.sp").write_text(DECK.format(models=MODELS))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "bare.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return [figure(done.stdout, name) for name in ("straight", "bent", "narrow", "cap")]
+    log = spice.ngspice(tmp_path_factory.mktemp("bare"), DECK.format(models=MODELS), "bare", timeout=120)
+    return [figure(log, name) for name in ("straight", "bent", "narrow", "cap")]
 
 
 def test_r_drawn_against_kit_model(bare):
