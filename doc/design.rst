@@ -331,7 +331,7 @@ The row is met at all nine corners, at 0.828 against 0.75. At tt_27 the PA follo
 
 The second source is ``tests/test_ft.py``, run at tt and 27 C. It compares fT from the AC crossing of each bare device with gm / (2 pi Cgg) from its operating point at the same bias, with Cgg the intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the PSP model, within 15%. The difference is 11.8% at tt_27, from the gate feeding the drain through Cdg. With that path included the two agree within 0.1%, which a second test holds to 1%. A factor of 2 in Cgg, pi in place of 2 pi, or a halved or doubled AC fT each fail.
 
-The same file runs the deck on the RC netlists of the four cells, as ``make pex`` writes them, and first checks that each holds wire resistors on its drain, gate or source net. It sums gm, Cgg and Cdg over the fingers of each cell from the operating point, and adds the extracted capacitance from the gate net to all other nets to Cgg and the part to the drain net to Cdg. The AC crossing of the cell must lie within 3% of gm / (2 pi sqrt(Cgg^2 - Cdg^2)). The source and drain wiring lowers fT, and Rs and Rd are read from the mean finger voltages at the operating point. The crossing must therefore also lie between that formula and the same formula with the textbook term Cgd (Rs + Rd) added to 1 / (2 pi fT), which takes more than the wiring does. The figures are given in the following table, from ``pytest -s tests/test_ft.py`` on commit FT_COMMIT.
+The same file runs the deck on the RC netlists of the four cells, as ``make pex`` writes them, and first checks that each holds wire resistors on its drain, gate or source net. It sums gm, Cgg and Cdg over the fingers of each cell from the operating point, and adds the extracted capacitance from the gate net to all other nets to Cgg and the part to the drain net to Cdg. The AC crossing of the cell must lie within 3% of gm / (2 pi sqrt(Cgg^2 - Cdg^2)). The source and drain wiring lowers fT, and Rs and Rd are read from the mean finger voltages at the operating point. The crossing must therefore also lie between that formula and the same formula with the textbook term Cgd (Rs + Rd) added to 1 / (2 pi fT), which takes more than the wiring does. The figures are given in the following table, from ``pytest -s tests/test_ft.py`` on commit 9a0cba3.
 
 .. list-table::
    :header-rows: 1
