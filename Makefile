@@ -9,15 +9,16 @@ MAGICRC  := $(KITROOT)/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KITROOT)/xschem/xschemrc
 
 CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
-CONFIGS  := primitives
+BLOCKS   := $(sort $(notdir $(wildcard blocks/*)))
+CONFIGS  := primitives pa
 KIT      := $(wildcard kit/*.tcl)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
-NETLIST  := $(CELLS:%=build/netlist/%.spice)
+NETLIST  := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef netlist pex pictures signoff test test-tcl test-py clean
+.PHONY: all gds lef netlist pex pictures pa-plots signoff test test-tcl test-py clean
 .DELETE_ON_ERROR:
 
 all: gds lef netlist
@@ -53,6 +54,18 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
 
+# A block places the cells' symbols, so cells/ is on its symbol path.
+
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p build/netlist build/log $(HOME)/.xschem
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist -N $*.spice $< > build/log/$*.xschem.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
+	@! grep -q '^Error' build/log/$*.xschem.log || { grep '^Error' build/log/$*.xschem.log; rm -f $@; exit 1; }
+
 # ----------------------------------------------------------------------------
 # Extraction through signoff
 # ----------------------------------------------------------------------------
@@ -65,11 +78,30 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/primitive
 # Pictures of the layouts
 # ----------------------------------------------------------------------------
 
-pictures: $(CELLS:%=build/png/%.png)
+pictures: $(CELLS:%=build/png/%.png) $(BLOCKS:%=doc/%_schematic.svg)
 
 build/png/%.png: build/gds/%.gds tools/layout_png.py
 	@mkdir -p build/png
 	$(PYTHON) tools/layout_png.py $< $@
+
+# The schematic pictures in doc/ are written here and committed.
+
+doc/%_schematic.svg: blocks/$$*/$$*.sch $(wildcard cells/*.sym)
+	@mkdir -p build/log $(HOME)/.xschem
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -x -q --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --svg --plotfile $@ $< > build/log/$*.svg.log 2>&1
+	@test -s $@ || { echo "$@: xschem wrote no picture"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Plots of the last sign-off run
+# ----------------------------------------------------------------------------
+# doc/pa_sp.png is written here from the pa_sp runs of `signoff run
+# signoff/pa.toml` and committed, with the table of S21 and K beside it in
+# build/.
+
+pa-plots: tools/pa_plots.py tools/sparams.py
+	$(PYTHON) tools/pa_plots.py build/signoff/pa/spec/pa_sp doc/pa_sp.png build/pa_sp_table.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

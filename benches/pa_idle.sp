@@ -1,0 +1,60 @@
+pa_idle quiescent power of the PA with no RF input
+* ============================================================================
+* pa_idle.sp        quiescent power of the PA at code 16
+* ============================================================================
+* An operating point with the source and the load as 50 ohm resistors and no
+* carrier. pdc_mw is the power into the PA's VDD pin at the nominal code 16,
+* since the bench replica has a supply of its own. Once pa_top exists it is
+* the sum over the VDD pins of the PA and the DAC. Codes 0 and 31 are printed
+* under other names.
+*
+* signoff supplies the models, temperature and cells and drops the .lib line
+* below.
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+
+.param vdd = 1.2
+
+.include $ROOT/benches/pa_board.inc
+.include $ROOT/benches/pa_die.inc
+
+* ----------------------------------------------------------------------------
+* PA, supply, source and load
+* ----------------------------------------------------------------------------
+
+Vvdd        vdd_board   0           {vdd}
+Xpa         in vbias out vdd vss vdd    pa
+
+Rsource     rf_in       0           50
+Rload       rf_out      0           50
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+
+.control
+let iref_nom = @irep[dc]
+let vsupply = @vvdd[dc]
+
+op
+let pdc_mw = -1e3 * vsupply * i(vvdd)
+let iq_ma = -1e3 * i(vvdd)
+let vbias_v = v(vbias)
+print pdc_mw iq_ma vbias_v
+
+let iref = iref_nom * 0.68
+alter @irep[dc] = iref
+op
+let pdc_mw_code0 = -1e3 * vsupply * i(vvdd)
+let iq_ma_code0 = -1e3 * i(vvdd)
+print pdc_mw_code0 iq_ma_code0
+
+let iref = iref_nom * 1.3
+alter @irep[dc] = iref
+op
+let pdc_mw_code31 = -1e3 * vsupply * i(vvdd)
+let iq_ma_code31 = -1e3 * i(vvdd)
+print pdc_mw_code31 iq_ma_code31
+.endc
+
+.end

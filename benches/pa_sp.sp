@@ -1,0 +1,73 @@
+pa_sp S-parameters of the PA at DAC codes 0, 16 and 31
+* ============================================================================
+* pa_sp.sp          S-parameters of the PA, 0.1 to 20 GHz, three codes
+* ============================================================================
+* Port 1 feeds the board input network and port 2 is the load at the output
+* lead, both 50 ohm, with the package between each board network and the die.
+* The bench replica of pa_die.inc sets the bias, and the control block scales
+* its current to codes 0, 16 and 31 (0.68, 1 and 1.3 of nominal) and writes
+* one Touchstone file per code into the run folder, which tools/sparams.py
+* reads. The 10 MHz grid holds 2.45 GHz as a point.
+*
+* signoff supplies the models, temperature and cells and drops the .lib line
+* below.
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+
+.param vdd = 1.2
+
+.include $ROOT/benches/pa_board.inc
+.include $ROOT/benches/pa_die.inc
+
+* ----------------------------------------------------------------------------
+* PA, supply and ports
+* ----------------------------------------------------------------------------
+
+Vvdd        vdd_board   0           {vdd}
+Xpa         in vbias out vdd vss vdd    pa
+
+Vport1      rf_in       0           dc 0 ac 1 portnum 1 z0 50
+Vport2      rf_out      0           dc 0 ac 0 portnum 2 z0 50
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+
+.control
+let iref_nom = @irep[dc]
+
+* code 0
+let iref = iref_nom * 0.68
+alter @irep[dc] = iref
+op
+let iq_ma_code0 = -1e3 * i(vvdd)
+let vbias_v_code0 = v(vbias)
+print iq_ma_code0 vbias_v_code0
+sp lin 1991 100meg 20g
+let Rbase = 50
+wrs2p pa_sp_code0.s2p
+
+* code 16
+let iref = iref_nom
+alter @irep[dc] = iref
+op
+let iq_ma_code16 = -1e3 * i(vvdd)
+let vbias_v_code16 = v(vbias)
+print iq_ma_code16 vbias_v_code16
+sp lin 1991 100meg 20g
+let Rbase = 50
+wrs2p pa_sp_code16.s2p
+
+* code 31
+let iref = iref_nom * 1.3
+alter @irep[dc] = iref
+op
+let iq_ma_code31 = -1e3 * i(vvdd)
+let vbias_v_code31 = v(vbias)
+print iq_ma_code31 vbias_v_code31
+sp lin 1991 100meg 20g
+let Rbase = 50
+wrs2p pa_sp_code31.s2p
+.endc
+
+.end

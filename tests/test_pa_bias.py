@@ -1,0 +1,77 @@
+# ============================================================================
+# test_pa_bias.py         PA bench bias and idle power at tt_27
+# ============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "pa.spice"
+sys.path.insert(0, str(ROOT / "tests"))
+
+import spice  # noqa: E402
+from spice import MODELS  # noqa: E402
+
+HEADER = f"""* pa_idle at tt_27 for the tests
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.temp 27
+.include {NETLIST}
+"""
+
+# Chosen nominal follower current at tt_27, code 16, in mA
+IQ_NOMINAL = 2.70
+FINGERS    = 18
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        found[name] = float(value)
+    return found
+
+
+@pytest.fixture(scope="module")
+def idle(tmp_path_factory):
+    if not NETLIST.is_file():
+        subprocess.run(["make", "build/netlist/pa.spice"], cwd=ROOT, check=True)
+    deck = (ROOT / "benches" / "pa_idle.sp").read_text()
+    body = deck.split("\n", 1)[1]
+    body = re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(ROOT))
+    extra = """
+.control
+op
+let ratio = i(vvdd) / i(vrep)
+print ratio
+.endc
+"""
+    body = body.replace("\n.end\n", extra + "\n.end\n")
+    folder = tmp_path_factory.mktemp("pa_idle")
+    return figures(spice.ngspice(folder, HEADER + body))
+
+
+def test_nominal_current(idle):
+    assert idle["iq_ma"] == pytest.approx(IQ_NOMINAL, abs=0.03)
+
+
+def test_power_is_supply_times_current(idle):
+    assert idle["pdc_mw"] == pytest.approx(1.2 * idle["iq_ma"], rel=1e-6)
+    assert idle["pdc_mw_code31"] == pytest.approx(1.2 * idle["iq_ma_code31"], rel=1e-6)
+
+
+def test_codes_in_order(idle):
+    assert idle["iq_ma_code0"] < idle["iq_ma"] < idle["iq_ma_code31"]
+    assert 0.2 < idle["vbias_v"] < 1.0
+
+
+# The replica runs at Vds = VBIAS and the follower at 1.2 V, so the follower
+# carries more than 18 replica currents. The added op runs after the bench's
+# own control block, which leaves the replica at code 31.
+def test_replica_ratio(idle):
+    assert FINGERS < idle["ratio"] < 1.4 * FINGERS
