@@ -35,7 +35,7 @@ The plan of the kit and its two blocks went through a design review before desig
      - The replica runs at 0.45 to 0.66 V of Vds and the follower at 1.2 V, so the follower carries 1.9 to 2.5 times N I_DAC over corners.
      - major
      - The ratio is taken from operating points at the follower's Vds, a constant-gm reference is preferred, and the quiescent window is set by pdc_idle_mw at ff_85 and s21_db at the slow corners.
-     - Sizing test and pdc_idle_mw and s21_db at nine corners, phases 3 and 4. Not built yet.
+     - The bench replica of the PA schematic shows the effect: the follower carries 19.8 replica currents at tt_27 and code 16, and code 31 raises its current by 1.23 where the replica current rises by 1.3. The sizing test is phase 5, not built yet.
    * - R5
      - The source of a follower in the plain substrate swings to -0.8 V, where its junction to the substrate conducts 3.3 mA at 85 C.
      - major
@@ -45,7 +45,7 @@ The plan of the kit and its two blocks went through a design review before desig
      - The package model sat between the source and the board network, so the gate saw no bond wire.
      - major
      - The order is source, board network, package, IN, and the same on OUT.
-     - pa_sp netlist order and its test, phase 4. Not built yet.
+     - Every PA bench reads ``benches/pa_board.inc``. ``tests/test_pa_board.py`` follows the series path of each pin and fails when a package element sits on the source side of a board network or a board element on the die side of the package, with eleven wrong includes that each fail.
    * - R7
      - A wildcard fault row with no failing fault under it fails the run, and stretch rows would gate a release.
      - major
@@ -60,12 +60,12 @@ The plan of the kit and its two blocks went through a design review before desig
      - A follower biased at 0.45 mA (class B) has gm Z / (1 + gm Z) of 0.32 against 0.61 at 2.9 mA, about 5.8 dB less |S21|.
      - major
      - Class AB at 2 to 3 mA.
-     - s21_db at ss_m40 and ss_85, phase 4. Not built yet.
+     - The bench replica holds the follower at 2.54 to 2.69 mA at code 16 at the ss corners, where s21_db reads 7.03 dB at ss_m40 and 6.43 dB at ss_85 on the schematic (``signoff run signoff/pa.toml`` on 6ce01f2). The row waits for the layout.
 
 2 Cases of the second review
 ============================
 
-A second reading of the plan gave the cases below. The PA and DAC are not built in this landing, so no simulation could show them yet. Each rule is written here for the part it belongs to, and each case stands on the pending list in the reason of the row that the part will close.
+A second reading of the plan gave the cases below. The PA exists as a schematic since phase 3, and the DAC is not built yet. Each rule is written here for the part it belongs to, and each case stands on the pending list in the reason of the row that the part will close.
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +78,15 @@ A second reading of the plan gave the cases below. The PA and DAC are not built 
    * - S1
      - The 1 nH gate bond wire resonates with the gate and pad capacitance at 9 to 13 GHz (1 nH with 0.19 pF gives 11.5 GHz), beyond the 10 GHz end of pa_sp. An .sp run linearises an unstable point without warning, and pa_large and pa_ripple read only the carrier, its sidebands and the supply power.
      - The PA gets an own check on the extracted pa_top with the package: a transient without carrier, started by a small kick, with steps of 5 ps or less, that must decay at all nine corners. K is read to at least 15 GHz in that check.
-     - Not built yet. Listed under pa:spec:kf_min.
+     - pa_sp judges K and abs(Delta) to 20 GHz on the schematic (rows kf_min_wide and delta_max_wide). The kicked transient is not built yet and is listed under pa:spec:damping_min.
    * - S2
      - Every PA bench uses one nominal code, while the user can set D[4:0] to 31. At code 31 the follower idles near 31/16 of its nominal current, with a larger gm and a more negative input resistance, so K can fall below 1 at ff or -40 C.
      - pa_sp computes kf_min and delta_max at several codes up to 31 at every corner and prints the worst. Gain and power figures stay at the nominal code.
-     - Not built yet. Listed under pa:spec:kf_min.
+     - pa_sp judges kf_min and delta_max at codes 0, 16 and 31 on the schematic, least K 1.124 at ff_m40 and code 31 (``signoff run signoff/pa.toml`` on 6ce01f2). The row waits for the layout and the DAC.
    * - S3
      - pa_idle can read only the PA's VDD pin, while pa_top has separate VDD pins for the PA and the DAC. At ff_85, 3.9 mW in the PA and 0.38 mW in the DAC pass their own rows and draw 4.28 mW from the 1.2 V supply.
      - pdc_mw is the sum of the power into both VDD pins of pa_top, and the quiescent window is sized for that sum.
-     - Not built yet. Listed under pa:spec:pdc_idle_mw.
+     - pa_idle reads the PA's VDD pin alone until pa_top exists (3.42 mW at ff_85 on the schematic). Listed under pa:spec:pdc_idle_mw.
    * - S4
      - The drain is held at 1.2 V while the source swings to -0.6 to -0.85 V, so the thin-oxide follower sees 1.8 to 2.05 V of Vds at the negative peak and about 1.85 V from drain to gate. "SG13G2 Process Specification", Section 2.1, gives VGS at most 1.65 V at 125 C and BVDSS from 2.0 V (minimum) for the 1.2 V nmos at L = 0.13 um. The isolated p-well protects only the junction to the substrate, and the models do not age or break down.
      - pa_large prints the peak Vds, Vgd and Vgs at P1dB at every corner against those ratings. Where they are exceeded, the follower becomes a stacked pair or a thick-oxide sg13_hv_nmos, which the rfnmos generator must then draw.

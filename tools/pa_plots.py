@@ -70,11 +70,11 @@ def plot(runs, png):
 # Table
 # ----------------------------------------------------------------------------
 
-def table(runs):
+def table(runs, run_dir):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Code", "     - Iq, mA", "     - S21 at 2.45 GHz, dB",
-             "     - f_op, GHz", "     - least K to 10 GHz (where)", "     - least K to 20 GHz (where)",
-             "     - largest abs(Delta) to 20 GHz"]
+             "     - f_op, GHz", "     - least K, 0.1 to 10 GHz (where)", "     - least K, 10 to 20 GHz",
+             "     - largest abs(Delta), 0.1 to 20 GHz (where)"]
     for corner in CORNERS:
         for code, (frequencies, s) in runs[corner].items():
             found = {}
@@ -82,18 +82,20 @@ def table(runs):
                 found[name] = value
                 if where is not None:
                     found[name + "_ghz"] = where / 1e9
-            iq = current(corner, code)
+            iq = current(run_dir, corner, code)
+            k, _ = sparams.stability(s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1])
+            upper = (frequencies > sparams.F_BAND + sparams.SLACK) & (frequencies <= sparams.F_WIDE + sparams.SLACK)
             lines += [f"   * - {corner}", f"     - {code}", f"     - {iq}",
                       f"     - {found['s21_db']:.2f}", f"     - {found['f_op_ghz']:.2f}",
                       f"     - {found['kf_min']:.3f} ({found['kf_min_ghz']:.2f} GHz)",
-                      f"     - {found['kf_min_wide']:.3f} ({found['kf_min_wide_ghz']:.2f} GHz)",
-                      f"     - {found['delta_max_wide']:.3f}"]
+                      f"     - {k[upper].min():.2f}",
+                      f"     - {found['delta_max_wide']:.3f} ({found['delta_max_wide_ghz']:.2f} GHz)"]
     return "\n".join(lines) + "\n"
 
 
-def current(corner, code):
+def current(run_dir, corner, code):
     """Follower current that the bench printed in its run log, in mA."""
-    path = os.path.join(RUN_DIR, corner, "run.log")
+    path = os.path.join(run_dir, corner, "run.log")
     if not os.path.isfile(path):
         raise sparams.SparamError(f"no run log {path}")
     with open(path, errors="replace") as stream:
@@ -105,24 +107,21 @@ def current(corner, code):
 
 
 def main(argv):
-    global RUN_DIR
     if len(argv) not in (2, 3):
         print("usage: pa_plots.py RUN_DIR PNG [TABLE]", file=sys.stderr)
         return 1
-    RUN_DIR = argv[0]
+    run_dir = argv[0]
     try:
-        runs = {corner: load(os.path.join(RUN_DIR, corner)) for corner in CORNERS}
+        runs = {corner: load(os.path.join(run_dir, corner)) for corner in CORNERS}
         plot(runs, argv[1])
         if len(argv) == 3:
             with open(argv[2], "w") as stream:
-                stream.write(table(runs))
+                stream.write(table(runs, run_dir))
     except sparams.SparamError as error:
         print(f"pa_plots: {error}", file=sys.stderr)
         return 1
     return 0
 
-
-RUN_DIR = None
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,498 @@
+==================
+PA design, phase 3
+==================
+
+1 Design
+========
+
+The PA core is a common-drain stage after "Low-Energy CMOS Common-Drain Power Amplifier for Short-Range Applications", Sections II and III, with an on-die gate stopper and two R-C damping networks that the paper does not have. The schematic is ``blocks/pa/pa.sch`` with its symbol ``blocks/pa/pa.sym``, and ``make`` netlists it to ``build/netlist/pa.spice``. The picture below is ``doc/pa_schematic.svg``, which ``make pictures`` writes from the schematic.
+
+.. image:: pa_schematic.svg
+
+IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC level through R_Bias. The follower drain is VDD, grounded at RF by C_b, and its source drives OUT. One R-C network runs from IN and one from OUT to VSS. The follower is the thin-oxide sg13_lv_nmos of 18 fingers of 5 um at L = 0.13 um, with its body on OUT, as it will be drawn in an isolated p-well. VISO connects to no device in the schematic. The pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Connects to
+   * - IN
+     - input
+     - stopper and gate damping network
+   * - VBIAS
+     - input
+     - R_Bias
+   * - OUT
+     - output
+     - follower source and body, source damping network
+   * - VDD
+     - supply
+     - follower drain, top plate of C_b
+   * - VSS
+     - supply
+     - bottom plates of C_b and both damping capacitors, bodies of the rppd resistors
+   * - VISO
+     - supply
+     - NBL and NWell ring of the isolated p-well in the layout, no device here
+
+The values are those of the second feasibility design of the review (architecture, Section 7), and the next issue but one sizes them for the current window. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. Its 27.5 pF value matches. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Instance
+     - Kind
+     - Drawn size
+     - Typical value
+   * - follower
+     - M1
+     - sg13_lv_nmos
+     - w 90 um, ng 18, l 0.13 um
+     - 2.70 mA at tt_27, code 16
+   * - gate stopper
+     - RSTOP
+     - rppd
+     - w 4 um, l 1.335 um
+     - 104.0 ohm
+   * - R_Bias
+     - RBIAS
+     - rppd
+     - w 1 um, l 56.2 um
+     - 14.51 kohm
+   * - gate damping
+     - RDG, CDG
+     - rppd, cap_cmim
+     - w 1 um, l 0.576 um, and 5.36 by 5.36 um
+     - 218.1 ohm, 44.0 fF
+   * - source damping
+     - RDS, CDS
+     - rppd, cap_cmim
+     - w 4 um, l 0.795 um, and 16.15 by 16.15 um
+     - 69.1 ohm, 394 fF
+   * - C_b
+     - XCB
+     - cell cmim_27p5
+     - 9 by 9 units of 15 um
+     - 27.53 pF
+
+The resistors are straight (b = 0). The layout issue chooses their stripes and sets b and l to the drawn shape.
+
+2 Board and package
+===================
+
+Every PA bench reads ``benches/pa_board.inc``, which holds the board networks and the package of the architecture, Section 5.3. The order on each signal pin is source, board network, package, die. At the input, L_in and C_in run in series from the source to the package lead, and L goes from that lead to ground through the DC block C. The 0.2 pF lead capacitance and the 1 nH, 0.1 ohm bond wire then lead to IN. At the output the bond wire leads from OUT to the output lead, where L_load goes to ground with C_out across it and the load is attached. VDD gets the same bond wire and lead from the supply, and the die VSS returns to the board ground through 0.1 nH. Each board inductor has a series R of 2 pi 2.45 GHz L / 12. The values are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Series R
+   * - L_in
+     - 0.21 nH
+     - 0.269 ohm
+   * - C_in
+     - 0.26 pF
+     -
+   * - L (gate lead to ground)
+     - 7.5 nH
+     - 9.621 ohm
+   * - C (DC block)
+     - 33 pF
+     -
+   * - L_load
+     - 4.67 nH
+     - 5.991 ohm
+   * - C_out
+     - 1.36 pF
+     -
+   * - bond wire, every signal and supply pin
+     - 1.0 nH
+     - 0.1 ohm
+   * - package lead to ground
+     - 0.2 pF
+     -
+   * - die VSS to board ground
+     - 0.1 nH
+     -
+
+``tests/test_pa_board.py`` reads the include as a graph. Along the series path of each pin from its source node to its die net, no board element may follow a package element, and each pin needs at least one package element. Every other element hangs in a branch to ground, where a board branch may sit only at or before the package lead and a package branch only at or after it, and no board element may touch a die net. The test also checks the series R of every board inductor and the package values. Its wrong cases, built from the real include by ``tests/cases/pa_board_cases.py``, put the input package between the source and the board network, hang L and its DC block or the output tank on the die side of the bond wire, move the lead capacitance to the source side, take the bond wire off OUT or the ground inductance off VSS, give L_load a Q of 6, shorten the bond wire, and cut or garble a line. Each of them fails.
+
+``benches/pa_die.inc`` holds what the benches add on the die side. The kit's isolbox device stands for the p-well to nBuLay junction of the isolated follower, which the schematic device lacks. It sits between OUT and the die VDD, with the nBuLay size that the generator draws for an 18-finger isolated dict (19.68 by 23.80 um, built once outside the configuration), and gives 288 fF from OUT at 1.2 V of reverse bias (tt, AC run at 1 GHz).
+
+3 Bench bias
+============
+
+Until the DAC exists, the benches set VBIAS with an ideal current into a diode-connected replica of one follower finger (5 um, L = 0.13 um), 1 to 18 against the follower, in ``benches/pa_die.inc``. The replica sits on the die ground, as the DAC's will, and has a supply of its own, so its current stays out of the PA's VDD pin. Codes 0, 16 and 31 scale the current by 0.68 + 0.02 code, which gives 0.68, 1 and 1.3 as a base source of 34 units and 31 trim units would.
+
+The nominal current is 2.70 mA in the follower at tt_27 and code 16. It is the current of the second feasibility design, whose window (2.42 to 5.26 mA) holds it with code 31 and a 3 sigma replica offset (about 1.51 times, 4.1 mA) below the top, and it lies inside the 2 to 3 mA of class AB. The replica current that gives it is 136.6 uA, set once at tt_27 with the follower at 1.2 V of Vds. The follower then carries 19.8 replica currents at code 16, not 18, because the replica runs at Vds = VBIAS (0.61 V), where drain-induced barrier lowering gives it less current per finger. For the same reason code 31 raises the follower current by 1.23 and code 0 lowers it to 0.74 at tt_27, not by 1.3 and 0.68. ``tests/test_pa_bias.py`` holds the current at tt_27 to 2.70 mA within 0.03 mA.
+
+The reference is a fixed ideal current, so it does not move with the resistor corner. That is the fixed-current case of the reference study of design review T1, and the study of the next issue but one replaces it with the reference that the DAC will build. The follower current and VBIAS at code 16 are given in the following table from pa_idle. VBIAS stays between 0.487 and 0.712 V over the nine corners and three codes (pa_sp), well inside the 1.2 V supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iq, mA, codes 0, 16, 31
+     - VBIAS, V, code 16
+     - pdc_mw, code 16
+     - pdc_mw, code 31
+   * - tt_27
+     - 1.992, 2.701, 3.330
+     - 0.606
+     - 3.241
+     - 3.996
+   * - tt_m40
+     - 1.910, 2.609, 3.230
+     - 0.638
+     - 3.130
+     - 3.876
+   * - tt_85
+     - 2.058, 2.779, 3.417
+     - 0.579
+     - 3.334
+     - 4.100
+   * - ss_m40
+     - 1.845, 2.538, 3.155
+     - 0.686
+     - 3.045
+     - 3.786
+   * - ss_27
+     - 1.915, 2.616, 3.241
+     - 0.658
+     - 3.139
+     - 3.889
+   * - ss_85
+     - 1.974, 2.685, 3.318
+     - 0.634
+     - 3.222
+     - 3.981
+   * - ff_m40
+     - 1.962, 2.669, 3.296
+     - 0.584
+     - 3.203
+     - 3.955
+   * - ff_27
+     - 2.050, 2.768, 3.404
+     - 0.552
+     - 3.322
+     - 4.084
+   * - ff_85
+     - 2.120, 2.850, 3.495
+     - 0.525
+     - 3.420
+     - 4.194
+
+4 Benches
+=========
+
+4.1 pa_sp
+---------
+
+``benches/pa_sp.sp`` runs the .sp analysis from 0.1 to 20 GHz in 10 MHz steps, so that 2.45 GHz is a point of the grid, with 50 ohm ports at the source and at the output lead. Its control block scales the replica current for codes 0, 16 and 31 with ``alter``, runs an operating point and the .sp analysis for each, and writes ``pa_sp_code0.s2p``, ``pa_sp_code16.s2p`` and ``pa_sp_code31.s2p`` into the run folder with ``wrs2p`` after ``let Rbase = 50``. An ngspice 45 run that changed the code with ``alterparam`` and ``reset`` before the .sp analysis crashed in a scratch deck, which is why ``alter`` on the source is used.
+
+The post step ``tools/sparams.py`` reads the three files with scikit-rf and prints s21_db, s11_db and f_op_ghz at code 16, kf_min and delta_max from 0.1 to 10 GHz and kf_min_wide and delta_max_wide from 0.1 to 20 GHz, each the worst over the three codes, and the same figures per code under names ending in ``_codeN``. K is the Rollett factor (1 - abs(S11)^2 - abs(S22)^2 + abs(Delta)^2) / (2 abs(S12 S21)). A missing, truncated or garbled file, a sweep short of either end, a grid without 2.45 GHz, a port impedance other than 50 ohm and a zero S12 S21 each stop it with an error and no figures.
+
+Its tests, in ``tests/test_sparams.py`` with files written by ``tests/cases/sparams_cases.py``, compare K and abs(Delta) of matched attenuator pads with the closed forms (1 + a^4) / (2 a^2) and a^2, and the figures of three ngspice runs of a kit nmos stage with the values that ngspice computed from its own S-parameters in the same runs (K of 0.1507002 at 2.59 GHz against 0.1507001, all within 1e-3). They also hold K of 0.999 and 1.001 to their side of 1, pick the worst code with unequal values in both orders, move only the wide figures with a dip at 15 GHz, and refuse missing, truncated and garbled files.
+
+4.2 pa_idle
+-----------
+
+``benches/pa_idle.sp`` runs an operating point with the source and the load as 50 ohm resistors and no carrier, and prints pdc_mw, the power into the PA's VDD pin at code 16. Once pa_top exists, the row takes the sum over the VDD pins of the PA and the DAC. ``tests/test_pa_bias.py`` runs the bench outside signoff and checks pdc_mw against 1.2 V times the follower current.
+
+4.3 CPU time
+------------
+
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+
+5 Results on the schematic
+==========================
+
+The figures below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of commit 6ce01f2 (``build/signoff/pa/spec/pa_sp`` and ``pa_idle``). The table is written by ``make pa-plots`` (``tools/pa_plots.py``) from the Touchstone files and run logs of that run. They are schematic figures with the bench replica and count as no row met (architecture, Section 1.3). The rows themselves stay on ``signoff/pending`` until the layout and pa_top exist.
+
+The state of each row that this phase judges is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - s21_db
+     - 6 dB or more
+     - 6.43 dB
+     - ss_85, code 16
+   * - kf_min
+     - 1 or more
+     - 1.124 at 4.07 GHz
+     - ff_m40, code 31
+   * - delta_max
+     - 1 or less
+     - 0.852 at 9.22 GHz
+     - ff_27, code 31
+   * - kf_min_wide
+     - 1 or more
+     - 1.124 at 4.07 GHz
+     - ff_m40, code 31
+   * - delta_max_wide
+     - 1 or less
+     - 0.852 at 9.22 GHz
+     - ff_27, code 31
+   * - pdc_idle_mw
+     - 4 mW or less
+     - 3.42 mW, PA pin alone
+     - ff_85, code 16
+
+All six are met on the schematic at the nine corners. The margins are 0.43 dB on S21 at ss_85 and 0.124 on K at ff_m40, against 0.37 dB and 0.076 in the review's run of the same values (architecture, Section 7). Its K was taken at 1.38 times the nominal current, where code 31 here gives 1.23 times, because the replica ratio falls as VBIAS rises. None of these figures holds the 3 sigma replica offset (16% at the top of the window), the gate resistance of the follower or any layout parasitic, so the margin left for them is not known yet. The idle power of the PA alone at code 31 reaches 4.19 mW at ff_85. The row is judged at code 16, but the DAC's own power will add to it.
+
+The least K lies between 3.69 and 4.08 GHz at every corner and code, so the band from 10 to 20 GHz, whose least K is 3.09 (ff_m40, code 31, at 10.01 GHz), does not set the wide rows. The largest abs(Delta) lies near 9.2 GHz, where the 1 nH gate bond wire resonates with the gate and pad capacitance. The figures per corner and code are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Iq, mA
+     - S21 at 2.45 GHz, dB
+     - f_op, GHz
+     - least K, 0.1 to 10 GHz (where)
+     - least K, 10 to 20 GHz
+     - largest abs(Delta), 0.1 to 20 GHz (where)
+   * - tt_27
+     - 0
+     - 1.992
+     - 5.92
+     - 2.44
+     - 1.525 (3.82 GHz)
+     - 4.78
+     - 0.821 (9.27 GHz)
+   * - tt_27
+     - 16
+     - 2.701
+     - 7.07
+     - 2.44
+     - 1.403 (3.88 GHz)
+     - 4.10
+     - 0.831 (9.19 GHz)
+   * - tt_27
+     - 31
+     - 3.330
+     - 7.79
+     - 2.45
+     - 1.330 (3.93 GHz)
+     - 3.72
+     - 0.837 (9.14 GHz)
+   * - tt_m40
+     - 0
+     - 1.910
+     - 6.11
+     - 2.43
+     - 1.473 (3.80 GHz)
+     - 4.58
+     - 0.819 (9.25 GHz)
+   * - tt_m40
+     - 16
+     - 2.609
+     - 7.28
+     - 2.44
+     - 1.359 (3.87 GHz)
+     - 3.93
+     - 0.830 (9.17 GHz)
+   * - tt_m40
+     - 31
+     - 3.230
+     - 8.00
+     - 2.45
+     - 1.292 (3.92 GHz)
+     - 3.56
+     - 0.837 (9.12 GHz)
+   * - tt_85
+     - 0
+     - 2.058
+     - 5.62
+     - 2.44
+     - 1.578 (3.82 GHz)
+     - 5.02
+     - 0.821 (9.29 GHz)
+   * - tt_85
+     - 16
+     - 2.779
+     - 6.77
+     - 2.44
+     - 1.449 (3.88 GHz)
+     - 4.32
+     - 0.830 (9.22 GHz)
+   * - tt_85
+     - 31
+     - 3.417
+     - 7.48
+     - 2.45
+     - 1.372 (3.92 GHz)
+     - 3.92
+     - 0.836 (9.16 GHz)
+   * - ss_m40
+     - 0
+     - 1.845
+     - 5.87
+     - 2.43
+     - 1.665 (3.69 GHz)
+     - 5.04
+     - 0.808 (9.22 GHz)
+   * - ss_m40
+     - 16
+     - 2.538
+     - 7.03
+     - 2.44
+     - 1.535 (3.76 GHz)
+     - 4.35
+     - 0.818 (9.13 GHz)
+   * - ss_m40
+     - 31
+     - 3.155
+     - 7.74
+     - 2.44
+     - 1.458 (3.81 GHz)
+     - 3.95
+     - 0.825 (9.07 GHz)
+   * - ss_27
+     - 0
+     - 1.915
+     - 5.62
+     - 2.43
+     - 1.733 (3.71 GHz)
+     - 5.31
+     - 0.809 (9.24 GHz)
+   * - ss_27
+     - 16
+     - 2.616
+     - 6.78
+     - 2.44
+     - 1.590 (3.77 GHz)
+     - 4.57
+     - 0.819 (9.15 GHz)
+   * - ss_27
+     - 31
+     - 3.241
+     - 7.48
+     - 2.44
+     - 1.507 (3.81 GHz)
+     - 4.15
+     - 0.825 (9.10 GHz)
+   * - ss_85
+     - 0
+     - 1.974
+     - 5.28
+     - 2.43
+     - 1.802 (3.70 GHz)
+     - 5.62
+     - 0.808 (9.26 GHz)
+   * - ss_85
+     - 16
+     - 2.685
+     - 6.43
+     - 2.44
+     - 1.650 (3.76 GHz)
+     - 4.84
+     - 0.817 (9.18 GHz)
+   * - ss_85
+     - 31
+     - 3.318
+     - 7.14
+     - 2.44
+     - 1.561 (3.80 GHz)
+     - 4.40
+     - 0.823 (9.12 GHz)
+   * - ff_m40
+     - 0
+     - 1.962
+     - 6.48
+     - 2.44
+     - 1.273 (3.94 GHz)
+     - 3.95
+     - 0.833 (9.31 GHz)
+   * - ff_m40
+     - 16
+     - 2.669
+     - 7.62
+     - 2.45
+     - 1.179 (4.02 GHz)
+     - 3.41
+     - 0.844 (9.24 GHz)
+   * - ff_m40
+     - 31
+     - 3.296
+     - 8.31
+     - 2.45
+     - 1.124 (4.07 GHz)
+     - 3.09
+     - 0.850 (9.20 GHz)
+   * - ff_27
+     - 0
+     - 2.050
+     - 6.31
+     - 2.45
+     - 1.313 (3.96 GHz)
+     - 4.11
+     - 0.835 (9.32 GHz)
+   * - ff_27
+     - 16
+     - 2.768
+     - 7.43
+     - 2.45
+     - 1.213 (4.03 GHz)
+     - 3.54
+     - 0.845 (9.26 GHz)
+   * - ff_27
+     - 31
+     - 3.404
+     - 8.12
+     - 2.46
+     - 1.154 (4.08 GHz)
+     - 3.21
+     - 0.852 (9.22 GHz)
+   * - ff_85
+     - 0
+     - 2.120
+     - 6.03
+     - 2.45
+     - 1.354 (3.96 GHz)
+     - 4.30
+     - 0.835 (9.34 GHz)
+   * - ff_85
+     - 16
+     - 2.850
+     - 7.14
+     - 2.45
+     - 1.250 (4.03 GHz)
+     - 3.71
+     - 0.844 (9.28 GHz)
+   * - ff_85
+     - 31
+     - 3.495
+     - 7.84
+     - 2.46
+     - 1.187 (4.08 GHz)
+     - 3.37
+     - 0.851 (9.24 GHz)
+
+The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the same run. It shows abs(S21) and K against frequency at ss_85, tt_27 and ff_m40 for the three codes.
+
+.. image:: pa_sp.png
+
+6 Fault
+=======
+
+The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run above it was caught: S21 at code 16 fell to 4.61 dB at ss_85 and stayed between 4.61 and 5.43 dB at the nine corners. The layout phase moves the entry to spec:s21_db.
+
+7 Not covered yet
+=================
+
+The following items bear on these rows and are not in the figures above.
+
+- The follower's gate resistance. The schematic device runs with rfmode=0. The calculation from the drawn fingers and the rfmode=1 bound belong to the repair issue that comes before the current window.
+- The kicked transient pa_kick, which the rows kf_min and damping_min need beside the .sp analysis.
+- The 3 sigma offset of the one-finger replica and the reference that the DAC will build, which the current window issue sets.
+- Every layout parasitic and the DAC's supply current.

@@ -21,11 +21,12 @@ The project needs the following tools, all used where they are installed.
 | xschem | schematics and SPICE netlists of the cells |
 | ngspice | benches |
 | KLayout Python module (`$PYTHON_EXE`) | substrate-ring check, EXTBlock over rppd in the GDS |
+| scikit-rf and matplotlib (`$PYTHON_EXE`) | S-parameter post step of the PA bench, plots in doc/ |
 | tclsh 8.6 with tcltest | kit tests |
 | pytest | Python tests |
 | signoff | DRC, LVS, extraction, LEF, specification table, faults and lock |
 
-Sign-off is the installed `signoff` command, configured in `signoff/primitives.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+Sign-off is the installed `signoff` command, configured in `signoff/primitives.toml` for the primitives and `signoff/pa.toml` for the PA. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which `.ci/run` prints.
 
 LVS runs through signoff, as Magic extraction matched by Netgen with pins and device sizes. The kit's KLayout LVS deck is not run. DRC is the kit's KLayout deck, run by signoff.
 
@@ -65,3 +66,14 @@ The mirror, the pair and the unit-source array are drawn from one finger row (`k
 Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All 22 cells are extracted with wire resistance and capacitance: `signoff/primitives.toml` sets `parasitics = "rc"` for the whole library, so a cell added to the list takes it too, and every bench figure comes from these RC netlists. No cell is kept at capacitance only. The gate net of an RF cell comes out as one node behind one resistor, so the finger gate resistance is not in the netlist ("Kit design and status", Section 8).
 
 The design, budgets and rule values are described in doc/design.rst, and the findings of the design review with the test that covers each in doc/design_review.rst.
+
+## 4 PA
+
+The PA core is the xschem schematic `blocks/pa/pa.sch` with its symbol `blocks/pa/pa.sym` (pins IN, VBIAS, OUT, VDD, VSS, VISO), which `make` netlists to `build/netlist/pa.spice`. It has no layout yet, so `signoff run signoff/pa.toml` judges each row on the schematic as the item ROW/schematic and the rows stay on `signoff/pending`. Every PA bench reads `benches/pa_board.inc` (board networks and package, in the order source, board network, package, die) and `benches/pa_die.inc` (a bench replica bias in place of the DAC, and the isolated-well junction). The benches are listed in the following table.
+
+| bench | deck | figures |
+|-------|------|---------|
+| pa_sp | `benches/pa_sp.sp`, post `tools/sparams.py` | s21_db, f_op_ghz, s11_db at code 16; kf_min, delta_max (0.1 to 10 GHz) and kf_min_wide, delta_max_wide (0.1 to 20 GHz), worst over codes 0, 16 and 31 |
+| pa_idle | `benches/pa_idle.sp` | pdc_mw, power into the PA's VDD pin at code 16 |
+
+`make pa-plots` draws `doc/pa_sp.png` and a table of S21 and K per corner and code from the last `signoff run signoff/pa.toml`, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
