@@ -46,18 +46,10 @@ build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(KIT) tools/extblock.py tools/gd
 # the undo buffer in memory. The kit's xschemrc reads PDK, so it is set here.
 # xschem exits 0 on a missing symbol, so the netlist is searched for it.
 
-build/netlist/%.spice: cells/%.sch cells/%.sym
-	@mkdir -p build/netlist build/log $(HOME)/.xschem
-	PDK=ihp-sg13g2 xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o build/netlist -N $*.spice $< > build/log/$*.xschem.log 2>&1
-	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
+# A block places the cells' symbols, so cells/ is on the symbol path of
+# every netlist.
 
-# A block places the cells' symbols, so cells/ is on its symbol path.
-
-.SECONDEXPANSION:
-build/netlist/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym $(wildcard cells/*.sch cells/*.sym)
+define xschem_netlist
 	@mkdir -p build/netlist build/log $(HOME)/.xschem
 	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -65,6 +57,14 @@ build/netlist/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym $(wildcard cells/*.
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
 	@! grep -q '^Error' build/log/$*.xschem.log || { grep '^Error' build/log/$*.xschem.log; rm -f $@; exit 1; }
+endef
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	$(xschem_netlist)
+
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym $(wildcard cells/*.sch cells/*.sym)
+	$(xschem_netlist)
 
 # ----------------------------------------------------------------------------
 # Extraction through signoff

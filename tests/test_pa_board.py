@@ -13,14 +13,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ROOT / "benches" / "pa_board.inc"
 BENCHES = ("pa_sp", "pa_idle")
+sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from pa_board_cases import CASES  # noqa: E402
+from spice import SPICE_NUMBER  # noqa: E402
 
 GROUND = "0"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?")
 
 # Source node and die net of each pin. VSS returns to the board ground.
 PINS = {"IN": ("rf_in", "in"), "OUT": ("rf_out", "out"), "VDD": ("vdd_board", "vdd"),
@@ -44,10 +45,11 @@ class BoardError(Exception):
 # ----------------------------------------------------------------------------
 
 def spice_number(text):
-    match = NUMBER.fullmatch(text.strip())
+    match = SPICE_NUMBER.fullmatch(text.strip())
     if not match:
         return None
-    return float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
+    sign = "-" if text.strip().startswith("-") else ""
+    return float(sign + match[1] + (match[2] or "")) * SUFFIX.get((match[3] or "").lower(), 1.0)
 
 
 def evaluate(text, params, where):
@@ -230,6 +232,12 @@ def check(text):
     return order_errors(elements) + value_errors(elements)
 
 
+def check_file(path):
+    if not Path(path).is_file():
+        raise BoardError(f"no board include {path}")
+    return check(Path(path).read_text())
+
+
 def variant(replacements):
     text = INCLUDE.read_text()
     for old, new in replacements:
@@ -243,7 +251,7 @@ def variant(replacements):
 # ----------------------------------------------------------------------------
 
 def test_include_passes():
-    assert check(INCLUDE.read_text()) == []
+    assert check_file(INCLUDE) == []
 
 
 def test_include_values():
@@ -267,8 +275,18 @@ def test_wrong_include_fails(case):
 
 
 def test_missing_include_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        check((tmp_path / "pa_board.inc").read_text())
+    with pytest.raises(BoardError, match="no board include"):
+        check_file(tmp_path / "pa_board.inc")
+
+
+def test_spice_numbers():
+    assert spice_number("0.21n") == pytest.approx(0.21e-9)
+    assert spice_number("4.67N") == pytest.approx(4.67e-9)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("1m") == pytest.approx(1e-3)
+    assert spice_number("2.5e-3k") == pytest.approx(2.5)
+    assert spice_number("-3p") == pytest.approx(-3e-12)
+    assert spice_number("nine") is None
 
 
 def test_empty_include_fails():
