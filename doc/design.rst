@@ -275,9 +275,9 @@ A second size, units_2x16, has the same unit in two rows of 16 with the order ``
 7 Ring check
 ============
 
-``tools/ring_check.py`` reads a GDS cell with its arrays flattened. A substrate-tie ring is Activ with pSD outside NWell and nBuLay, contacted, with Metal1 over it. The body ring of an isolated p-well lies over nBuLay and ties the well, not the substrate, so a device in such a well counts as ringed only inside the substrate ring around it. A ring is closed when its diffusion is one loop around a hole and its Metal1 is a closed loop around the same hole. The check prints ``closed = 1`` only when a closed ring exists and every gate (GatPoly on Activ), resistor body (PolyRes, RES, or GatPoly under EXTBlock) and MIM lies inside the hole of one. Otherwise it prints ``closed = 0`` with the place of each gap or the device that lies outside. A missing file, a file that is not a GDS stream and a missing cell exit with status 2. The bench ``ring`` runs it on each cell of ``$SIGNOFF_NETLIST``.
+``tools/ring_check.py`` reads a GDS cell with its arrays flattened. A substrate-tie ring is Activ with pSD outside NWell and nBuLay, contacted, with Metal1 over it. The body ring of an isolated p-well lies over nBuLay and ties the well, not the substrate, so a device in such a well counts as ringed only inside the substrate ring around it. A ring is closed when its diffusion is one loop around a hole and its Metal1 is a closed loop around the same hole. Shapes that touch only at a corner are kept apart, because a point of contact carries no current (KLayout joins them when it merges unless the region is merged with minimum coherence), so a ring whose sides meet diagonally at one point is open, and the check gives that point as the gap. The check prints ``closed = 1`` only when a closed ring exists and every gate (GatPoly on Activ), resistor body (PolyRes, RES, or GatPoly under EXTBlock) and MIM lies inside the hole of one. Otherwise it prints ``closed = 0`` with the place of each gap or the device that lies outside. A missing file, a file that is not a GDS stream and a missing cell exit with status 2. The bench ``ring`` runs it on each cell of ``$SIGNOFF_NETLIST``.
 
-The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cases/ring_cases.py``. They include a closed ring, a gap of one grid step in diffusion and one in Metal1, devices one grid step outside, two devices in two rings, nested rings, an isolated p-well whose substrate ring has a gap of one grid step while its body ring is closed, rings of arrayed tiles around arrayed finger pairs, a ring without contacts, an ntap ring, and the refused inputs. gring_n_20 is an ntap ring, not a substrate tie, and is not given to the ring bench.
+The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cases/ring_cases.py``. They include a closed ring, a gap of one grid step in diffusion and one in Metal1, sides that meet only at a corner point in both diffusion and Metal1 and in Metal1 alone, devices one grid step outside, two devices in two rings, nested rings, an isolated p-well whose substrate ring has a gap of one grid step while its body ring is closed, rings of arrayed tiles around arrayed finger pairs, a ring without contacts, an ntap ring, and the refused inputs. gring_n_20 is an ntap ring, not a substrate tie, and is not given to the ring bench.
 
 8 Benches and figures
 =====================

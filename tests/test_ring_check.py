@@ -60,6 +60,8 @@ def gds(tmp_path_factory):
     ("arrayed_ring",         1, None),
     ("arrayed_ring_short",   0, "diffusion loop broken near (6.360, 5.640)-(6.960, 6.360) um"),
     ("no_contacts",          0, "has no contact"),
+    ("corner_contact",       0, "diffusion loop broken near (5.400, 0.600)-(5.400, 0.600) um"),
+    ("metal_corner_contact", 0, "Metal1 loop broken near (5.500, 0.500)-(5.500, 0.500) um"),
     ("ntap_ring",            0, "no contacted ptap ring found"),
 ])
 def test_verdict(gds, name, closed, reason):

@@ -48,6 +48,15 @@ def um(box, dbu):
     return f"({box.left:.3f}, {box.bottom:.3f})-({box.right:.3f}, {box.top:.3f}) um"
 
 
+# KLayout joins polygons that touch only at a corner when it merges. A point
+# of contact carries no current, so every region here is merged with
+# minimum coherence, which keeps such polygons apart.
+def coherent(region):
+    region.min_coherence = True
+    region.merge()
+    return region
+
+
 def holes_of(polygon):
     hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
     return hull - db.Region(polygon)
@@ -62,15 +71,43 @@ def loops_around(polygon, hole):
     return polygon.holes() > 0 and (hole - holes_of(polygon)).is_empty()
 
 
+def closes(polygon, hole):
+    return hole is None and polygon.holes() or hole is not None and loops_around(polygon, hole)
+
+
 def bridge(pieces, hole, dbu):
     """Smallest closing of pieces that forms a loop (around hole, if given)."""
     for step in BRIDGE_STEPS_UM:
         size = round(step / dbu)
         for polygon in pieces.sized(size).sized(-size).each():
-            if hole is None and polygon.holes() or hole is not None and loops_around(polygon, hole):
+            if closes(polygon, hole):
                 part = db.Region(polygon)
                 return part, (part - pieces).bbox()
+
+    # A closing gives back a point of contact as a point, so pieces that
+    # meet only at a corner are closed one database unit short of the
+    # whole way, which leaves a neck there. The gap is then the corner that
+    # two edges of the pieces share.
+    for polygon in pieces.sized(2).sized(-1).each():
+        if closes(polygon, hole):
+            part   = db.Region(polygon)
+            points = touching_points(pieces & part.sized(1))
+            return part, db.Box(points[0], points[0]) if points else part.bbox()
     return None, None
+
+
+def touching_points(pieces):
+    """Corners that occur twice on the outlines of pieces."""
+    seen, twice = set(), []
+    for polygon in pieces.each():
+        outlines = [polygon.each_point_hull()] + [polygon.each_point_hole(k) for k in range(polygon.holes())]
+        for outline in outlines:
+            for point in outline:
+                key = (point.x, point.y)
+                if key in seen and key not in twice:
+                    twice.append(key)
+                seen.add(key)
+    return [db.Point(*key) for key in sorted(twice)]
 
 
 # ------------------------------------------------------------------------
@@ -86,8 +123,7 @@ def load(path, name):
     shapes = {}
     for layer, (number, datatype) in LAYERS.items():
         index = layout.find_layer(number, datatype)
-        shapes[layer] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        shapes[layer].merge()
+        shapes[layer] = coherent(db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)))
     return shapes, layout.dbu
 
 
@@ -102,7 +138,7 @@ def judge(shapes, dbu):
 
     # A p+ ring over nBuLay ties an isolated p-well, not the substrate, so
     # only the ring outside it counts for a device in such a well.
-    diffusion = (shapes["Activ"] & shapes["pSD"]) - shapes["NWell"] - shapes["nBuLay"]
+    diffusion = coherent((shapes["Activ"] & shapes["pSD"]) - shapes["NWell"] - shapes["nBuLay"])
 
     # Loops
     for polygon in diffusion.each():
@@ -112,7 +148,7 @@ def judge(shapes, dbu):
         if (shapes["Cont"] & loop).is_empty():
             reasons.append(f"open: ptap loop at {um(polygon.bbox(), dbu)} has no contact")
             continue
-        metal = shapes["Metal1"] & loop
+        metal = coherent(shapes["Metal1"] & loop)
         for hole in hole_regions(polygon):
             if any(loops_around(piece, hole) for piece in metal.each()):
                 rings += hole

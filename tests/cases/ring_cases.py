@@ -62,16 +62,22 @@ def band(x1, y1, x2, y2, width):
     return db.Region(db.Box(x1, y1, x2, y2)) - db.Region(db.Box(x1 + width, y1 + width, x2 - width, y2 - width))
 
 
-def ring(case, x1, y1, x2, y2, diffusion_gap=0, metal_gap=0, contacts=True, implant="pSD"):
-    """Drawn ring; a gap sits between two contacts of the bottom side."""
+def ring(case, x1, y1, x2, y2, diffusion_gap=0, metal_gap=0, contacts=True, implant="pSD",
+         corner=()):
+    """Drawn ring; a gap sits between two contacts of the bottom side.
+
+    Layers named in corner lose their lower right corner square, so that the
+    bottom side and the right side of that layer touch at a single point."""
     offset   = (WIDTH - CONTACT) // 2
     bottom   = list(range(x1 + offset, x2 - offset - CONTACT + 1, PITCH))
     gap_x    = bottom[len(bottom) // 2] + CONTACT + 100
     cut      = lambda size: db.Region(db.Box(gap_x, y1 - 100, gap_x + size, y1 + WIDTH + 100))
+    square   = lambda inset, layer: (db.Region(db.Box(x2 - WIDTH + inset, y1 + inset, x2 - inset, y1 + WIDTH - inset))
+                                     if layer in corner else db.Region())
 
-    case.draw("Activ", band(x1, y1, x2, y2, WIDTH) - cut(diffusion_gap))
+    case.draw("Activ", band(x1, y1, x2, y2, WIDTH) - cut(diffusion_gap) - square(0, "Activ"))
     metal = band(x1 + 100, y1 + 100, x2 - 100, y2 - 100, WIDTH - 200)
-    case.draw("Metal1", metal - cut(metal_gap))
+    case.draw("Metal1", metal - cut(metal_gap) - square(100, "Metal1"))
     if implant == "pSD":
         case.draw("pSD", band(x1 - 30, y1 - 30, x2 + 30, y2 + 30, WIDTH + 60))
     else:
@@ -79,6 +85,8 @@ def ring(case, x1, y1, x2, y2, diffusion_gap=0, metal_gap=0, contacts=True, impl
 
     if not contacts:
         return
+    if "Activ" in corner:
+        bottom = [x for x in bottom if x + CONTACT <= x2 - WIDTH]
     for x in bottom:
         case.draw("Cont", (x, y1 + offset, x + CONTACT, y1 + offset + CONTACT))
         case.draw("Cont", (x, y2 - offset - CONTACT, x + CONTACT, y2 - offset))
@@ -202,6 +210,8 @@ def cases():
         single("diffusion_gap", diffusion_gap=GRID),
         single("metal_gap", metal_gap=GRID),
         single("no_contacts", contacts=False),
+        single("corner_contact", corner=("Activ", "Metal1")),
+        single("metal_corner_contact", corner=("Metal1",)),
         single("ntap_ring", implant="NWell"),
         gate_past_ring("gate_at_ring", 0),
         gate_past_ring("gate_past_ring", GRID),
