@@ -18,7 +18,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 NETLIST  := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef netlist pex pictures pa-plots signoff test test-tcl test-py clean
+.PHONY: all gds lef netlist pex pictures pa-plots mirror-plot rg-table pa-gate signoff test test-tcl test-py clean
 .DELETE_ON_ERROR:
 
 all: gds lef netlist
@@ -102,6 +102,27 @@ doc/%_schematic.svg: blocks/$$*/$$*.sch $(wildcard cells/*.sym)
 
 pa-plots: tools/pa_plots.py tools/sparams.py
 	$(PYTHON) tools/pa_plots.py build/signoff/pa/spec/pa_sp doc/pa_sp.png build/pa_sp_table.rst
+
+# doc/mirror_error.png is written here from the extracted mirrors at nine
+# corners and committed, with every point of the sweep in build/.
+
+mirror-plot: pex tools/mirror_plot.py tools/matching.py benches/prim_mirror.sp
+	$(PYTHON) tools/mirror_plot.py doc/mirror_error.png build/mirror_plot/sweep.csv
+
+# ----------------------------------------------------------------------------
+# Gate resistance of the RF cells and the PA follower
+# ----------------------------------------------------------------------------
+# rg-table writes the table of kit calculation, RC ladder and kit model that
+# doc/design.rst copies. pa-gate runs pa_sp at ss_85 and ff_m40 with the
+# follower's gate resistance in three ways, into build/pa_gate/.
+
+RFCELLS := $(filter rfnmos_%,$(CELLS))
+
+rg-table: tools/gate_resistance.py $(KIT) $(RFCELLS:%=cells/%.tcl)
+	$(PYTHON) tools/gate_resistance.py --table build/rg_table.rst $(RFCELLS)
+
+pa-gate: build/netlist/pa.spice tools/pa_gate.py tools/gate_resistance.py tools/sparams.py
+	$(PYTHON) tools/pa_gate.py build/pa_gate
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

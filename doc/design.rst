@@ -82,6 +82,102 @@ Magic extracts the fingers with their body on the p-well net, and ``signoff run`
 
 Beyond the configured cells, three more dicts were built and run once through ``signoff run --only drc,lvs,lef`` in a throwaway configuration: 4 fingers of 1 um at l = 0.5 um, an isolated device of 2 fingers of 0.5 um with the narrowest rings, and an ntap ring of 7.33 by 6.01 um with a 2.5 um width and a 0.41 um pitch around its test pmos. All three passed. A first try of the ring at 3.01 um of inner height put the test device across the ring, and led to the check of the inner size in ``jasrf::guardring::check``.
 
+2.5 Gate resistance
+-------------------
+
+The gate resistance of each RF cell is calculated from its dict by ``jasrf::rfnmos::gate_network`` and ``jasrf::rfnmos::rg_ohm`` in ``kit/rfgate.tcl``. The network takes its sizes from the same rule values and derived sizes that the drawing uses, and the build log prints rg_ohm with its parts for each cell. The sheet and contact resistances are the targets of "SG13G2 Process Specification", Rev. 1.2. They are 7.0 ohm/sq for salicided n+ GatPoly (RSNRSIL, Section 2.7), 110 mohm/sq for Metal1 (RSMET1, Section 2.13) and 15 ohm a contact from Metal1 to silicide on n+ GatPoly (RCM1NPLY, Section 2.14).
+
+The drawn network holds the following pieces.
+
+- Each finger is poly of length ``wf`` and width ``l`` over the Activ. It is contacted at both ends, so it counts a twelfth of its end-to-end resistance.
+- Each end adds a stub of Gat.c (0.18 um) of finger poly up to the poly bar, a landing of Cnt.d (0.07 um) of bar poly 0.16 um wide up to the contact, and one contact. The two ends of a finger are in parallel, and so are the fingers.
+- The Metal1 buses are distributed lines with a tap at each finger centre. A segment counts with the square of the share of the fingers that it feeds, which holds while the bus is small against a finger.
+- The gate is taken to be driven at mid-height of the left strap (port G). The port is the whole strap and the block wire is not drawn yet, so the middle was chosen because it feeds the top and bottom buses alike, and the equal feed at both finger ends is what the twelfth rests on. Each half of the strap then carries half the current, and the right strap carries none. A block wire that lands along the whole strap removes the strap part.
+- The poly bars run beside the buses at more than a hundred times their resistance a finger pitch, so the calculation leaves them out and the ladder below keeps them.
+
+The parts are given in the following table, from ``make rg-table`` on 7650f5c plus the working tree (2026-12-23). They agree with the calculation of the design review for the follower (about 0.37 ohm of fingers, 0.2 ohm of contacts and stubs and 0.7 ohm of bus). The ends here include the landing, the buses include the 1.0 um from the strap to the first finger, and the strap part was not in the review's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers, ohm
+     - Ends, ohm
+     - Buses, ohm
+     - Strap, ohm
+     - rg_ohm
+   * - rfnmos_w2_nf8
+     - 1.122
+     - 1.735
+     - 0.217
+     - 0.160
+     - 3.233
+   * - rfnmos_w5_nf20
+     - 1.122
+     - 0.694
+     - 0.440
+     - 0.325
+     - 2.581
+   * - rfnmos_w5_nf60
+     - 0.374
+     - 0.231
+     - 0.753
+     - 0.213
+     - 1.571
+   * - rfnmos_iso_w5_nf60
+     - 0.374
+     - 0.231
+     - 0.753
+     - 0.213
+     - 1.571
+
+The second source is ``tools/gate_resistance.py``. It writes the same drawn network as an RC ladder in SPICE, with ten segments a finger, the stubs, landings, contacts and bar pieces as lumped resistors, and both buses cut at the finger taps and joined by both straps. It drives the middle of the left strap in an AC run of ngspice at 2.45 GHz and reads Re(Zin). The gate capacitance of a finger is spread trapezoidally, with half a share at the two end nodes, because with the end nodes left bare a lone finger reads 22% high. It is the capacitance of one sg13_lv_nmos finger (w = ``wf``, ng = 1, rfmode=0) from the kit model at tt, 27 C, Vgs 0.7 V and Vds 1.2 V, taken as PSP103's intrinsic ``cgg`` plus the overlap terms ``cgsol`` and ``cgdol`` of the operating point. omega R C of a finger is about 0.02, so Re(Zin) hardly depends on that value. The ladder of the follower reads a reactance of -133 ohm against 1.56 ohm of resistance.
+
+The kit model's own figure is taken from N one-finger sg13_lv_nmos instances in parallel (w = ``wf``, l, ng = 1, rfmode=1) at the same bias, as Re(Zin) at the gate less the same with rfmode=0. The two estimates are not fitted to each other. The model adds a fixed 40 ohm to every instance, so it reads high for short fingers. The figures are given in the following table, which is ``build/rg_table.rst`` of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - rg_ohm
+     - Ladder, ohm
+     - Ladder against rg_ohm
+     - Model, ohm
+     - rfmode=0 term, ohm
+     - Cgg a finger, fF
+   * - rfnmos_w2_nf8
+     - 3.233
+     - 3.221
+     - -0.4%
+     - 9.913
+     - 6.263
+     - 3.240
+   * - rfnmos_w5_nf20
+     - 2.581
+     - 2.567
+     - -0.5%
+     - 3.166
+     - 1.002
+     - 8.142
+   * - rfnmos_w5_nf60
+     - 1.571
+     - 1.564
+     - -0.5%
+     - 1.055
+     - 0.334
+     - 8.142
+   * - rfnmos_iso_w5_nf60
+     - 1.571
+     - 1.564
+     - -0.5%
+     - 1.055
+     - 0.334
+     - 8.142
+
+For the follower the model deck reads 1.389 ohm with rfmode=1 and 0.334 ohm with rfmode=0, as the review did (1.39 and 0.33 ohm). Its operating point gives rg = 70.8 ohm an instance, or 1.180 ohm over 60, and the model figure lies 11% below that. rfmode=1 selects the non-quasi-static form of the model (sg13g2_lv_nmos_psp_rf on pspnqs103va), which also moves the channel term, so the difference is not rg alone. With 20 and 40 segments the follower's ladder reads 1.566 and 1.567 ohm, and the rest of the 0.3% gap to rg_ohm is the current that the bars carry and the unequal draw of the fingers.
+
+``tests/test_gate_resistance.py`` requires the ladder within 15% of rg_ohm for all four cells. A copy of the kit with the one-end third in place of the twelfth, and a copy with the poly sheet resistance doubled, each made by a textual substitution in a temporary folder, fall outside that band for every cell. A lone finger of 120 ohm in the ladder reads 9.90 ohm against a twelfth of 10 ohm, and 12.2 ohm with the end nodes left without capacitance. The model figure of the follower must lie within 15% of the operating-point rg over 60. A missing, garbled or out-of-range dict, a dict of another generator, an unparsed or incomplete network and garbled ngspice output each fail with a one-line error. ``tests/kit.test`` holds rg_ohm of rfnmos_w2_nf8 and its parts against a hand calculation written in its comments. The model deck takes 0.2 to 0.6 CPU-s per cell and the ladder under 0.05 CPU-s.
+
 3 Guard ring
 ============
 
@@ -272,6 +368,31 @@ Groups 2, 4, 8 and 16 are point-symmetric about the array centre, so their centr
 
 A second size, units_2x16, has the same unit in two rows of 16 with the order ``5453545125453545 54535452d5453545``. It is point-symmetric in the same way, with group 1 and the spare on the two places next to the centre, and has 41 dummy units and an 18.4 KB GDS.
 
+6.5 Cascode mirror
+------------------
+
+``kit/cascode.tcl`` draws an nmos mirror whose devices are cascoded, with the cascode bias made in the cell by an rppd that carries the input current. Its ``pattern`` is read as in Section 6.2, but each letter stands for four gates of one finger row: a lower finger, two cascode fingers around the drain column and a lower finger, with an inner column between each lower and cascode finger. The lower and the cascode devices are therefore of one size. The lower gates are contacted below the row onto a Metal1 bus (G) and the cascode gates above it onto a Metal1 bus, which is the port IN. The inner columns rise to the Metal3 buses X1 and X2, the input drains to a Metal3 bus G and the output drains to OUT, and a Metal2 stub at the left end joins G on Metal3 to the lower gate bus. The dummies are lower gates with both columns on VSS and are dropped by LVS as in the mirror.
+
+The resistor is one straight stripe above the buses, inside the same ptap ring. Its left head is strapped on Metal1 to IN and its right head reaches the G bus through a via stack to Metal3. The input current enters IN and flows through the resistor into the drain of the input cascode, so the lower gates sit I R below the cascode gates, and the lower devices keep about I R, less the difference of the two gate voltages, on their drains. The bias therefore holds for one input current (Section 8.4). The cell is described in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pattern
+     - Lower and cascode W
+     - L
+     - rppd
+     - Area
+     - GDS
+   * - mirror_nc1_l2
+     - IOOI
+     - 4 um (4 x 1 um) each, input and output
+     - 2 um
+     - 0.5 um by 60 um, 30.6 kohm typical
+     - 674 um2
+     - 17.8 KB
+
 7 Ring check
 ============
 
@@ -282,7 +403,7 @@ The tests in ``tests/test_ring_check.py`` build their GDS cases with ``tests/cas
 8 Benches and figures
 =====================
 
-Every bench simulates the netlists that ``signoff`` extracts with ``parasitics = "rc"``, which ``signoff/primitives.toml`` sets in its library table, so each of the 22 cells and any cell added to the list is extracted with wire resistance. signoff's traps name diodes, varactors and cells without MOS as places where Magic's resistance extraction can fail. None of the cells needed "c": with "rc" on all 22, ``signoff run`` passed drc, lvs, pex, lef, spec and faults, the rppd, cmim and guard-ring cells included. What Magic writes is the following.
+Every bench simulates the netlists that ``signoff`` extracts with ``parasitics = "rc"``, which ``signoff/primitives.toml`` sets in its library table, so each of the 23 cells and any cell added to the list is extracted with wire resistance. signoff's traps name diodes, varactors and cells without MOS as places where Magic's resistance extraction can fail. None of the cells needed "c": with "rc" on all 23, ``signoff run`` passed drc, lvs, pex, lef and faults and every spec row but mirror_error_pct (Section 8.4), the rppd, cmim and guard-ring cells and the rppd inside mirror_nc1_l2 included. What Magic writes is the following.
 
 - Each net comes in pieces named ``NET__*``, joined by resistors. The follower rfnmos_w5_nf60 holds 328 resistors, 71 on its drain net and 72 on its source net, and units_4x8 holds 1,053.
 - The gate net of each RF cell is one node, shared by all fingers, behind a single resistor from the port (0.76 ohm in the follower). The poly of the gates and bars is not split, so the resistance of the gate fingers and bars, which sets fmax, is not in the netlist. fT, as the current gain is measured, does not depend on a resistor in series with the gate.
@@ -377,12 +498,12 @@ Leaving out the wiring capacitance fails for every cell, and so do a doubled Cgg
 8.2 ring
 --------
 
-``ring_closed`` is 1 for all nineteen substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells, cmim_5p4_ring, the four mirrors, the two pairs and the two unit-source arrays) in the run named in Section 8.4, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
+``ring_closed`` is 1 for all twenty substrate-ringed cells (the four RF nmos cells, gring_p_20, gring_p_200, the four rppd cells, cmim_5p4_ring, the five mirrors, the two pairs and the two unit-source arrays) in the run named in Section 8.4, at tt_27 only, since the ring is geometry. The MIM arrays without a ring sit inside the ring of the block that places them.
 
 8.3 prim_res and prim_cap
 -------------------------
 
-``prim_res`` holds PLUS of each rppd cell at 0.1 V with MINUS and the ring at 0 V, and R is 0.1 V over the current (the r3_cmc model reads the same at 10 mV). ``prim_cap`` drives TOP of each array with 1 V at 10 MHz with BOT and the ring at 0 V, and C is the imaginary part of the current into BOT over 2 pi f, which leaves out the capacitance of TOP to the substrate. The post step ``tools/passives.py`` reads the drawn size that the generator wrote to ``build/mag/CELL/CELL.ports``, computes R_drawn or C_drawn from the kit's typical model values, and prints ``error_pct`` = 100 |X / X_drawn - 1| for each cell.
+``prim_res`` holds PLUS of each rppd cell at 0.1 V with MINUS and the ring at 0 V, and R is 0.1 V over the current (the r3_cmc model reads the same at 10 mV). ``prim_cap`` drives TOP of each array with 1 V at 10 MHz with BOT and the ring at 0 V, and C is the imaginary part of the current into BOT over 2 pi f, which leaves out the capacitance of TOP to the substrate. The post step ``tools/passives.py`` reads the drawn size that the generator wrote to ``build/mag/CELL/CELL.ports``, computes R_drawn or C_drawn from the kit's typical model values, and prints ``error_pct`` = 100 \|X / X_drawn - 1\| for each cell.
 
 R_drawn follows the rppd subcircuit and its r3_cmc model: 260 ohm per square on w + 12 nm (6 nm from the subcircuit and 6 nm from the model's xw), 35e-6 ohm m / w for each head, and 2 / 1.85 (w + 6 nm) + ps of length for each bend. C_drawn follows cmim_core: 1.5 fF/um2 and 0.04 fF/um of edge.
 
@@ -439,44 +560,126 @@ The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (99
 8.4 prim_mirror
 ---------------
 
-``prim_mirror`` feeds IN of each mirror with an ideal current, from vdd for the nmos and to ground for the pmos, with the rail at its supply and SUB at 0 V. OUT follows V(IN) through a unit-gain controlled source and an offset source of +0.3 V, then -0.3 V, so each operating point sets OUT against the V(IN) that it solves. The deck prints the input current and both output currents of each cell. The post step ``tools/matching.py mirror`` takes the ratio N from the drawn line of the ports file, computes Iout / (N Iin) - 1 for both sides and prints ``ratio_error_pct`` as the larger magnitude, with the side that gave it.
+``prim_mirror`` feeds IN of each mirror with an ideal current, from vdd for the nmos and to ground for the pmos, with the rail at its supply and SUB at 0 V. OUT follows V(IN) through a unit-gain controlled source and an offset source of +0.3 V, then -0.3 V, so each operating point sets OUT against the V(IN) that it solves. The deck prints the input current, V(IN), the supply and both output currents of each cell. The post step ``tools/matching.py mirror`` takes the ratio N from the drawn line of the ports file, computes Iout / (N Iin) - 1 for both sides and prints ``ratio_error_pct`` as the larger magnitude, with the side that gave it. It prints ``headroom_mv`` as the distance of the nearer test output from 0 V or vdd, and it refuses the run in one line when V(IN) + 0.3 V lies above vdd or V(IN) - 0.3 V below 0 V, since no source could feed such an input.
 
-The error of each cell falls as its input current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation. Each input current is therefore the highest that keeps OUT within 0.3 V beyond the rail at all nine corners: 14 uA/um for the nmos cells (56 and 28 uA), 11 uA/um for mirror_p1_l2 (88 uA) and 5 uA/um for mirror_p8_l4 (20 uA). V(IN) of the nmos cells then lies between 0.86 V (ff_m40) and 1.19 V (ss_85), which leaves a source that feeds IN from a 1.2 V rail almost no headroom at ss_85. With 10 uA/um, where V(IN) stays at or below 1.03 V, the worst nmos error was 3.12% at ff_85 in a ``signoff sim`` of the same deck, so the nmos mirrors meet the row only at this high Vgs. The DAC copies its reference with pmos mirrors, which meet it with more margin.
+Each input current is set so that both test outputs stay inside the supply at all nine corners with at least 30 mV to spare. The error of a plain mirror falls as its current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation, so each plain mirror runs just under its headroom edge. V(IN) comes nearest its limit at ss_85 for the plain mirrors and at ss_m40 for mirror_nc1_l2.
 
-The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table.
+The figures below come from ``signoff run signoff/primitives.toml`` on commit 7650f5c plus the working tree of this change (2026-12-23, ``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table, with the input current and its density over the input width.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Iin
+     - V(IN), nine corners
+     - Least headroom
      - Above at tt_27
      - Below at tt_27
      - ratio_error_pct, worst of nine corners
      - Where
    * - mirror_n1_l8
-     - +1.06%
-     - -1.84%
-     - 2.31
-     - ff_m40
+     - 26 uA (6.5 uA/um)
+     - 0.652 to 0.865 V
+     - 34.5 mV
+     - +1.67%
+     - -3.13%
+     - 4.75
+     - ff_85
    * - mirror_n4_l8
-     - +1.03%
-     - -1.87%
-     - 2.43
+     - 13 uA (6.5 uA/um)
+     - 0.652 to 0.865 V
+     - 34.6 mV
+     - +1.65%
+     - -3.15%
+     - 4.81
      - ff_85
    * - mirror_p1_l2
-     - -1.00%
-     - +0.41%
-     - 1.40
+     - 36 uA (4.5 uA/um)
+     - 0.332 to 0.470 V
+     - 31.6 mV
+     - -1.40%
+     - +0.60%
+     - 2.17
      - ff_85
    * - mirror_p8_l4
-     - -0.76%
-     - +0.20%
-     - 1.17
+     - 9 uA (2.25 uA/um)
+     - 0.333 to 0.473 V
+     - 33.3 mV
+     - -0.98%
+     - +0.33%
+     - 1.70
+     - ff_85
+   * - mirror_nc1_l2
+     - 10 uA (2.5 uA/um)
+     - 0.626 to 0.802 V
+     - 98.3 mV
+     - +0.78%
+     - +0.03%
+     - 1.71
      - ff_85
 
-The row is met at all nine corners, at 2.43% against 3% (2.40% with capacitance only). The wire resistance moved each cell's worst figure by at most 0.05 percentage points. The worse side is below the input for every nmos cell and above it for every pmos cell at every corner.
+The row is missed. The plain nmos mirrors read 4.75% and 4.81% at ff_85 and exceed 3% at six of the nine corners, tt_27 included, while both pmos mirrors and mirror_nc1_l2 meet it at every corner. At the former bias of 14 uA/um, with V(IN) up to 1.19 V, the plain nmos mirrors read 2.43% at worst, so the headroom costs them about 2.4 percentage points. The worse side is below the input for each plain nmos mirror and above it for each pmos mirror and for mirror_nc1_l2 at every corner.
 
-The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.012 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points. The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.38% predicted against 0.71%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, and a missing run log, a garbled or missing current, a zero input current and a missing or wrong drawn line, each of which must fail.
+``tools/mirror_plot.py`` (``make mirror-plot``) runs the bench deck with the input current of every cell set from 0.5 to 20 uA/um in 17 steps at all nine corners, with the model lines that signoff writes and the post step's arithmetic, and writes every point to ``build/mirror_plot/sweep.csv``. The headroom edge is the highest density at which V(IN) keeps both test outputs inside the supply at every corner, interpolated between steps: 7.16 uA/um for the plain nmos mirrors, 5.05 and 2.54 uA/um for mirror_p1_l2 and mirror_p8_l4, and 3.11 uA/um for mirror_nc1_l2. The plain mirrors improve steadily with density, and the plain nmos ones would still read about 4.3% at ff_85 at their edge. mirror_nc1_l2 meets the row at every corner only from about 2.2 uA/um up to its headroom edge, because its resistor sets the cascode bias for one current. One sweep takes about 80 s of CPU time, or 28 s with three ngspice runs at a time. The plot below is ``doc/mirror_error.png``, written by ``make mirror-plot`` on 7650f5c plus the working tree (2026-12-23). It shows ratio_error_pct against the input current density at tt_27 and at each cell's worst corner, with the bench's density dashed and the headroom edge dotted.
+
+.. image:: mirror_error.png
+
+The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.017 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points (0.45% predicted against 0.33%). The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.55% predicted against 0.98%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, V(IN) 0.1 mV past each edge of the headroom with either device type and 0.1 mV inside it, and a missing run log, a garbled or missing current, V(IN) or supply line, a zero input current and a missing or wrong drawn line, each of which must fail. ``tests/test_mirror_plot.py`` holds the sweep's point at 6.5 uA/um of mirror_n1_l8, and its run at the bench's own currents for every cell, to the post step's figures of the bench within 0.005 percentage points. It works the headroom edge of made-up points by hand in both corner orders, and refuses a missing limits file, a missing extracted netlist, an unknown corner and a deck without input currents.
+
+Attempts at the headroom bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before mirror_nc1_l2 was drawn, nmos mirrors were tried at schematic level with bare kit devices. Each is a 1:1 mirror with 4 um of input width, fed at a density that keeps its own input node at or below about 0.87 V at every corner, and judged with the same test around that node, headroom included. ``tools/mirror_attempts.py`` runs them at the nine corners with the model lines of signoff, and the figures below come from its run on 7650f5c plus the working tree (2026-12-23). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Devices (W/L in um)
+     - Density
+     - V(IN), nine corners
+     - Worst of nine corners
+     - Result
+   * - plain_l8
+     - sg13_lv_nmos 4/8, as mirror_n1_l8
+     - 6.5 uA/um
+     - 0.652 to 0.865 V
+     - 4.72% below, ff_85
+     - missed
+   * - plain_l32
+     - sg13_lv_nmos 4/32
+     - 1.75 uA/um
+     - 0.653 to 0.862 V
+     - 4.64% below, ff_85
+     - missed
+   * - self_cascode
+     - lower 4/8 and upper 64/0.5, gates joined
+     - 6.25 uA/um
+     - 0.653 to 0.864 V
+     - 3.14% below, ff_85
+     - missed
+   * - cascode_wide
+     - lower 4/8, cascode 8/1, rppd 0.5 by 60
+     - 2.0 uA/um
+     - 0.680 to 0.843 V
+     - 0.64% below, ff_85
+     - met
+   * - cascode_l2
+     - lower and cascode 4/2, rppd 0.5 by 60
+     - 2.5 uA/um
+     - 0.626 to 0.801 V
+     - 1.71% above, ff_85
+     - met, drawn as mirror_nc1_l2
+   * - thick_oxide_l8
+     - sg13_hv_nmos 4/8
+     - 0.2 uA/um
+     - 0.667 to 0.851 V
+     - 0.83% below, ff_m40
+     - met, not drawn
+
+A plain thin-oxide mirror misses at any length. At ff_85 its threshold is low enough that the output 0.3 V below V(IN) sits at the edge of saturation, and a longer channel does not move that edge, so L = 32 um reads much as L = 8 um does. The self-cascode holds the drain of its lower device, but its upper device meets the same edge with its gate at V(IN) and its drain 0.3 V below, so it gains only 1.6 percentage points and still misses. In the two cascodes with a resistor the cascode gates sit at V(IN) and the lower gates I R below, so the resistor lifts IN and leaves the lower devices saturated. The wide, short cascode reads 0.64%. Lower and cascode devices of one size fit the finger row of Section 6.5, and that design reads 1.71%, set by the side above the input at ff_85. The thick-oxide mirror meets with margin because its higher threshold keeps the output away from the edge, but 4 um of it carries 0.8 uA at that density, and the finger row draws thin-oxide devices only. ``tests/test_mirror_plot.py`` holds plain_l8 to the bench's figures of mirror_n1_l8 at tt_27 within 0.25 percentage points on each side, and refuses an attempt whose input breaks the headroom and an unknown attempt.
+
+mirror_nc1_l2 reads 1.71% at ff_85 on its extracted netlist, as its bare devices do, and passes drc, lvs, pex and the ring bench in the run above. It is added to the bench beside the four plain mirrors, which stay under the row.
 
 8.5 prim_pair and prim_pair_p
 -----------------------------
@@ -513,7 +716,7 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_broken
      - the right side of every ring left out
      - spec:ring_closed
-     - caught, closed = 0 at tt_27 on each of the nineteen ringed cells
+     - caught, closed = 0 at tt_27 on each of the twenty ringed cells
    * - ring_spacing_rppd
      - the left side of every rppd ring 0.1 um from the poly
      - drc
@@ -521,11 +724,11 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - ring_spacing_fingers
      - the left side of every finger-row ring 0.1 um from the row
      - drc
-     - caught: M1.b on each of the four mirrors, the two pairs and the two unit-source arrays, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on the arrays
+     - caught: M1.b on each of the five mirrors, the two pairs and the two unit-source arrays, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on the arrays
 
 The ring of a MIM array has no spacing fault. No rule of the kit's deck relates the ring's Activ and Metal1 to the Metal5 and TopMetal1 of the array, so a ring cut close to the array is still legal and no such entry could be caught. The broken ring is caught on cmim_5p4_ring, where the fault run's ring bench prints ``closed = 0`` with each MIM unit that lies in no closed ring.
 
 10 Open items
 =============
 
-Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met and ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS, while every PA and DAC row and the views not built yet stay on the list. Every cell is extracted with wire resistance, but the gate net of an RF cell is one node behind one resistor (Section 8), so the netlists hold no gate resistance of the fingers; the PA's stability benches must take it from elsewhere or show that it does not matter. It stands on ``signoff/pending`` as the 'tool:' row ``unbuilt:check:rf_gate_resistance``. The matching rows are judged at tt_27 only, as the locked rows state.
+Everything that is not built or not met stands on ``signoff/pending``, which CI prints. In this landing every row of the primitives configuration is met but mirror_error_pct, which mirror_n1_l8 and mirror_n4_l8 miss at the bias with headroom (4.81% at worst against 3%, Section 8.4), so the row stays on the list with that figure. Every PA and DAC row and the views not built yet stay on the list too. Every cell is extracted with wire resistance, but the gate net of an RF cell is one node behind one resistor (Section 8), so the netlists hold no gate resistance of the fingers; the PA's stability benches must take it from elsewhere or show that it does not matter. It stands on ``signoff/pending`` as the 'tool:' row ``unbuilt:check:rf_gate_resistance``, and the calculation with its ladder of Section 2.5 stands in for it. The matching rows are judged at tt_27 only, as the locked rows state.

@@ -57,7 +57,7 @@ The plan of the kit and its two blocks went through a design review before desig
      - Layout faults are built with the gds and netlist targets only.
      - The entries ring_spacing and ring_broken build with ``make gds netlist``. strap_open_lvs and strap_open_gain are phase 4.
    * - R9
-     - A follower biased at 0.45 mA (class B) has gm Z / (1 + gm Z) of 0.32 against 0.61 at 2.9 mA, about 5.8 dB less |S21|.
+     - A follower biased at 0.45 mA (class B) has gm Z / (1 + gm Z) of 0.32 against 0.61 at 2.9 mA, about 5.8 dB less \|S21\|.
      - major
      - Class AB at 2 to 3 mA.
      - The bench replica holds the follower at 2.54 to 2.69 mA at code 16 at the ss corners, where s21_db reads 7.03 dB at ss_m40 and 6.43 dB at ss_85 on the schematic (``signoff run signoff/pa.toml`` on 6ce01f2). The row waits for the layout.
@@ -91,3 +91,33 @@ A second reading of the plan gave the cases below. The PA exists as a schematic 
      - The drain is held at 1.2 V while the source swings to -0.6 to -0.85 V, so the thin-oxide follower sees 1.8 to 2.05 V of Vds at the negative peak and about 1.85 V from drain to gate. "SG13G2 Process Specification", Section 2.1, gives VGS at most 1.65 V at 125 C and BVDSS from 2.0 V (minimum) for the 1.2 V nmos at L = 0.13 um. The isolated p-well protects only the junction to the substrate, and the models do not age or break down.
      - pa_large prints the peak Vds, Vgd and Vgs at P1dB at every corner against those ratings. Where they are exceeded, the follower becomes a stacked pair or a thick-oxide sg13_hv_nmos, which the rfnmos generator must then draw.
      - Still open, by the ratings alone. Listed under pa:spec:p1db_in_dbm.
+
+3 Findings after extraction of the primitives
+=============================================
+
+A review of the primitives after RC extraction (on 6f811a0) gave the findings below. Each is listed with the case that fails, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Ring corner
+     - A ring whose tap sides meet at a single point, diagonally across a corner, was judged closed by ``tools/ring_check.py``, because KLayout joins polygons that touch at a corner when it merges. A point of contact carries no current. The kit's deck flags such a layout (Act.a, Act.b, M1.a and M1.b), so no cell was affected.
+     - minor
+     - The ring check merges every region with minimum coherence, so such sides stay apart, and it names the point of contact as the gap.
+     - The cases corner_contact (diffusion and Metal1) and metal_corner_contact (Metal1 alone) in ``tests/test_ring_check.py`` answer ``closed = 0`` with the point, and all twenty ringed cells answer ``closed = 1`` in the ring bench of ``signoff run signoff/primitives.toml`` on 7650f5c plus the working tree.
+   * - U6
+     - The mirror figures held only at a bias with 13 to 27 mV of headroom. At ss_85 the nmos mirrors sat at V(IN) = 1.19 V under the 1.2 V supply, and mirror_p1_l2 at 27 mV above ground, so the test output 0.3 V beyond V(IN) lay outside the supply.
+     - major
+     - Each mirror is fed at a current that keeps both test outputs inside the supply with at least 30 mV to spare at all nine corners, and the post step refuses a run whose V(IN) breaks that headroom. At that bias the plain nmos mirrors read 4.75% and 4.81% at ff_85, so mirror_error_pct is missed and stands on the pending list with that figure. Of six nmos designs tried with bare devices, three met the row, and the cascode whose gates sit on the input and whose lower gates sit an rppd drop below it is drawn as mirror_nc1_l2 (1.71% at ff_85), beside the four plain mirrors (kit design document, Sections 6.5 and 8.4).
+     - ``tests/test_matching.py`` refuses V(IN) 0.1 mV past each edge of the headroom and takes it 0.1 mV inside. ``prim_mirror`` in ``signoff run signoff/primitives.toml`` on 7650f5c plus the working tree gave the figures at nine corners, and ``make mirror-plot`` draws the error against current density (``doc/mirror_error.png``), whose sweep ``tests/test_mirror_plot.py`` holds to the bench's own figures.
+   * - U7
+     - The kit's rfmode=1 model puts a fixed 40 ohm on each instance, and the extracted netlists carry no finger gate resistance (the gate net is one node behind one resistor).
+     - major
+     - The kit computes rg_ohm of each RF cell from its dict and the drawn geometry (kit design document, Section 2.5) and prints it in the build log. The PA schematic keeps rfmode=0, and its S21 and K are given with rg_ohm in series and with rfmode=1 as a bound. The pending row on gate resistance keeps its 'tool:' reason and names this check as the one that stands in.
+     - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on 7650f5c plus the working tree), and copies of the calculation with the one-end factor or the poly sheet doubled fall outside. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).

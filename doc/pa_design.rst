@@ -482,17 +482,58 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 
 .. image:: pa_sp.png
 
-6 Fault
+6 Follower gate resistance
+==========================
+
+The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 18 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 2.493 ohm. Of this, 1.246 ohm is the fingers, 0.771 ohm the stubs and contacts at their ends, 0.262 ohm the buses and 0.213 ohm the strap from its middle.
+
+``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again by hand in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the follower's gate. The third gives the follower rfmode=1 as one instance, which is the upper bound. A scratch deck of the bare follower at tt, 27 C and Vgs 0.7 V read rg of 41.7 ohm at its operating point, and Re(Zin) at 2.45 GHz of 42.3 ohm against 1.11 ohm with rfmode=0. The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``tools/pa_gate.py build/pa_gate`` on 7650f5c plus the working tree (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Follower gate
+     - S21 at code 16, dB
+     - Least K (code 31)
+   * - ss_85
+     - unchanged
+     - 6.426
+     - 1.561
+   * - ss_85
+     - rg_ohm in series
+     - 6.409
+     - 1.574
+   * - ss_85
+     - rfmode=1
+     - 6.065
+     - 1.885
+   * - ff_m40
+     - unchanged
+     - 7.616
+     - 1.124
+   * - ff_m40
+     - rg_ohm in series
+     - 7.597
+     - 1.136
+   * - ff_m40
+     - rfmode=1
+     - 7.224
+     - 1.413
+
+With rg_ohm in series, the least S21 (ss_85, code 16) falls by 0.017 dB and the least K (ff_m40, code 31) rises by 0.012. With rfmode=1 they change by -0.361 dB and +0.290. Both ways lower S21 and raise K, and the calculated resistance is small against the 104 ohm stopper. The S21 margin at ss_85 is 0.41 dB with rg_ohm and 0.07 dB at the bound. Each run took 0.27 to 0.55 CPU-s of ngspice in two runs of the script.
+
+7 Fault
 =======
 
 The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run above it was caught: S21 at code 16 fell to 4.61 dB at ss_85 and stayed between 4.61 and 5.43 dB at the nine corners. The layout phase moves the entry to spec:s21_db.
 
-7 Not covered yet
+8 Not covered yet
 =================
 
 The following items bear on these rows and are not in the figures above.
 
-- The follower's gate resistance. The schematic device runs with rfmode=0. The calculation from the drawn fingers and the rfmode=1 bound belong to the repair issue that comes before the current window.
+- The follower's gate resistance in the figures of Section 5. The schematic device runs with rfmode=0, and Section 6 gives the change with the calculated resistance and with the rfmode=1 bound.
 - The kicked transient pa_kick, which the rows kf_min and damping_min need beside the .sp analysis.
 - The 3 sigma offset of the one-finger replica and the reference that the DAC will build, which the current window issue sets.
 - Every layout parasitic and the DAC's supply current.

@@ -85,4 +85,7 @@ if {[dict exists $result drawn]} {
 }
 close $handle
 puts "$cell: bbox [lmap value [dict get $result bbox] {jasrf::snap $value}]"
+if {[info commands jasrf::${generator}::report] ne ""} {
+    puts "$cell: [jasrf::${generator}::report $params]"
+}
 quit -noprompt

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] fingers.tcl]
+source [file join [file dirname [info script]] rfgate.tcl]
 
 namespace eval jasrf::rfnmos {}
 
@@ -46,7 +47,7 @@ proc jasrf::rfnmos::pair {name p} {
     dict with p {}
     set cut [jasrf::rule Cnt.a]
     set gap [jasrf::rule Cnt.f]
-    set half [expr {$cut + 2 * $gap + $l}]
+    set half [finger_pitch $l]
 
     jasrf::unit $name {
         jasrf::rect ndiff 0 0 [expr {2 * $half}] $wf
@@ -98,6 +99,10 @@ proc jasrf::rfnmos::column {x wf} {
 # ----------------------------------------------------------------------------
 # Column, poly bar and gate bus sizes are those of the finger rows.
 
+proc jasrf::rfnmos::finger_pitch {l} {
+    return [expr {[jasrf::rule Cnt.a] + 2 * [jasrf::rule Cnt.f] + $l}]
+}
+
 proc jasrf::rfnmos::poly_reach {} {
     return [expr {[jasrf::rule Gat.c] + [jasrf::fingers::pad]}]
 }
@@ -106,6 +111,22 @@ proc jasrf::rfnmos::poly_reach {} {
 # overlap it and add gate to drain capacitance.
 proc jasrf::rfnmos::bar_gap {gate_bus} {
     return [expr {[jasrf::fingers::bus_gap] + $gate_bus + 0.3}]
+}
+
+# Gate buses and side straps: the straps keep M1.e from the outer source
+# columns, and the buses lie bus_gap beyond the Activ.
+proc jasrf::rfnmos::frame {params} {
+    dict with params {}
+    set cut [jasrf::rule Cnt.a]
+    set half [jasrf::fingers::half]
+    set centre [expr {$nf * [finger_pitch $l] + $cut / 2.0}]
+    set xl1 [expr {$cut / 2.0 - $half - [jasrf::rule M1.e]}]
+    set xr0 [expr {$centre + $half + [jasrf::rule M1.e]}]
+    return [dict create \
+        xl0 [expr {$xl1 - $gate_bus}]   xl1 $xl1 \
+        xr0 $xr0                         xr1 [expr {$xr0 + $gate_bus}] \
+        yb0 [expr {-[jasrf::fingers::bus_gap] - $gate_bus}] \
+        yt1 [expr {$wf + [jasrf::fingers::bus_gap] + $gate_bus}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -135,13 +156,8 @@ proc jasrf::rfnmos::draw {params} {
     jasrf::rect m2 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$wf - [jasrf::fingers::column_end]}]
 
     # gate buses joined by side straps
-    set strap_gap [jasrf::rule M1.e]
-    set xl1 [expr {$cut / 2.0 - $half - $strap_gap}]
-    set xl0 [expr {$xl1 - $gate_bus}]
-    set xr0 [expr {$centre + $half + $strap_gap}]
-    set xr1 [expr {$xr0 + $gate_bus}]
-    set yb0 [expr {-[jasrf::fingers::bus_gap] - $gate_bus}]
-    set yt1 [expr {$wf + [jasrf::fingers::bus_gap] + $gate_bus}]
+    set edges [frame $params]
+    dict with edges {}
     jasrf::rect m1 $xl0 $yb0 $xr1 [expr {$yb0 + $gate_bus}]
     jasrf::rect m1 $xl0 [expr {$yt1 - $gate_bus}] $xr1 $yt1
     jasrf::rect m1 $xl0 $yb0 $xl1 $yt1
@@ -175,7 +191,8 @@ proc jasrf::rfnmos::draw {params} {
     dict set ports VSS [jasrf::port VSS $index m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
 
-    return [dict create bbox $box ports $ports]
+    set rg [format %.3f [rg_ohm [gate_network $params]]]
+    return [dict create bbox $box ports $ports drawn [list rg_ohm $rg]]
 }
 
 # ----------------------------------------------------------------------------

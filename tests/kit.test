@@ -13,6 +13,7 @@ source [file join $here .. kit cmimarray.tcl]
 source [file join $here .. kit mirror.tcl]
 source [file join $here .. kit ccpair.tcl]
 source [file join $here .. kit unitarray.tcl]
+source [file join $here .. kit cascode.tcl]
 
 set failures 0
 proc ::tcltest::cleanupTestsHook {} {
@@ -108,6 +109,50 @@ test rf-one-line {every error is one line} {
     }
     set lines
 } {1 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# RF nmos gate resistance
+# ----------------------------------------------------------------------------
+# Hand calculation for 8 fingers of 2 um, gate_bus 0.5 (rfnmos_w2_nf8), with
+# 7.0 ohm/sq poly, 0.110 ohm/sq Metal1 and 15 ohm a contact:
+#   fingers  7.0 * 2.0 / 0.13 = 107.692 ohm, a twelfth over 8 fingers: 1.1218
+#   ends     stub 7.0 * 0.18 / 0.13 = 9.692, landing 7.0 * 0.07 / 0.16 = 3.063,
+#            contact 15.0, so 27.755 ohm; two ends, 8 fingers: 1.7347
+#   buses    0.22 ohm/um; the left strap centreline lies at x = -0.52 and the
+#            fingers at 0.335 + 0.51 i, so 0.855 um to the first one and
+#            0.855 + 0.51 (49 + 36 + 25 + 16 + 9 + 4 + 1) / 64 = 1.9706 um
+#            weighted, 0.4335 ohm; two buses: 0.2168
+#   strap    bus centrelines 2.9 um apart, 1.45 um from mid-height to each,
+#            0.319 ohm; two halves: 0.1595
+#   total    3.2327 ohm
+
+test rg-hand {rg_ohm of 8 fingers of 2 um against the hand calculation} {
+    set ohm [jasrf::rfnmos::rg_ohm [jasrf::rfnmos::gate_network [rf wf 2.0 nf 8]]]
+    expr {abs($ohm - 3.2327) < 1e-3}
+} 1
+
+test rg-parts {each part against the hand calculation} {
+    set parts [jasrf::rfnmos::rg_parts [jasrf::rfnmos::gate_network [rf wf 2.0 nf 8]]]
+    lmap {name ohm} $parts {list $name [format %.4f $ohm]}
+} {{fingers 1.1218} {ends 1.7347} {buses 0.2168} {strap 0.1595}}
+
+test rg-taps {the bus taps follow the drawn finger pitch and the strap} {
+    set bus [dict get [jasrf::rfnmos::gate_network [rf wf 2.0 nf 8 l 0.2]] bus]
+    set taps [dict get $bus taps]
+    list [llength $taps] [format %.3f [lindex $taps 0]] [format %.3f [expr {[lindex $taps 1] - [lindex $taps 0]}]]
+} {8 0.890 0.580}
+
+test rg-shares {a finger fed at both ends counts a twelfth, at one end a third} {
+    list [format %.4f [jasrf::rfnmos::finger_share 2]] [format %.4f [jasrf::rfnmos::finger_share 1]]
+} {0.0833 0.3333}
+
+test rg-bad-dict {a bad dict fails with the check's error} -body {
+    jasrf::rfnmos::rg_ohm [jasrf::rfnmos::gate_network [rf wf -2.0]]
+} -returnCodes error -result {jasrf::rfnmos: key wf is -2.0, out of range (allowed 0.5 to 10.0 um on a 0.005 grid)}
+
+test rg-not-dict {an odd list fails with the check's error} -body {
+    jasrf::rfnmos::gate_network {wf 2.0 nf}
+} -returnCodes error -result {jasrf::rfnmos: the parameters are not a dict of key and value pairs}
 
 # ----------------------------------------------------------------------------
 # Guard ring dict
@@ -295,6 +340,39 @@ test mirror-past-edges {one step past each limit fails, each limit passes} {
     foreach {key value} {wf 0.5 l 20.0 dummies 2 ring_gap 0.5
                          wf 0.495 l 20.005 dummies 3 ring_gap 0.495} {
         lappend results [catch {jasrf::mirror::check [mirror $key $value]}]
+    }
+    set results
+} {0 0 0 0 1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Cascode mirror dict
+# ----------------------------------------------------------------------------
+
+proc cascode {args} {
+    return [dict merge [jasrf::cascode::defaults] $args]
+}
+
+test cascode-ok {the defaults pass, with ratio 1} {
+    list [expr {[jasrf::cascode::check [cascode]] eq [cascode]}] [jasrf::cascode::ratio IOOI]
+} {1 1}
+
+test cascode-pmos {the generator draws nmos only} -body {
+    jasrf::cascode::check [cascode type pmos]
+} -returnCodes error -result {jasrf::cascode: key type is 'pmos' (allowed: nmos)}
+
+test cascode-pattern {a pattern error names this generator} -body {
+    jasrf::cascode::check [cascode pattern OOOO]
+} -returnCodes error -match glob -result {jasrf::cascode: key pattern is 'OOOO', with 0 I and 4 O (*}
+
+test cascode-resistor-missing {a missing resistor length names its range} -body {
+    jasrf::cascode::check [dict remove [cascode] resistor_l]
+} -returnCodes error -result {jasrf::cascode: key resistor_l is missing (allowed 1.0 to 200.0 um on a 0.005 grid)}
+
+test cascode-past-edges {one step past each limit fails, each limit passes} {
+    set results {}
+    foreach {key value} {resistor_w 0.5 resistor_l 200.0 resistor_gap 1.0 l 0.13
+                         resistor_w 0.495 resistor_l 200.005 resistor_gap 0.995 l 0.125} {
+        lappend results [catch {jasrf::cascode::check [cascode $key $value]}]
     }
     set results
 } {0 0 0 0 1 1 1 1}

@@ -20,7 +20,7 @@ import matching  # noqa: E402
 import spice  # noqa: E402
 from spice import MODELS  # noqa: E402
 
-MIRRORS = ("mirror_n1_l8", "mirror_n4_l8", "mirror_p1_l2", "mirror_p8_l4")
+MIRRORS = ("mirror_n1_l8", "mirror_n4_l8", "mirror_p1_l2", "mirror_p8_l4", "mirror_nc1_l2")
 SEEDS = range(1, 31)
 
 
@@ -51,10 +51,12 @@ def extracted(cell):
 
 
 def bench_deck(bench, cells, section="mos_tt", seed=None, control=None):
-    """The bench at 27 C with the kit section, a seed and the extracted cells."""
+    """The bench at 27 C with the kit section, a seed and the extracted cells.
+
+    The typical resistor section serves the rppd of mirror_nc1_l2."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".lib ")]
-    head = [lines[0], f".lib {MODELS}/cornerMOSlv.lib {section}", ".temp 27"]
+    head = [lines[0], f".lib {MODELS}/cornerMOSlv.lib {section}", f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27"]
     head += [f".option seed={seed}"] * (seed is not None)
     head += [f'.include "{extracted(cell)}"' for cell in cells]
     text = "\n".join(head + body) + "\n"
@@ -74,12 +76,13 @@ def ngspice(folder, deck, name="deck"):
 # Worse of the two sides
 # ----------------------------------------------------------------------------
 
-def mirror_log(folder, cell, iin, above, below, drawn):
+def mirror_log(folder, cell, iin, above, below, drawn, vin=0.6, vdd=1.2):
     ports = folder / "build/mag" / cell / f"{cell}.ports"
     ports.parent.mkdir(parents=True, exist_ok=True)
     ports.write_text(f"bbox 0 0 10 10\n{drawn}\n")
     log = folder / "run.log"
-    log.write_text(f"iin_{cell} = {iin}\niout_above_{cell} = {above}\niout_below_{cell} = {below}\n")
+    log.write_text(f"iin_{cell} = {iin}\nvin_{cell} = {vin}\nvdd_supply = {vdd}\n"
+                   f"iout_above_{cell} = {above}\niout_below_{cell} = {below}\n")
     return log
 
 
@@ -126,7 +129,7 @@ def test_just_inside_limit(tmp_path):
 
 def test_one_line_per_cell(tmp_path):
     mirror_log(tmp_path, "mirror_y", 1e-5, 8.1e-5, 7.9e-5, "drawn ratio 8 type pmos w_in 4 w_out 32 l 4")
-    first = (tmp_path / "run.log").read_text()
+    first = (tmp_path / "run.log").read_text().replace("vdd_supply = 1.2\n", "")
     log = mirror_log(tmp_path, "mirror_x", 1e-5, 1.01e-5, 0.98e-5, RATIO_1)
     log.write_text(first + log.read_text())
     code, stdout, stderr = post(log, cwd=tmp_path)
@@ -135,19 +138,70 @@ def test_one_line_per_cell(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Headroom: both test outputs between 0 V and vdd
+# ----------------------------------------------------------------------------
+# An nmos input near the top breaks the upper edge first and a pmos input
+# near ground the lower one, so each edge is tried with both types.
+
+@pytest.mark.parametrize("drawn", [RATIO_4, RATIO_1])
+@pytest.mark.parametrize("vin, vdd, words", [
+    (0.9001, 1.2, "puts OUT at 1.2001 V, above vdd 1.2000 V"),
+    (0.2999, 1.2, "puts OUT at -0.0001 V, below 0 V"),
+    (1.0001, 1.3, "above vdd 1.3000 V"),
+])
+def test_post_refuses_input_past_headroom(tmp_path, drawn, vin, vdd, words):
+    log = mirror_log(tmp_path, "mirror_x", 1e-5, 1e-5, 1e-5, drawn, vin=vin, vdd=vdd)
+    code, stdout, stderr = post(log, cwd=tmp_path)
+    assert code != 0 and stdout == ""
+    assert len(stderr.strip().splitlines()) == 1
+    assert "mirror_x: V(IN)" in stderr and words in stderr
+
+
+@pytest.mark.parametrize("vin, vdd, margin", [(0.8999, 1.2, 0.1), (0.3001, 1.2, 0.1), (0.6, 1.2, 300.0),
+                                              (0.9999, 1.3, 0.1)])
+def test_post_takes_input_inside_headroom(tmp_path, vin, vdd, margin):
+    log = mirror_log(tmp_path, "mirror_x", 1e-5, 4e-5, 4e-5, RATIO_4, vin=vin, vdd=vdd)
+    code, stdout, stderr = post(log, cwd=tmp_path)
+    assert code == 0, stderr
+    assert figure(stdout, "headroom_mv_mirror_x") == pytest.approx(margin, abs=1e-6)
+    assert figure(stdout, "ratio_error_pct") == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vin, vdd", [(math.nan, 1.2), (0.6, math.inf), (0.3, 0.6)])
+def test_headroom_refuses(vin, vdd):
+    with pytest.raises(matching.MatchingError):
+        matching.headroom(vin, vdd)
+
+
+# ----------------------------------------------------------------------------
 # Bad inputs fail with one line
 # ----------------------------------------------------------------------------
+# Every case but the one under test holds V(IN) and vdd lines that pass.
+
+GOOD = "vin_mirror_x = 0.6\nvdd_supply = 1.2\n"
+
 
 @pytest.mark.parametrize("text, words", [
     ("", "no iin_CELL line"),
-    ("iin_mirror_x = lots\n", "unreadable line"),
-    ("iin_mirror_x = 1e-5\niout_above_mirror_x = nan\niout_below_mirror_x = 1e-5\n", "unreadable line"),
-    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\n", "lacks iout_below_mirror_x"),
-    ("iout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n", "lacks iin_mirror_x"),
-    ("iin_mirror_x = 0\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n", "not a positive number"),
-    ("iin_mirror_x = 1e-5\niin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n",
+    ("iin_mirror_x = lots\n" + GOOD, "unreadable line"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = nan\niout_below_mirror_x = 1e-5\n" + GOOD, "unreadable line"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\n" + GOOD, "lacks iout_below_mirror_x"),
+    ("iout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n" + GOOD, "lacks iin_mirror_x"),
+    ("iin_mirror_x = 0\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n" + GOOD, "not a positive number"),
+    ("iin_mirror_x = 1e-5\niin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n" + GOOD,
      "printed twice"),
-    ("iin_nocell = 1e-5\niout_above_nocell = 1e-5\niout_below_nocell = 1e-5\n", "no ports file"),
+    ("iin_nocell = 1e-5\niout_above_nocell = 1e-5\niout_below_nocell = 1e-5\nvin_nocell = 0.6\n"
+     "vdd_supply = 1.2\n", "no ports file"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\nvdd_supply = 1.2\n",
+     "lacks vin_mirror_x"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\nvin_mirror_x = 0.6\n",
+     "0 vdd_supply lines"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\n" + GOOD + "vdd_supply = 1.2\n",
+     "2 vdd_supply lines"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\nvin_mirror_x = 0.6\n"
+     "vdd_supply = high\n", "unreadable line"),
+    ("iin_mirror_x = 1e-5\niout_above_mirror_x = 1e-5\niout_below_mirror_x = 1e-5\nvin_mirror_x = ?\n"
+     "vdd_supply = 1.2\n", "unreadable line"),
 ])
 def test_post_refuses(tmp_path, text, words):
     log = mirror_log(tmp_path, "mirror_x", 1e-5, 1e-5, 1e-5, RATIO_1)

@@ -6,7 +6,8 @@
 #   matching.py mirror [RUN_LOG]
 # RUN_LOG defaults to $SIGNOFF_DIR/run.log. The three currents of each cell
 # are set against the ratio that the generator wrote to the drawn line of
-# build/mag/CELL/CELL.ports.
+# build/mag/CELL/CELL.ports. A run whose input node leaves either test
+# output outside 0 V to vdd is refused.
 
 import math
 import os
@@ -17,7 +18,9 @@ import sys
 import passives
 from passives import NUMBER
 
-RAW = ("iin", "iout_above", "iout_below")
+RAW    = ("iin", "iout_above", "iout_below", "vin")
+SUPPLY = "vdd_supply"
+SWING  = 0.3
 
 
 class MatchingError(Exception):
@@ -71,14 +74,36 @@ def drawn_ratio(path):
     return ratio
 
 
-def raw_currents(path):
-    """{cell: {iin, iout_above, iout_below}} from the lines of a run log."""
+def headroom(vin, vdd):
+    """Distance in V of the nearer test output from the rails 0 V and vdd."""
+    for name, value in (("V(IN)", vin), ("vdd", vdd)):
+        if not math.isfinite(value):
+            raise MatchingError(f"{name} is {value!r}, not a number")
+    if not vdd > 2 * SWING:
+        raise MatchingError(f"vdd {vdd:g} V leaves no room for OUT {SWING:g} V either side of IN")
+    if vin + SWING > vdd:
+        raise MatchingError(f"V(IN) {vin:.4f} V puts OUT at {vin + SWING:.4f} V, above vdd {vdd:.4f} V")
+    if vin - SWING < 0:
+        raise MatchingError(f"V(IN) {vin:.4f} V puts OUT at {vin - SWING:.4f} V, below 0 V")
+    return min(vin - SWING, vdd - vin - SWING)
+
+
+def read_run(path):
+    """{cell: {iin, iout_above, iout_below, vin}} and vdd from a run log."""
     if not os.path.isfile(path):
         raise MatchingError(f"no run log {path}")
     pattern = re.compile(rf"\s*({'|'.join(RAW)})_(\w+?)\s*=\s*({NUMBER})\s*")
+    supply = re.compile(rf"\s*{SUPPLY}\s*=\s*({NUMBER})\s*")
     found = {}
+    vdd = []
     with open(path, errors="replace") as stream:
         for line in stream:
+            if line.strip().startswith(SUPPLY):
+                match = supply.fullmatch(line)
+                if not match:
+                    raise MatchingError(f"{path}: unreadable line: {line.strip()}")
+                vdd.append(float(match[1]))
+                continue
             if not line.strip().startswith(tuple(f"{name}_" for name in RAW)):
                 continue
             match = pattern.fullmatch(line)
@@ -94,20 +119,25 @@ def raw_currents(path):
         missing = [name for name in RAW if name not in values]
         if missing:
             raise MatchingError(f"{path}: {cell} lacks {', '.join(f'{name}_{cell}' for name in missing)}")
-    return found
+    if len(vdd) != 1:
+        raise MatchingError(f"{path} holds {len(vdd)} {SUPPLY} lines, not 1")
+    return found, vdd[0]
 
 
 def post_mirror(log):
     lines = []
-    for cell, values in raw_currents(log).items():
+    cells, vdd = read_run(log)
+    for cell, values in cells.items():
         ratio = drawn_ratio(os.path.join("build", "mag", cell, f"{cell}.ports"))
         try:
             above, below = side_errors(values["iin"], values["iout_above"], values["iout_below"], ratio)
+            margin = headroom(values["vin"], vdd)
         except MatchingError as error:
             raise MatchingError(f"{cell}: {error}") from None
         error, side = worse(above, below)
         lines.append(f"error_above_pct_{cell} = {above:.4f}")
         lines.append(f"error_below_pct_{cell} = {below:.4f}")
+        lines.append(f"headroom_mv_{cell} = {margin * 1e3:.1f}")
         lines.append(f"ratio_error_pct_{cell} = {error:.4f}")
         lines.append(f"ratio_error_pct = {error:.4f}")
         lines.append(f"worse side of {cell}: {side}")

@@ -60,10 +60,15 @@ The primitives of this release are listed in the following table.
 | mirror | mirror_n1_l8, mirror_n4_l8 (nmos), mirror_p1_l2, mirror_p8_l4 (pmos) | IN OUT VSS SUB, or IN OUT VDD SUB |
 | ccpair | ccpair_n_l3 (nmos), ccpair_p_l1 (pmos) | DA GA DB GB S SUB |
 | unitarray | units_4x8, units_2x16 (31 pmos unit sources of the DAC) | G S O1 O2 O4 O8 O16 SUB |
+| cascode | mirror_nc1_l2 (nmos cascode mirror biased by its own rppd) | IN OUT VSS SUB |
 
-The mirror, the pair and the unit-source array are drawn from one finger row (`kit/fingers.tcl`), with dummy fingers at both ends of each row and a ptap ring (SUB) around the nmos, or an ntap ring tied to the sources inside an outer ptap ring around the pmos. The unit-source array prints its group order and each group's centroid offset in `build/log/CELL.magic.log`.
+The mirror, the pair and the unit-source array are drawn from one finger row (`kit/fingers.tcl`), with dummy fingers at both ends of each row and a ptap ring (SUB) around the nmos, or an ntap ring tied to the sources inside an outer ptap ring around the pmos. The unit-source array prints its group order and each group's centroid offset in `build/log/CELL.magic.log`. The cascode mirror (`kit/cascode.tcl`) stacks its lower and cascode fingers in one such row.
 
-Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All 22 cells are extracted with wire resistance and capacitance: `signoff/primitives.toml` sets `parasitics = "rc"` for the whole library, so a cell added to the list takes it too, and every bench figure comes from these RC netlists. No cell is kept at capacitance only. The gate net of an RF cell comes out as one node behind one resistor, so the finger gate resistance is not in the netlist ("Kit design and status", Section 8).
+`make mirror-plot` writes `doc/mirror_error.png`, the ratio error of each mirror against its input current density from the extracted cells (`tools/mirror_plot.py`), and `tools/mirror_attempts.py` runs the nmos mirror designs that were tried at schematic level ("Kit design and status", Section 8.4).
+
+Magic writes no EXTBlock over rppd, so `make` adds it to each GDS with `tools/extblock.py` after Magic has written it. All 23 cells are extracted with wire resistance and capacitance: `signoff/primitives.toml` sets `parasitics = "rc"` for the whole library, so a cell added to the list takes it too, and every bench figure comes from these RC netlists. No cell is kept at capacitance only. The gate net of an RF cell comes out as one node behind one resistor, so the finger gate resistance is not in the netlist ("Kit design and status", Section 8).
+
+The build log of each RF cell prints rg_ohm, its gate resistance calculated from the drawn fingers, contacts, bars and Metal1 buses (`kit/rfgate.tcl`). `make rg-table` writes `build/rg_table.rst` with rg_ohm, the same network as an RC ladder in ngspice and the kit model's rfmode=1 figure for each RF cell (`tools/gate_resistance.py`, "Kit design and status", Section 2.5).
 
 The design, budgets and rule values are described in doc/design.rst, and the findings of the design review with the test that covers each in doc/design_review.rst.
 
@@ -76,4 +81,4 @@ The PA core is the xschem schematic `blocks/pa/pa.sch` with its symbol `blocks/p
 | pa_sp | `benches/pa_sp.sp`, post `tools/sparams.py` | s21_db, f_op_ghz, s11_db at code 16; kf_min, delta_max (0.1 to 10 GHz) and kf_min_wide, delta_max_wide (0.1 to 20 GHz), worst over codes 0, 16 and 31 |
 | pa_idle | `benches/pa_idle.sp` | pdc_mw, power into the PA's VDD pin at code 16 |
 
-`make pa-plots` draws `doc/pa_sp.png` and a table of S21 and K per corner and code from the last `signoff run signoff/pa.toml`, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
+`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-plots` draws `doc/pa_sp.png` and a table of S21 and K per corner and code from the last `signoff run signoff/pa.toml`, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
