@@ -95,7 +95,7 @@ The drawn network holds the following pieces.
 - The gate is taken to be driven at mid-height of the left strap (port G). The port is the whole strap and the block wire is not drawn yet, so the middle was chosen because it feeds the top and bottom buses alike, and the equal feed at both finger ends is what the twelfth rests on. Each half of the strap then carries half the current, and the right strap carries none. A block wire that lands along the whole strap removes the strap part.
 - The poly bars run beside the buses at more than a hundred times their resistance a finger pitch, so the calculation leaves them out and the ladder below keeps them.
 
-The parts are given in the following table, from ``make rg-table`` on 7650f5c plus the working tree (2026-12-23). They agree with the calculation of the design review for the follower (about 0.37 ohm of fingers, 0.2 ohm of contacts and stubs and 0.7 ohm of bus). The ends here include the landing, the buses include the 1.0 um from the strap to the first finger, and the strap part was not in the review's figure.
+The parts are given in the following table, from ``make rg-table`` on c329227 (2026-12-23). They agree with the calculation of the design review for the follower (about 0.37 ohm of fingers, 0.2 ohm of contacts and stubs and 0.7 ohm of bus). The ends here include the landing, the buses include the 1.0 um from the strap to the first finger, and the strap part was not in the review's figure.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +564,7 @@ The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (99
 
 Each input current is set so that both test outputs stay inside the supply at all nine corners with at least 30 mV to spare. The error of a plain mirror falls as its current rises, because a higher Vgs keeps the output of the side nearer the rail (-0.3 V for nmos, +0.3 V for pmos) further from the edge of saturation, so each plain mirror runs just under its headroom edge. V(IN) comes nearest its limit at ss_85 for the plain mirrors and at ss_m40 for mirror_nc1_l2.
 
-The figures below come from ``signoff run signoff/primitives.toml`` on commit 7650f5c plus the working tree of this change (2026-12-23, ``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table, with the input current and its density over the input width.
+The figures below come from ``signoff run signoff/primitives.toml`` in .ci/run on a fresh clone of c329227 (2026-12-23, ``build/signoff/primitives/spec/prim_mirror/*/post.log``), on the RC netlists. They are given in the following table, with the input current and its density over the input width.
 
 .. list-table::
    :header-rows: 1
@@ -620,16 +620,16 @@ The figures below come from ``signoff run signoff/primitives.toml`` on commit 76
 
 The row is missed. The plain nmos mirrors read 4.75% and 4.81% at ff_85 and exceed 3% at six of the nine corners, tt_27 included, while both pmos mirrors and mirror_nc1_l2 meet it at every corner. At the former bias of 14 uA/um, with V(IN) up to 1.19 V, the plain nmos mirrors read 2.43% at worst, so the headroom costs them about 2.4 percentage points. The worse side is below the input for each plain nmos mirror and above it for each pmos mirror and for mirror_nc1_l2 at every corner.
 
-``tools/mirror_plot.py`` (``make mirror-plot``) runs the bench deck with the input current of every cell set from 0.5 to 20 uA/um in 17 steps at all nine corners, with the model lines that signoff writes and the post step's arithmetic, and writes every point to ``build/mirror_plot/sweep.csv``. The headroom edge is the highest density at which V(IN) keeps both test outputs inside the supply at every corner, interpolated between steps: 7.16 uA/um for the plain nmos mirrors, 5.05 and 2.54 uA/um for mirror_p1_l2 and mirror_p8_l4, and 3.11 uA/um for mirror_nc1_l2. The plain mirrors improve steadily with density, and the plain nmos ones would still read about 4.3% at ff_85 at their edge. mirror_nc1_l2 meets the row at every corner only from about 2.2 uA/um up to its headroom edge, because its resistor sets the cascode bias for one current. One sweep takes about 80 s of CPU time, or 28 s with three ngspice runs at a time. The plot below is ``doc/mirror_error.png``, written by ``make mirror-plot`` on 7650f5c plus the working tree (2026-12-23). It shows ratio_error_pct against the input current density at tt_27 and at each cell's worst corner, with the bench's density dashed and the headroom edge dotted.
+``tools/mirror_plot.py`` (``make mirror-plot``) runs the bench deck with the input current of every cell set from 0.5 to 20 uA/um in 17 steps at all nine corners, with the model lines that signoff writes and the post step's arithmetic, and writes every point to ``build/mirror_plot/sweep.csv``. The headroom edge is the highest density at which V(IN) keeps both test outputs inside the supply at every corner, interpolated between steps: 7.16 uA/um for the plain nmos mirrors, 5.05 and 2.54 uA/um for mirror_p1_l2 and mirror_p8_l4, and 3.11 uA/um for mirror_nc1_l2. The plain mirrors improve steadily with density, and the plain nmos ones would still read about 4.3% at ff_85 at their edge. mirror_nc1_l2 meets the row at every corner only from about 2.2 uA/um up to its headroom edge, because its resistor sets the cascode bias for one current. One sweep takes about 80 s of CPU time, or 28 s with three ngspice runs at a time. The plot below is ``doc/mirror_error.png``, written by ``make mirror-plot`` on c329227 (2026-12-23). It shows ratio_error_pct against the input current density at tt_27 and at each cell's worst corner, with the bench's density dashed and the headroom edge dotted.
 
 .. image:: mirror_error.png
 
-The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.017 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points (0.45% predicted against 0.33%). The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.55% predicted against 0.98%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, V(IN) 0.1 mV past each edge of the headroom with either device type and 0.1 mV inside it, and a missing run log, a garbled or missing current, V(IN) or supply line, a zero input current and a missing or wrong drawn line, each of which must fail. ``tests/test_mirror_plot.py`` holds the sweep's point at 6.5 uA/um of mirror_n1_l8, and its run at the bench's own currents for every cell, to the post step's figures of the bench within 0.005 percentage points. It works the headroom edge of made-up points by hand in both corner orders, and refuses a missing limits file, a missing extracted netlist, an unknown corner and a deck without input currents.
+The hand calculation in ``tests/test_matching.py`` takes the output current of mirror_p8_l4 with OUT 10 mV above and below V(IN), gives lambda = 0.017 /V, and predicts the error at 0.3 V from a linear output conductance. The -0.3 V side follows it within 0.15 percentage points (0.45% predicted against 0.33%). The +0.3 V side, which is the worse one, loses more than lambda says as Vsd falls to Vsg - 0.3 V, and the worst error lies within the 0.5 percentage points of the comparison (0.55% predicted against 0.98%). The same file tests the worse-of-two pick with unequal values in both orders, an error just past 3% that is printed as it is, V(IN) 0.1 mV past each edge of the headroom with either device type and 0.1 mV inside it, and a missing run log, a garbled or missing current, V(IN) or supply line, a zero input current and a missing or wrong drawn line, each of which must fail. ``tests/test_mirror_plot.py`` holds the sweep's point at 6.5 uA/um of mirror_n1_l8, and its run at the bench's own currents for every cell, to the post step's figures of the bench within 0.005 percentage points. It checks the headroom edge of made-up points against a worked figure in both corner orders, and refuses a missing limits file, a missing extracted netlist, an unknown corner and a deck without input currents.
 
 Attempts at the headroom bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before mirror_nc1_l2 was drawn, nmos mirrors were tried at schematic level with bare kit devices. Each is a 1:1 mirror with 4 um of input width, fed at a density that keeps its own input node at or below about 0.87 V at every corner, and judged with the same test around that node, headroom included. ``tools/mirror_attempts.py`` runs them at the nine corners with the model lines of signoff, and the figures below come from its run on 7650f5c plus the working tree (2026-12-23). They are given in the following table.
+Before mirror_nc1_l2 was drawn, nmos mirrors were tried at schematic level with bare kit devices. Each is a 1:1 mirror with 4 um of input width, fed at a density that keeps its own input node at or below about 0.87 V at every corner, and judged with the same test around that node, headroom included. ``tools/mirror_attempts.py`` runs them at the nine corners with the model lines of signoff, and the figures below come from its run on c329227 (2026-12-23). They are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -110,14 +110,14 @@ A review of the primitives after RC extraction (on 6f811a0) gave the findings be
      - A ring whose tap sides meet at a single point, diagonally across a corner, was judged closed by ``tools/ring_check.py``, because KLayout joins polygons that touch at a corner when it merges. A point of contact carries no current. The kit's deck flags such a layout (Act.a, Act.b, M1.a and M1.b), so no cell was affected.
      - minor
      - The ring check merges every region with minimum coherence, so such sides stay apart, and it names the point of contact as the gap.
-     - The cases corner_contact (diffusion and Metal1) and metal_corner_contact (Metal1 alone) in ``tests/test_ring_check.py`` answer ``closed = 0`` with the point, and all twenty ringed cells answer ``closed = 1`` in the ring bench of ``signoff run signoff/primitives.toml`` on 7650f5c plus the working tree.
+     - The cases corner_contact (diffusion and Metal1) and metal_corner_contact (Metal1 alone) in ``tests/test_ring_check.py`` answer ``closed = 0`` with the point, and all twenty ringed cells answer ``closed = 1`` in the ring bench of ``signoff run signoff/primitives.toml`` on c329227.
    * - U6
      - The mirror figures held only at a bias with 13 to 27 mV of headroom. At ss_85 the nmos mirrors sat at V(IN) = 1.19 V under the 1.2 V supply, and mirror_p1_l2 at 27 mV above ground, so the test output 0.3 V beyond V(IN) lay outside the supply.
      - major
      - Each mirror is fed at a current that keeps both test outputs inside the supply with at least 30 mV to spare at all nine corners, and the post step refuses a run whose V(IN) breaks that headroom. At that bias the plain nmos mirrors read 4.75% and 4.81% at ff_85, so mirror_error_pct is missed and stands on the pending list with that figure. Of six nmos designs tried with bare devices, three met the row, and the cascode whose gates sit on the input and whose lower gates sit an rppd drop below it is drawn as mirror_nc1_l2 (1.71% at ff_85), beside the four plain mirrors (kit design document, Sections 6.5 and 8.4).
-     - ``tests/test_matching.py`` refuses V(IN) 0.1 mV past each edge of the headroom and takes it 0.1 mV inside. ``prim_mirror`` in ``signoff run signoff/primitives.toml`` on 7650f5c plus the working tree gave the figures at nine corners, and ``make mirror-plot`` draws the error against current density (``doc/mirror_error.png``), whose sweep ``tests/test_mirror_plot.py`` holds to the bench's own figures.
+     - ``tests/test_matching.py`` refuses V(IN) 0.1 mV past each edge of the headroom and takes it 0.1 mV inside. ``prim_mirror`` in ``signoff run signoff/primitives.toml`` on c329227 gave the figures at nine corners, and ``make mirror-plot`` draws the error against current density (``doc/mirror_error.png``), whose sweep ``tests/test_mirror_plot.py`` holds to the bench's own figures.
    * - U7
      - The kit's rfmode=1 model puts a fixed 40 ohm on each instance, and the extracted netlists carry no finger gate resistance (the gate net is one node behind one resistor).
      - major
      - The kit computes rg_ohm of each RF cell from its dict and the drawn geometry (kit design document, Section 2.5) and prints it in the build log. The PA schematic keeps rfmode=0, and its S21 and K are given with rg_ohm in series and with rfmode=1 as a bound. The pending row on gate resistance keeps its 'tool:' reason and names this check as the one that stands in.
-     - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on 7650f5c plus the working tree), and copies of the calculation with the one-end factor or the poly sheet doubled fall outside. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).
+     - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on c329227), and copies of the calculation with the one-end factor or the poly sheet doubled fall outside. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).

@@ -487,7 +487,7 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 
 The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 18 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 2.493 ohm. Of this, 1.246 ohm is the fingers, 0.771 ohm the stubs and contacts at their ends, 0.262 ohm the buses and 0.213 ohm the strap from its middle.
 
-``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again by hand in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the follower's gate. The third gives the follower rfmode=1 as one instance, which is the upper bound. A scratch deck of the bare follower at tt, 27 C and Vgs 0.7 V read rg of 41.7 ohm at its operating point, and Re(Zin) at 2.45 GHz of 42.3 ohm against 1.11 ohm with rfmode=0. The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``tools/pa_gate.py build/pa_gate`` on 7650f5c plus the working tree (2026-12-23).
+``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the follower's gate. The third gives the follower rfmode=1 as one instance, which is the upper bound. A scratch deck of the bare follower at tt, 27 C and Vgs 0.7 V read rg of 41.7 ohm at its operating point, and Re(Zin) at 2.45 GHz of 42.3 ohm against 1.11 ohm with rfmode=0. The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``tools/pa_gate.py build/pa_gate`` on c329227 (2026-12-23).
 
 .. list-table::
    :header-rows: 1

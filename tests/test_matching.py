@@ -429,7 +429,7 @@ def test_planted_factor_in_formula_fails(tmp_path, pair):
 # Pelgrom formula and its inputs
 # ----------------------------------------------------------------------------
 
-# ccpair_n_l3 by hand: sqrt(2) sqrt(3.9^2 + (0.1 x 5)^2) mV um / sqrt(24 um2)
+# ccpair_n_l3 worked out: sqrt(2) sqrt(3.9^2 + (0.1 x 5)^2) mV um / sqrt(24 um2)
 PELGROM_N_L3 = math.sqrt(2) * math.sqrt(3.9 ** 2 + 0.5 ** 2) / math.sqrt(24)
 
 

@@ -90,7 +90,7 @@ def test_sweep_point_is_bench_figure(tmp_path, at_root, bench_figures):
 # ----------------------------------------------------------------------------
 # Headroom edge and worst corner
 # ----------------------------------------------------------------------------
-# By hand: at 1, 2 and 4 uA/um the least margin over both corners is 0.1,
+# Worked from the points: at 1, 2 and 4 uA/um the least margin over both corners is 0.1,
 # 0.1 and -0.1 V, so the edge lies halfway from 2 to 4 in log density,
 # at sqrt(8) uA/um. The pmos-like cell meets its lower edge there.
 
