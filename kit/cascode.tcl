@@ -67,27 +67,11 @@ proc jasrf::cascode::levels {wf} {
 # ----------------------------------------------------------------------------
 # Horizontal rppd
 # ----------------------------------------------------------------------------
-# Body from x0 to x1 at y, with a head at each end as rppd::head_at draws it
-# turned on its side. Returns the Metal1 pads of the left and right heads.
-
-proc jasrf::cascode::head {x y w dir} {
-    set cut [jasrf::rule Cnt.a]
-    set inset [jasrf::rule Cnt.d]
-    set cover [jasrf::rule M1.c1]
-    set far [expr {$x + $dir * [jasrf::rppd::head]}]
-    set c0 [expr {$x + $dir * [jasrf::rppd::cont_gap]}]
-    set c1 [expr {$c0 + $dir * $cut}]
-    jasrf::rect poly [expr {min($x, $far)}] $y [expr {max($x, $far)}] [expr {$y + $w}]
-    jasrf::rect pc [expr {min($c0, $c1)}] [expr {$y + $inset}] [expr {max($c0, $c1)}] [expr {$y + $w - $inset}]
-    set pad [list [expr {min($c0, $c1) - $cover}] [expr {$y + $inset - $cover}] \
-        [expr {max($c0, $c1) + $cover}] [expr {$y + $w - $inset + $cover}]]
-    jasrf::rect m1 {*}$pad
-    return $pad
-}
+# Body from x0 to x1 at y. Returns the Metal1 pads of the left and right heads.
 
 proc jasrf::cascode::resistor {x0 x1 y w} {
     jasrf::rect pres $x0 $y $x1 [expr {$y + $w}]
-    return [list [head $x0 $y $w -1] [head $x1 $y $w 1]]
+    return [list [jasrf::rppd::head_at $x0 $y $w -1 x] [jasrf::rppd::head_at $x1 $y $w 1 x]]
 }
 
 # ----------------------------------------------------------------------------
@@ -98,7 +82,6 @@ proc jasrf::cascode::draw {params} {
     check $params
     dict with params {}
     set top [magic::cellname list self]
-    set ratio [ratio $pattern]
     set levels [levels $wf]
     set half [jasrf::fingers::half]
     set endcap [jasrf::rule M1.c1]
@@ -124,14 +107,7 @@ proc jasrf::cascode::draw {params} {
         lappend nets rail
     }
     set count [llength $sides]
-    set strips {}
-    foreach net $nets {
-        if {$net eq "rail"} {
-            lappend strips [lindex [dict get $levels rail] 0]
-        } else {
-            lappend strips [lindex [dict get $levels $net] 1]
-        }
-    }
+    set strips [jasrf::fingers::strips $nets $levels rail]
     jasrf::fingers::row ${top}_f nmos $wf $l $sides $strips 0 0
 
     # buses: the stub that ties G on Metal3 to the lower gate bus sits left
@@ -198,10 +174,6 @@ proc jasrf::cascode::draw {params} {
     dict set ports SUB [jasrf::port SUB 4 m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
 
-    set inputs [regexp -all {I} $pattern]
-    set drawn [list ratio $ratio type nmos w_in [jasrf::fmt [expr {2 * $inputs * $wf}]] \
-        w_out [jasrf::fmt [expr {2 * $inputs * $ratio * $wf}]] l $l wf $wf \
-        nf_in [expr {2 * $inputs}] nf_out [expr {2 * $inputs * $ratio}] dummies [expr {2 * $dummies}] \
-        resistor_w $resistor_w resistor_l $resistor_l]
+    set drawn [concat [jasrf::mirror::drawn $params] [list resistor_w $resistor_w resistor_l $resistor_l]]
     return [dict create bbox [dict get $rings outer] ports $ports drawn $drawn]
 }

@@ -121,14 +121,7 @@ proc jasrf::ccpair::draw {params} {
         lappend nets S
     }
     set count [llength $sides]
-    set strips {}
-    foreach net $nets {
-        if {$net eq "S"} {
-            lappend strips [lindex [dict get $levels S] 0]
-        } else {
-            lappend strips [lindex [dict get $levels $net] 1]
-        }
-    }
+    set strips [jasrf::fingers::strips $nets $levels S]
     jasrf::fingers::row ${top}_f $type $wf $l $sides $strips 0 0
 
     # buses: GA and GB span the letters' gate contacts, the others the row

@@ -171,6 +171,20 @@ proc jasrf::fingers::contact {gx y wf l side} {
 # ----------------------------------------------------------------------------
 # Row
 # ----------------------------------------------------------------------------
+# Strip ends of a row's columns from the net of each column: the rail's
+# strips end at the bottom of its bus, the others at the top of theirs.
+proc jasrf::fingers::strips {nets levels rail} {
+    set strips {}
+    foreach net $nets {
+        if {$net eq $rail} {
+            lappend strips [lindex [dict get $levels $rail] 0]
+        } else {
+            lappend strips [lindex [dict get $levels $net] 1]
+        }
+    }
+    return $strips
+}
+
 # A row of gates whose lower left Activ corner is x y. sides gives t or b
 # for each gate, the side of its contact. strips gives, for each of the
 # gates plus one columns, the y at which its Metal2 strip ends, above or

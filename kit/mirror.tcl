@@ -66,7 +66,6 @@ proc jasrf::mirror::draw {params} {
     check $params
     dict with params {}
     set top [magic::cellname list self]
-    set ratio [ratio $pattern]
     set levels [levels $wf]
     set half [jasrf::fingers::half]
 
@@ -88,14 +87,7 @@ proc jasrf::mirror::draw {params} {
     for {set k 0} {$k < $count} {incr k} {
         lappend sides t
     }
-    set strips {}
-    foreach net $nets {
-        if {$net eq "rail"} {
-            lappend strips [lindex [dict get $levels rail] 0]
-        } else {
-            lappend strips [lindex [dict get $levels $net] 1]
-        }
-    }
+    set strips [jasrf::fingers::strips $nets $levels rail]
     jasrf::fingers::row ${top}_f $type $wf $l $sides $strips 0 0
 
     # buses: the stub that ties the gate bus to the input bus sits left of
@@ -135,9 +127,15 @@ proc jasrf::mirror::draw {params} {
     dict set ports SUB [jasrf::port SUB 4 m1 [expr {$rx0 + $ring_width}] $ry0 \
         [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
 
+    return [dict create bbox [dict get $rings outer] ports $ports drawn [drawn $params]]
+}
+
+# Drawn line of the ports file: ratio, type and the device sizes
+proc jasrf::mirror::drawn {params} {
+    dict with params {}
+    set ratio [ratio $pattern]
     set inputs [regexp -all {I} $pattern]
-    set drawn [list ratio $ratio type $type w_in [jasrf::fmt [expr {2 * $inputs * $wf}]] \
+    return [list ratio $ratio type $type w_in [jasrf::fmt [expr {2 * $inputs * $wf}]] \
         w_out [jasrf::fmt [expr {2 * $inputs * $ratio * $wf}]] l $l wf $wf \
         nf_in [expr {2 * $inputs}] nf_out [expr {2 * $inputs * $ratio}] dummies [expr {2 * $dummies}]]
-    return [dict create bbox [dict get $rings outer] ports $ports drawn $drawn]
 }

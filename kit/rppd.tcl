@@ -69,22 +69,34 @@ proc jasrf::rppd::drawn {params} {
 
 # ----------------------------------------------------------------------------
 # Head: poly, contact row and Metal1 pad below (dir -1) or above (dir 1)
-# the body end at y
+# the body end at y; with axis x the body runs along x and the head lies
+# left or right of its end at x
 # ----------------------------------------------------------------------------
 
-proc jasrf::rppd::head_at {x y w dir} {
+proc jasrf::rppd::head_at {x y w dir {axis y}} {
     set cut [jasrf::rule Cnt.a]
     set inset [jasrf::rule Cnt.d]
     set cover [jasrf::rule M1.c1]
-    set far [expr {$y + $dir * [head]}]
-    set c0 [expr {$y + $dir * [cont_gap]}]
+
+    # along the body and across it, then turned for a body along x
+    set along [expr {$axis eq "x" ? $x : $y}]
+    set across [expr {$axis eq "x" ? $y : $x}]
+    set far [expr {$along + $dir * [head]}]
+    set c0 [expr {$along + $dir * [cont_gap]}]
     set c1 [expr {$c0 + $dir * $cut}]
-    jasrf::rect poly $x [expr {min($y, $far)}] [expr {$x + $w}] [expr {max($y, $far)}]
-    jasrf::rect pc [expr {$x + $inset}] [expr {min($c0, $c1)}] [expr {$x + $w - $inset}] [expr {max($c0, $c1)}]
-    set m0 [expr {min($c0, $c1) - $cover}]
-    set m1 [expr {max($c0, $c1) + $cover}]
-    jasrf::rect m1 [expr {$x + $inset - $cover}] $m0 [expr {$x + $w - $inset + $cover}] $m1
-    return [list [expr {$x + $inset - $cover}] $m0 [expr {$x + $w - $inset + $cover}] $m1]
+    set shapes [list \
+        poly [list $across [expr {min($along, $far)}] [expr {$across + $w}] [expr {max($along, $far)}]] \
+        pc   [list [expr {$across + $inset}] [expr {min($c0, $c1)}] [expr {$across + $w - $inset}] [expr {max($c0, $c1)}]] \
+        m1   [list [expr {$across + $inset - $cover}] [expr {min($c0, $c1) - $cover}] \
+                   [expr {$across + $w - $inset + $cover}] [expr {max($c0, $c1) + $cover}]]]
+    foreach {layer box} $shapes {
+        if {$axis eq "x"} {
+            lassign $box a0 b0 a1 b1
+            set box [list $b0 $a0 $b1 $a1]
+        }
+        jasrf::rect $layer {*}$box
+    }
+    return $box
 }
 
 # ----------------------------------------------------------------------------

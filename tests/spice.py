@@ -4,14 +4,15 @@
 # Shared by the test files: one way to run ngspice on a deck, and one reader
 # of a subcircuit that Magic extracted. Not a test file itself.
 
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
-KIT    = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = KIT / "models"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import spice_run  # noqa: E402
+
+MODELS = spice_run.MODELS
 
 SPICE_NUMBER = re.compile(r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?")
 
@@ -19,28 +20,12 @@ SPICE_NUMBER = re.compile(r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
-# The kit's start-up file loads the OSDI models through $PDK, which the shell
-# may point at another kit, so PDK is set for the run alone. ngspice loads its
-# devices on more than one thread unless told otherwise, so every run is held
-# to one. A non-zero exit or a line that says error or fatal fails the run.
+# tools/spice_run.py makes the run; a failed run fails the test with its
+# reason.
 
 def ngspice(folder, deck, name="deck", timeout=300):
     """Runs deck in folder and returns what ngspice printed on stdout."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=timeout)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    errors = re.findall(r"(?im)^.*\b(?:error|fatal)\b.*$", log)
-    assert not errors, errors[:5]
-    return done.stdout
+    return spice_run.run(folder, deck, name, timeout)[0]
 
 
 # ----------------------------------------------------------------------------

@@ -70,5 +70,29 @@ def test_least_kf_code_in_either_order(values, code):
     assert pa_gate.least_kf_code(figures) == code
 
 
+def own_figures(folder, s21, kf):
+    folder.mkdir(exist_ok=True)
+    (folder / "post.log").write_text(f"s21_db = {s21}\nkf_min = {kf}\n")
+    return folder
+
+
+def test_plain_rerun_matches_signoff(tmp_path):
+    pa_gate.check_plain({"s21_db": 6.42612, "kf_min": 1.12376}, own_figures(tmp_path, 6.426123, 1.123759))
+
+
+@pytest.mark.parametrize("figures", [{"s21_db": 6.43, "kf_min": 1.12376}, {"s21_db": 6.42612, "kf_min": 1.1245}])
+def test_plain_rerun_that_differs_fails(tmp_path, figures):
+    with pytest.raises(pa_gate.PaGateError, match="signoff's own"):
+        pa_gate.check_plain(figures, own_figures(tmp_path, 6.426123, 1.123759))
+
+
+def test_plain_rerun_without_signoff_figures_fails(tmp_path):
+    with pytest.raises(pa_gate.PaGateError, match="no .*post.log"):
+        pa_gate.check_plain({"s21_db": 6.4, "kf_min": 1.1}, tmp_path)
+    (tmp_path / "post.log").write_text("s21_db = 6.4\nkf_min 1.1\n")
+    with pytest.raises(pa_gate.PaGateError, match="unparsed line"):
+        pa_gate.check_plain({"s21_db": 6.4, "kf_min": 1.1}, tmp_path)
+
+
 def test_command_line_usage():
     assert pa_gate.main([]) == 2

@@ -13,16 +13,15 @@ import datetime
 import math
 import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+import spice_run
+
 ROOT   = Path(__file__).resolve().parents[1]
-KIT    = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = KIT / "models"
+MODELS = spice_run.MODELS
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # ----------------------------------------------------------------------------
@@ -160,37 +159,12 @@ def kit_network(dict_path, kit_folder=ROOT / "kit", overrides=""):
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
-# The kit's start-up file loads the OSDI models through $PDK, so PDK is set
-# for the run alone, and every run is held to one thread.
 
 def ngspice(folder, deck, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if not (KIT / ".spiceinit").is_file():
-        raise GateError(f"no kit start-up file {KIT / '.spiceinit'} (PDK_ROOT unset or wrong)")
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise GateError("ngspice is not on the path")
-    except subprocess.TimeoutExpired:
-        raise GateError(f"{folder / name}.sp: ngspice took longer than {TIMEOUT} s")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise GateError(f"{folder / name}.sp: ngspice exited with {done.returncode}")
-    errors = re.findall(r"(?im)^.*\b(?:error|fatal)\b.*$", log)
-    if errors:
-        raise GateError(f"{folder / name}.sp: {errors[0].strip()}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return done.stdout, cpu
+        return spice_run.run(folder, deck, name, TIMEOUT)
+    except spice_run.SpiceError as error:
+        raise GateError(str(error)) from None
 
 
 def printed(text, name, where="ngspice output"):

@@ -10,8 +10,6 @@ import csv
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +19,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import matching  # noqa: E402
+import spice_run  # noqa: E402
 from matching import MatchingError  # noqa: E402
 
 DECK      = "benches/prim_mirror.sp"
@@ -41,13 +40,6 @@ class PlotError(Exception):
 # Corners and decks
 # ----------------------------------------------------------------------------
 
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PlotError("PDK_ROOT is not set")
-    return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
-
-
 def corners(path=LIMITS):
     """{name: (process, vdd, temp, res, cap)} of the locked corners, in order."""
     if not os.path.isfile(path):
@@ -66,7 +58,7 @@ def corners(path=LIMITS):
 # The model lines follow the header that signoff writes for a run.
 def header(corner):
     process, vdd, temp, res, cap = corner
-    libs = os.path.join(models(), "models")
+    libs = spice_run.MODELS
     return [f".lib {libs}/cornerMOSlv.lib mos_{process}",
             f".lib {libs}/cornerMOShv.lib mos_{process}",
             f".lib {libs}/cornerRES.lib res_{res}",
@@ -128,25 +120,10 @@ def deck(lines, corner, currents):
 # held to one thread.
 
 def ngspice(folder, text):
-    os.makedirs(folder, exist_ok=True)
-    kit = models()
-    shutil.copy(os.path.join(kit, ".spiceinit"), os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, ".spiceinit"), "a") as init:
-        init.write("\nset num_threads=1\n")
-    with open(os.path.join(folder, "run.sp"), "w") as stream:
-        stream.write(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": os.path.abspath(folder),
-                                "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PlotError(f"ngspice in {folder}: {error}") from None
-    with open(os.path.join(folder, "run.log"), "w") as stream:
-        stream.write(done.stdout)
-    errors = re.findall(r"(?im)^.*\b(?:error|fatal)\b.*$", done.stdout + done.stderr)
-    if done.returncode != 0 or errors:
-        raise PlotError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+        spice_run.run(folder, text, "run")
+    except spice_run.SpiceError as error:
+        raise PlotError(str(error)) from None
     return os.path.join(folder, "run.log")
 
 

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import gate_resistance as gate
 import sparams
+import spice_run
 
 ROOT     = Path(__file__).resolve().parents[1]
 NETLIST  = ROOT / "build" / "netlist" / "pa.spice"
@@ -101,17 +102,45 @@ def run_way(source, folder, way, rg_ohm):
         old.unlink()
     cells = variant((source / "cells.spice").read_text(), way, rg_ohm)
     (folder / "cells.spice").write_text(cells)
-    _, cpu = gate.ngspice(folder, (source / "run.sp").read_text(), "run")
+    try:
+        _, cpu = spice_run.run(folder, (source / "run.sp").read_text(), "run")
+    except spice_run.SpiceError as error:
+        raise PaGateError(str(error)) from None
     try:
         lines = sparams.post(str(folder))
     except sparams.SparamError as error:
         raise PaGateError(f"{folder}: {error}")
     (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return read_figures(lines, folder / "post.log"), cpu
+
+
+def read_figures(lines, where):
     figures = {}
     for line in lines:
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value)
-    return figures, cpu
+        name, equals, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise PaGateError(f"{where}: unparsed line '{line.strip()}'") from None
+        if not equals:
+            raise PaGateError(f"{where}: unparsed line '{line.strip()}'")
+    return figures
+
+
+# The plain way runs signoff's own deck again, so its figures must be those
+# that signoff's post step wrote beside the deck, or the rerun is not the
+# bench that signoff judges.
+def check_plain(figures, source):
+    path = source / "post.log"
+    if not path.is_file():
+        raise PaGateError(f"no {path}: signoff sim wrote no post step figures")
+    own = read_figures(path.read_text().splitlines(), path)
+    for name in ("s21_db", "kf_min"):
+        if name not in own or name not in figures:
+            raise PaGateError(f"{path}: {name} missing")
+        if abs(figures[name] - own[name]) > 1e-4 * max(1.0, abs(own[name])):
+            raise PaGateError(f"{name} of the plain rerun is {figures[name]:.6g}, "
+                              f"signoff's own is {own[name]:.6g} ({path})")
 
 
 def least_kf_code(figures):
@@ -144,6 +173,8 @@ def main(arguments):
             source = signoff_deck(corner)
             for way in WAYS:
                 figures, cpu = run_way(source, out / corner / way, way, rg)
+                if way == "plain":
+                    check_plain(figures, source)
                 table[corner, way] = figures
                 print(f"{corner} {way:8s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
                       f"(code {least_kf_code(figures)})  s21_db_code16 {figures['s21_db_code16']:.4f}  "
