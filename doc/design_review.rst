@@ -78,7 +78,7 @@ A second reading of the plan gave the cases below. The PA exists as a schematic 
    * - S1
      - The 1 nH gate bond wire resonates with the gate and pad capacitance at 9 to 13 GHz (1 nH with 0.19 pF gives 11.5 GHz), beyond the 10 GHz end of pa_sp. An .sp run linearises an unstable point without warning, and pa_large and pa_ripple read only the carrier, its sidebands and the supply power.
      - The PA gets an own check on the extracted pa_top with the package: a transient without carrier, started by a small kick, with steps of 5 ps or less, that must decay at all nine corners. K is read to at least 15 GHz in that check.
-     - pa_sp judges K and abs(Delta) to 20 GHz on the schematic (rows kf_min_wide and delta_max_wide). The kicked transient is not built yet and is listed under pa:spec:damping_min.
+     - pa_sp judges K and abs(Delta) to 20 GHz on the schematic (rows kf_min_wide and delta_max_wide). pa_kick, a transient without carrier kicked at the gate and on VDD with steps of 2 ps or less, judges damping_min at codes 16 and 31 at the nine corners on the schematic (least 0.00978 at ff_m40 and code 16, PA design document, Section 5.1). The row waits for the layout and pa_top.
    * - S2
      - Every PA bench uses one nominal code, while the user can set D[4:0] to 31. At code 31 the follower idles near 31/16 of its nominal current, with a larger gm and a more negative input resistance, so K can fall below 1 at ff or -40 C.
      - pa_sp computes kf_min and delta_max at several codes up to 31 at every corner and prints the worst. Gain and power figures stay at the nominal code.
@@ -121,3 +121,83 @@ A review of the primitives after RC extraction (on 6f811a0) gave the findings be
      - major
      - The kit computes rg_ohm of each RF cell from its dict and the drawn geometry (kit design document, Section 2.5) and prints it in the build log. The PA schematic keeps rfmode=0, and its S21 and K are given with rg_ohm in series and with rfmode=1 as a bound. The pending row on gate resistance keeps its 'tool:' reason and names this check as the one that stands in.
      - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on c329227), and copies of the calculation with the one-end factor or the poly sheet doubled fall outside. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).
+
+4 Findings of the feasibility runs and of the revised plan
+==========================================================
+
+Schematic feasibility runs of the PA tested the cases of Section 2 and found further faults, and one more reading of the plan as revised after them looked at the seams between the revised parts (design review of the architecture, Sections 4 and 5). Their findings are listed in the following table, where the last column gives only what this project has built and run, and a row that waits for a later part says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S2
+     - The feasibility runs confirmed the code 31 case of Section 2. With the follower current doubled, S21 at ff_m40 rose to 8.91 dB and K fell to 0.944, below 1 from 3.69 to 5.54 GHz.
+     - critical
+     - The DAC adds a fixed base source of about 34 units, so code 0 gives about 0.68 and code 31 about 1.3 times the nominal current. The stability rows are judged at codes 0, 16 and 31.
+     - pa_sp judges kf_min, delta_max and the wide rows at codes 0, 16 and 31 at nine corners on the schematic, with the bench replica scaled to 0.68, 1 and 1.3 of nominal. The least K is 1.124 at ff_m40 and code 31 (``signoff run signoff/pa.toml`` on 6ce01f2). pa_kick judges damping_min at codes 16 and 31 at nine corners, least 0.00978 at ff_m40 and code 16 (PA design document, Section 5.1). The DAC, with dac_dc and iq_code31_ma, is not built, and the rows wait for pa_top.
+   * - F1
+     - A C_b of a twentieth left the die ripple at 10.0 mV and moved the sidebands from 59.3 to 46.7 dB below the carrier, which still passes ripple_rej_db. The cut acts on the RF ground of the drain instead, and K fell to -0.67 between 2.49 and 2.99 GHz.
+     - critical
+     - cb_twentieth stays against ripple_rej_db as a listed miss, and a second entry cb_twentieth_kf holds the same cut against kf_min, the row it moves. C_b and the bench are left as designed.
+     - The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b with one cap_cmim of 30.24 um (1.38 pF) and is caught on spec:kf_min/schematic by the faults check of ``signoff run signoff/pa.toml``. With it, kf_min read -0.747 at ff_m40 (``signoff sim signoff/pa.toml pa_sp --schematic`` on the patched copy of 38d6f2c plus working tree). cb_twentieth against ripple_rej_db is not built, because pa_ripple does not exist, and stands on the pending list as unbuilt:fault:pa_cb_twentieth.
+   * - F2
+     - Without a capacitor across L_load, the feasibility design compressed at an input of -4.3 dBm with a PAE of 13.8%.
+     - major
+     - C_out is placed across L_load in the output tank.
+     - C_out of 1.36 pF across L_load is in ``benches/pa_board.inc``, which every PA bench reads. pa_large is not built, so the project has no compression figure yet, and the row stands on the pending list as pa:spec:p1db_in_dbm.
+   * - F3
+     - No design was stable at ff_m40 without a gate stopper. With Iq held at 2.5 mA, 6 dB of S21 at ss_85 needed about 145 ohm or less and K above 1 at ff_m40 about 148 ohm or more, which leaves a window of a few ohm.
+     - critical
+     - An on-die gate stopper and the damping networks of F7 give the margin, sized by the study, and the reference kind is chosen by the corner study of T1. The fault r_bias_tenth stays against s21_db, since the cut took S21 from 6.32 to 2.81 dB in the feasibility runs.
+     - The schematic holds the on-die stopper (104 ohm rppd) and the two damping networks. On it the least s21_db is 6.43 dB (ss_85, code 16) and the least kf_min 1.124 (ff_m40, code 31) in ``signoff run signoff/pa.toml`` on 6ce01f2, and r_bias_tenth is caught on s21_db/schematic. The stopper sweep, the current window and the reference study (T1) belong to the next issue and are not done.
+   * - F4
+     - Equation (1) of "Low-Energy CMOS Common-Drain Power Amplifier for Short-Range Applications" gives 3.35 GHz for the feasibility network, while the peak of abs(S21) with the package and the gate capacitance lies at 2.49 GHz.
+     - major
+     - The sizing script is compared with a simulation of the circuit that the equations describe, and the shift with the package is printed beside it.
+     - The sizing comparison (Tcl sizing script against ngspice .sp within 20%) is not built and stands on the pending list as unbuilt:study:sizing.
+   * - F5
+     - The primitives were extracted without wire resistance.
+     - major
+     - Every cell is extracted with ``parasitics = "rc"`` wherever Magic can do it.
+     - ``parasitics = "rc"`` is set for every cell of ``signoff/primitives.toml`` and for pa in ``signoff/pa.toml``. rf_ft_ratio is judged on the RC netlists of the primitives in ``signoff run signoff/primitives.toml`` (repair issue).
+   * - F6
+     - The gain of the feasibility design expanded by about 0.9 dB before it compressed, so the 1 dB point depends on the gain it is taken from.
+     - minor
+     - P1dB is taken against the gain at -20 dBm, as the locked row defines it, and the peak gain is printed beside it.
+     - pa_large is not built, and its test with a synthetic expanding gain curve does not exist yet. The rows stand on the pending list as pa:spec:p1db_in_dbm and pa:spec:pae_p1db_pct.
+   * - F7
+     - Board values alone could not open the current window, because K lacks loss near 4 GHz. In the first feasibility design K fell only from 1.07 to 0.93 as the current rose from 1.6 to 6 mA, C_in and C_out left the top of the window where it was, and every lossy change that raised K cost gain.
+     - critical
+     - Series R-C damping networks of rppd and cap_cmim are placed on die from the gate pad and from the source to ground, sized by the study. In the feasibility runs they gave margins of 0.37 dB on S21 at ss_85 and 0.076 on K at ff_m40 at 1.38 times the current, without layout parasitics.
+     - The two networks are in ``blocks/pa/pa.sch`` (218 ohm rppd with 44 fF cap_cmim from the gate pad, 69 ohm with 394 fF from the source). The figures with them are those given under F3. The sizing by the study is not done yet.
+   * - T1
+     - A constant-gm reference moves gm toward both binding rows at the locked corners. An rppd resistor is 1.112 times its typical value at ss_85 and 0.891 times at ff_m40, so such a reference sets gm to 0.90 and 1.12 of its tt_27 value, where a fixed 2.5 mA gives 0.94 and 1.08. In the feasibility runs it took S21 at ss_85 to 5.73 dB, and a current raised until ss_85 passed put K at ff_m40 to 0.996.
+     - critical
+     - The reference kind is chosen by a corner study with the resistor corner and the replica ratio in place.
+     - The reference study is not done and stays open for the next issue. Until the DAC exists, the PA is biased by the bench replica, an ideal current that lives in the bench alone.
+   * - T2
+     - With the 150 ohm stopper at ff_m40, K was 1.011 at 2.50 mA, 0.993 at 2.94 mA and 0.985 at 3.15 mA, so code 31 at 1.3 times fails kf_min. A one-finger replica adds about 5.3% of Iq per sigma of threshold offset on top.
+     - critical
+     - The trim span is set from the measured current window, and the replica is sized for a 3 sigma offset of 6% or less.
+     - kf_min at code 31 and ff_m40 reads 1.124 on the schematic (``signoff run signoff/pa.toml`` on 6ce01f2), with no 3 sigma replica offset in it yet. The replica sizing belongs to the DAC phase, and the row stays open. Finding U8 of the design review of the architecture (Section 6) replaces the 6% replica by a one-finger replica set by the DAC's power, with the window holding code 31 plus its 16% offset. This project has not acted on U8 yet.
+   * - T3
+     - A ratio of late to early envelope peaks passes a sustained oscillation. A constant tone at 40% of the early peak, added at 4.44 or 11 GHz to recorded kick responses of the stable design, read 0.40 to 0.48 against the 0.5 of the first plan.
+     - major
+     - damping_min comes from a fit of damped sinusoids, with the kick pulses in one run per code. Its limit of 0.005 leaves a factor of about 2.5 on the slowest mode of the stable design and fails a sustained tone.
+     - ``tools/decay.py`` fits damped sinusoids from 6 to 20 ns with a matrix pencil, and no envelope ratio is used. ``tests/test_decay.py`` adds a constant tone at 40% of the prompt peak and a slowly growing tone to a recorded PA kick response (``tests/cases/pa_kick_ff_m40_code31.txt``), and both must read below 0.005. It also reads a parallel RLC tank of known Q in ngspice within 10% (0.0111110 against 0.0111111 at Q = 45), and the supply mode of the PA at tt_27 against the half-power width of an AC run (0.0102843 against 0.0102844). On the schematic the least damping ratio is 0.00978 at ff_m40 and code 16, a factor of 1.96 above the limit (PA design document, Section 5.1).
+   * - T4
+     - Sixteen steps from -8 dBm end at +6 dBm, below the feasibility P1dB of +6.17 dBm at tt and +7.33 dBm at ss_85. Those corners would print no P1dB, and two rows would fail on a design that meets them.
+     - major
+     - The sweep steps from -3 dBm until two steps past P1dB, with a hard end at +12 dBm that fails the run.
+     - pa_large is not built, and the step plan is not implemented yet.
+   * - T5
+     - At 0.385 CPU-s per simulated ns on extracted pa_top, the PA benches and the cb_twentieth fault take 62 to 64 of the 80 CPU-minutes of a CI run before anything else runs. That rate was taken before the DAC was part of pa_top.
+     - major
+     - Every bench and fault is timed on the extracted pa_top, DAC included, under two cores before it enters CI. The step plan of T4 and one kick run per code, which carries both pulses, keep the time down.
+     - The CPU time of each PA bench is given in the PA design document, Section 4.4, from runs on the schematic (pa_kick about 1.3 CPU-s a corner for both codes, most of it in the fit), and both codes share one deck. The time on the extracted pa_top under two cores cannot be taken, because pa_top does not exist (unbuilt:cell:pa_top).

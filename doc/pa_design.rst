@@ -202,10 +202,25 @@ Its tests, in ``tests/test_sparams.py`` with files written by ``tests/cases/spar
 
 ``benches/pa_idle.sp`` runs an operating point with the source and the load as 50 ohm resistors and no carrier, and prints pdc_mw, the power into the PA's VDD pin at code 16. Once pa_top exists, the row takes the sum over the VDD pins of the PA and the DAC. ``tests/test_pa_bias.py`` runs the bench outside signoff and checks pdc_mw against 1.2 V times the follower current.
 
-4.3 CPU time
+4.3 pa_kick
+-----------
+
+``benches/pa_kick.sp`` runs a transient of 20 ns without carrier at code 16 and then at code 31, on the board and package include of pa_sp, with the source and the load as 50 ohm resistors. Each transient is started by two pulses of 10 mV for 10 ps (1 ps edges, 100 ps after the start). One is in series between the input bond wire and the die IN pin, and the other is in series with the VDD source on the board. The time step is held to 2 ps or less (``tran 10p 20n 0 2p``) with the default trapezoidal rule, because Gear integration adds damping of its own. ``linearize`` puts v(out), the follower gate v(xpa.gate) and the die VDD on a 10 ps grid, and ``wrdata`` writes them to ``pa_kick_code16.txt`` and ``pa_kick_code31.txt`` in the run folder. The follower current of each code is printed as iq_ma_code16 and iq_ma_code31.
+
+The post step ``tools/decay.py`` fits each node of both records from 6 to 20 ns, less its value at 0 (the operating point), with a matrix pencil. The 1401 samples form a Hankel matrix with a pencil parameter of a third of them, the singular values above 1e-6 of the largest give the model order, and the poles are the eigenvalues of the pencil of the shifted right singular vectors. A least-squares fit of the poles, with each column scaled to a peak of 1 over the window, gives the peak of each mode in the window, which counts twice for a conjugate pair. The damping ratio of a pole s is -Re(s) / abs(s). A mode counts when it lies above 0.1 GHz and its peak is at least 1e-4 of the prompt peak of its run, which is the largest excursion of the three nodes before 6 ns. The floor keeps out the sample-to-sample alternation of the trapezoidal rule, which reached about 2e-5 of the prompt peak at the gate at ss_m40, code 31. The step prints the largest mode that the floor left out (left_out_code16 and left_out_code31, over the prompt peak), the least damping ratio of each code and node with its frequency, and damping_min, the least over codes and nodes, with its frequency and code. A missing, garbled or non-uniform record, one that does not start at 0 or ends before 20 ns, a step coarser than 10 ps, a fit that leaves more than 1% of the window's RMS and a run without any counted mode each stop it with an error and no figures. No ratio of late to early envelope peaks is used, because the prompt response fills the early window (design review of the architecture, T3).
+
+Its tests are in ``tests/test_decay.py``, with records written by ``tests/cases/decay_cases.py`` in the wrdata form of the bench. They are listed below.
+
+- A parallel RLC tank of 1 nH at 0.7 GHz, kicked by a 10 ps current pulse in ngspice on the bench's grid, must read sqrt(L / C) / (2 R) within 10% at Q = 45. It read 0.0111110 against 0.0111111. Tanks of Q = 99 and 101 must land on their side of the limit of 0.005.
+- The committed record ``tests/cases/pa_kick_ff_m40_code31.txt`` (``make kick-case``, pa_kick at ff_m40 and code 31 on the schematic) must pass. With a constant tone at 40% of its prompt peak added at 4.44 or 11 GHz to any node, it must read below 0.005, and with a tone that grows from 1e-3 of the prompt peak at a damping ratio of -0.001, below 0.
+- Synthetic rings of 0.0049 and 0.0051 must land on their side of the limit, the least of two modes at one node and the least over nodes and codes are picked with the values in both orders, a ring at 0.09 GHz is left out and one at 0.11 GHz is counted, and tones of 0.9 and 1.1 times the floor are left out and counted.
+- A missing, empty, short, garbled or non-uniform record, a missing node, a record that starts late, a coarse step, a record without a kick, a missing code and a run without any mode are refused.
+- The PA bench at tt_27 and code 16 is run again outside signoff as pa_kick and as an AC run with a current into the die VDD. The half-power width of the impedance peak gives the damping ratio as width / (2 f). The fit read 0.0102843 at 0.91019 GHz and the AC run 0.0102844 at 0.91020 GHz, and the test holds them within 2%.
+
+4.4 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks and post steps of a run of the working tree on 38d6f2c were run again in the same way. Its two transients took 0.21 to 0.25 CPU-s of ngspice per corner, and the post step 0.9 to 1.3 CPU-s, about 13 CPU-s over nine corners. The fit keeps OpenBLAS to one thread, since it otherwise took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================
@@ -245,8 +260,12 @@ The state of each row that this phase judges is given in the following table.
      - 4 mW or less
      - 3.42 mW, PA pin alone
      - ff_85, code 16
+   * - damping_min
+     - 0.005 or more
+     - 0.00978 at 0.959 GHz
+     - ff_m40, code 16
 
-All six are met on the schematic at the nine corners. The margins are 0.43 dB on S21 at ss_85 and 0.124 on K at ff_m40, against 0.37 dB and 0.076 in the review's run of the same values (architecture, Section 7). Its K was taken at 1.38 times the nominal current, where code 31 here gives 1.23 times, because the replica ratio falls as VBIAS rises. None of these figures holds the 3 sigma replica offset (16% at the top of the window), the gate resistance of the follower or any layout parasitic, so the margin left for them is not known yet. The idle power of the PA alone at code 31 reaches 4.19 mW at ff_85. The row is judged at code 16, but the DAC's own power will add to it.
+All seven are met on the schematic at the nine corners. The figure of damping_min comes from the run named in Section 5.1, and the others from the run of 6ce01f2. The margins are 0.43 dB on S21 at ss_85 and 0.124 on K at ff_m40, against 0.37 dB and 0.076 in the review's run of the same values (architecture, Section 7). Its K was taken at 1.38 times the nominal current, where code 31 here gives 1.23 times, because the replica ratio falls as VBIAS rises. None of these figures holds the 3 sigma replica offset (16% at the top of the window), the gate resistance of the follower or any layout parasitic, so the margin left for them is not known yet. The idle power of the PA alone at code 31 reaches 4.19 mW at ff_85. The row is judged at code 16, but the DAC's own power will add to it.
 
 The least K lies between 3.69 and 4.08 GHz at every corner and code, so the band from 10 to 20 GHz, whose least K is 3.09 (ff_m40, code 31, at 10.01 GHz), does not set the wide rows. The largest abs(Delta) lies near 9.2 GHz, where the 1 nH gate bond wire resonates with the gate and pad capacitance. The figures per corner and code are given in the following table.
 
@@ -482,6 +501,133 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 
 .. image:: pa_sp.png
 
+5.1 Kicked transient
+--------------------
+
+The figures of pa_kick below come from ``signoff run signoff/pa.toml`` on the working tree of the pa_kick work over 38d6f2c (2026-12-23, ``build/signoff/pa/spec/pa_kick``), and the table is written by ``make pa-plots`` (``tools/kick_plot.py``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00978 (ff_m40, code 16) to 0.01074 (ss_85, code 31), a factor of 1.96 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. Code 31 damps the mode by about 1% more than code 16. Fits of tt_27, code 16 and ss_m40, code 31 with the floor lowered to 1e-6 (a scratch copy of the fit, not part of the post step) found the output tank near 2.41 GHz and the resonance of the input bond wire with the gate near 12.0 GHz, with damping ratios of 0.095 to 0.096, both below the floor by 6 ns. The largest mode that the floor left out in the run was 2.4e-5 of the prompt peak (ss_m40, code 31). The figures per corner, code and node are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Prompt peak, mV
+     - out: zeta (GHz)
+     - gate: zeta (GHz)
+     - vdd: zeta (GHz)
+   * - tt_27
+     - 16
+     - 3.645
+     - 0.01028 (0.910)
+     - 0.01028 (0.910)
+     - 0.01028 (0.910)
+   * - tt_27
+     - 31
+     - 3.692
+     - 0.01038 (0.910)
+     - 0.01038 (0.910)
+     - 0.01038 (0.910)
+   * - tt_m40
+     - 16
+     - 3.617
+     - 0.01012 (0.910)
+     - 0.01012 (0.910)
+     - 0.01012 (0.910)
+   * - tt_m40
+     - 31
+     - 3.673
+     - 0.01021 (0.911)
+     - 0.01021 (0.911)
+     - 0.01021 (0.911)
+   * - tt_85
+     - 16
+     - 3.650
+     - 0.01040 (0.910)
+     - 0.01040 (0.910)
+     - 0.01040 (0.910)
+   * - tt_85
+     - 31
+     - 3.688
+     - 0.01050 (0.910)
+     - 0.01050 (0.910)
+     - 0.01050 (0.910)
+   * - ss_m40
+     - 16
+     - 3.528
+     - 0.01038 (0.869)
+     - 0.01038 (0.869)
+     - 0.01038 (0.869)
+   * - ss_m40
+     - 31
+     - 3.581
+     - 0.01048 (0.869)
+     - 0.01048 (0.869)
+     - 0.01048 (0.869)
+   * - ss_27
+     - 16
+     - 3.547
+     - 0.01053 (0.868)
+     - 0.01053 (0.868)
+     - 0.01053 (0.868)
+   * - ss_27
+     - 31
+     - 3.590
+     - 0.01063 (0.868)
+     - 0.01063 (0.868)
+     - 0.01063 (0.868)
+   * - ss_85
+     - 16
+     - 3.545
+     - 0.01063 (0.868)
+     - 0.01063 (0.868)
+     - 0.01063 (0.868)
+   * - ss_85
+     - 31
+     - 3.581
+     - 0.01074 (0.868)
+     - 0.01074 (0.868)
+     - 0.01074 (0.868)
+   * - ff_m40
+     - 16
+     - 3.723
+     - 0.00978 (0.959)
+     - 0.00978 (0.959)
+     - 0.00978 (0.959)
+   * - ff_m40
+     - 31
+     - 3.781
+     - 0.00987 (0.959)
+     - 0.00987 (0.959)
+     - 0.00987 (0.959)
+   * - ff_27
+     - 16
+     - 3.756
+     - 0.00996 (0.959)
+     - 0.00996 (0.959)
+     - 0.00996 (0.959)
+   * - ff_27
+     - 31
+     - 3.805
+     - 0.01004 (0.959)
+     - 0.01004 (0.959)
+     - 0.01004 (0.959)
+   * - ff_85
+     - 16
+     - 3.763
+     - 0.01008 (0.959)
+     - 0.01008 (0.959)
+     - 0.01008 (0.959)
+   * - ff_85
+     - 31
+     - 3.804
+     - 0.01017 (0.959)
+     - 0.01017 (0.959)
+     - 0.01017 (0.959)
+
+The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the same run. It shows the die VDD response of the least damped run with the fitted envelope over the window, and the least damping ratio of each corner and code against the limit.
+
+.. image:: pa_kick.png
+
 6 Follower gate resistance
 ==========================
 
@@ -523,10 +669,12 @@ The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF
 
 With rg_ohm in series, the least S21 (ss_85, code 16) falls by 0.017 dB and the least K (ff_m40, code 31) rises by 0.012. With rfmode=1 they change by -0.361 dB and +0.290. Both ways lower S21 and raise K, and the calculated resistance is small against the 104 ohm stopper. The S21 margin at ss_85 is 0.41 dB with rg_ohm and 0.07 dB at the bound. Each run took 0.27 to 0.55 CPU-s of ngspice in two runs of the script.
 
-7 Fault
-=======
+7 Faults
+========
 
 The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run above it was caught: S21 at code 16 fell to 4.61 dB at ss_85 and stayed between 4.61 and 5.43 dB at the nine corners. The layout phase moves the entry to spec:s21_db.
+
+The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the run of Section 5.1 it was caught: the least K fell to -0.747 at ff_m40 and stayed between -0.747 and -0.688 at the nine corners. C_b grounds the drain at RF, which is the part of it that K sees. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list. A run of pa_kick on the patched schematic (``signoff sim signoff/pa.toml pa_kick --schematic`` in a patched copy) read damping_min of 0.0270 to 0.0321 with the least damped mode near 3.5 to 3.8 GHz, so the PA between 50 ohm ports does not oscillate with the cut, while K below 0 says that some passive source or load would make it do so.
 
 8 Not covered yet
 =================
@@ -534,6 +682,5 @@ The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14
 The following items bear on these rows and are not in the figures above.
 
 - The follower's gate resistance in the figures of Section 5. The schematic device runs with rfmode=0, and Section 6 gives the change with the calculated resistance and with the rfmode=1 bound.
-- The kicked transient pa_kick, which the rows kf_min and damping_min need beside the .sp analysis.
 - The 3 sigma offset of the one-finger replica and the reference that the DAC will build, which the current window issue sets.
 - Every layout parasitic and the DAC's supply current.

@@ -28,6 +28,34 @@ def ngspice(folder, deck, name="deck", timeout=300):
     return spice_run.run(folder, deck, name, timeout)[0]
 
 
+def typical(title, netlist):
+    """Header of a PA bench run outside signoff at tt_27: models, temperature
+    and the netlist in place of what signoff supplies."""
+    return f"""* {title}
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.temp 27
+.include {netlist}
+"""
+
+
+# ----------------------------------------------------------------------------
+# Post step output
+# ----------------------------------------------------------------------------
+
+def printed(stdout):
+    """Every name = value line of a post step, each name once, as text."""
+    names = {}
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unreadable line: {line}"
+        assert match[1] not in names, f"{match[1]} printed twice"
+        names[match[1]] = match[2]
+    return names
+
+
 # ----------------------------------------------------------------------------
 # Extracted netlists
 # ----------------------------------------------------------------------------

@@ -14,16 +14,8 @@ NETLIST = ROOT / "build" / "netlist" / "pa.spice"
 sys.path.insert(0, str(ROOT / "tests"))
 
 import spice  # noqa: E402
-from spice import MODELS  # noqa: E402
 
-HEADER = f"""* pa_idle at tt_27 for the tests
-.lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.lib {MODELS}/cornerDIO.lib dio_tt
-.temp 27
-.include {NETLIST}
-"""
+HEADER = spice.typical("pa_idle at tt_27 for the tests", NETLIST)
 
 # Chosen nominal follower current at tt_27, code 16, in mA
 IQ_NOMINAL = 2.70

@@ -42,15 +42,7 @@ def run_apart(*arguments, env=None):
     return done.returncode, done.stdout, done.stderr
 
 
-def printed(stdout):
-    """Every name = value line, each name once."""
-    names = {}
-    for line in stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"unreadable line: {line}"
-        assert match[1] not in names, f"{match[1]} printed twice"
-        names[match[1]] = match[2]
-    return names
+printed = spice.printed
 
 
 def figures(folder):

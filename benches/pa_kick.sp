@@ -1,0 +1,64 @@
+pa_kick kicked transient of the PA with no carrier, codes 16 and 31
+* ============================================================================
+* pa_kick.sp        kicked transient of the PA, no carrier
+* ============================================================================
+* A 10 ps, 10 mV pulse in series with the die IN pin and another in series
+* with the VDD source start every mode of the PA, its board and its package
+* in one run. The run repeats at codes 16 and 31 with steps of 2 ps at most,
+* and writes v(out), the follower gate and the die VDD on a 10 ps grid,
+* which tools/decay.py fits from 6 to 20 ns. The default trapezoidal method
+* is kept, because Gear integration adds damping of its own.
+*
+* signoff supplies the models, temperature and cells and drops the .lib line
+* below.
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+
+.param vdd     = 1.2
+.param v_kick  = 10m
+.param t_kick  = 100p
+.param edge    = 1p
+.param width   = 9p
+
+.include $ROOT/benches/pa_board.inc
+.include $ROOT/benches/pa_die.inc
+
+* ----------------------------------------------------------------------------
+* PA, supply, source and load
+* ----------------------------------------------------------------------------
+
+Vvdd        vdd_source  0           {vdd}
+Vkick_vdd   vdd_board   vdd_source  pulse(0 {v_kick} {t_kick} {edge} {edge} {width})
+Vkick_gate  in_die      in          pulse(0 {v_kick} {t_kick} {edge} {edge} {width})
+Xpa         in_die vbias out vdd vss vdd    pa
+Rsource     rf_in       0           50
+Rload       rf_out      0           50
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 10
+let iref_nom = @irep[dc]
+
+* code 16
+tran 10p 20n 0 2p
+let iq_ma_code16 = -1e3 * i(vvdd)[0]
+print iq_ma_code16
+linearize v(out) v(xpa.gate) v(vdd)
+wrdata pa_kick_code16.txt v(out) v(xpa.gate) v(vdd)
+
+* code 31
+let iref = iref_nom * 1.3
+alter @irep[dc] = iref
+tran 10p 20n 0 2p
+let iq_ma_code31 = -1e3 * i(vvdd)[0]
+print iq_ma_code31
+linearize v(out) v(xpa.gate) v(vdd)
+wrdata pa_kick_code31.txt v(out) v(xpa.gate) v(vdd)
+.endc
+
+.end

@@ -79,6 +79,7 @@ The PA core is the xschem schematic `blocks/pa/pa.sch` with its symbol `blocks/p
 | bench | deck | figures |
 |-------|------|---------|
 | pa_sp | `benches/pa_sp.sp`, post `tools/sparams.py` | s21_db, f_op_ghz, s11_db at code 16; kf_min, delta_max (0.1 to 10 GHz) and kf_min_wide, delta_max_wide (0.1 to 20 GHz), worst over codes 0, 16 and 31 |
+| pa_kick | `benches/pa_kick.sp`, post `tools/decay.py` | damping_min, the least damping ratio of the modes above 0.1 GHz fitted from 6 to 20 ns after a 10 ps kick at the gate and on VDD, over codes 16 and 31 and three nodes |
 | pa_idle | `benches/pa_idle.sp` | pdc_mw, power into the PA's VDD pin at code 16 |
 
-`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-plots` draws `doc/pa_sp.png` and a table of S21 and K per corner and code from the last `signoff run signoff/pa.toml`, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
+`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-plots` draws `doc/pa_sp.png` and `doc/pa_kick.png` with tables of S21, K and the damping ratios per corner and code from the last `signoff run signoff/pa.toml`, `make kick-case` writes the recorded kick response that the tests of `tools/decay.py` add tones to, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
