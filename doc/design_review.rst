@@ -145,7 +145,7 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - A C_b of a twentieth left the die ripple at 10.0 mV and moved the sidebands from 59.3 to 46.7 dB below the carrier, which still passes ripple_rej_db. The cut acts on the RF ground of the drain instead, and K fell to -0.67 between 2.49 and 2.99 GHz.
      - critical
      - cb_twentieth stays against ripple_rej_db as a listed miss, and a second entry cb_twentieth_kf holds the same cut against kf_min, the row it moves. C_b and the bench are left as designed.
-     - The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b with one cap_cmim of 30.24 um (1.38 pF) and is caught on spec:kf_min/schematic by the faults check of ``signoff run signoff/pa.toml``. With it, kf_min read -0.747 at ff_m40 (``signoff sim signoff/pa.toml pa_sp --schematic`` on the patched copy of 38d6f2c plus working tree). cb_twentieth against ripple_rej_db is not built, because pa_ripple does not exist, and stands on the pending list as unbuilt:fault:pa_cb_twentieth.
+     - The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b with one cap_cmim of 30.24 um (1.38 pF) and is caught on spec:kf_min/schematic by the faults check of ``signoff run signoff/pa.toml``. With it, kf_min read -0.747 at ff_m40 in the faults check of the run of 5822c70 (``.ci/run`` on a fresh clone). cb_twentieth against ripple_rej_db is not built, because pa_ripple does not exist, and stands on the pending list as unbuilt:fault:pa_cb_twentieth.
    * - F2
      - Without a capacitor across L_load, the feasibility design compressed at an input of -4.3 dBm with a PAE of 13.8%.
      - major
@@ -200,4 +200,4 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - At 0.385 CPU-s per simulated ns on extracted pa_top, the PA benches and the cb_twentieth fault take 62 to 64 of the 80 CPU-minutes of a CI run before anything else runs. That rate was taken before the DAC was part of pa_top.
      - major
      - Every bench and fault is timed on the extracted pa_top, DAC included, under two cores before it enters CI. The step plan of T4 and one kick run per code, which carries both pulses, keep the time down.
-     - The CPU time of each PA bench is given in the PA design document, Section 4.4, from runs on the schematic (pa_kick about 1.3 CPU-s a corner for both codes, most of it in the fit), and both codes share one deck. The time on the extracted pa_top under two cores cannot be taken, because pa_top does not exist (unbuilt:cell:pa_top).
+     - The CPU time of each PA bench is given in the PA design document, Section 4.4, from runs on the schematic (pa_kick about 1.9 CPU-s a corner for both codes on the run of 5822c70), and both codes share one deck. The time on the extracted pa_top under two cores cannot be taken, because pa_top does not exist (unbuilt:cell:pa_top).

@@ -220,7 +220,7 @@ Its tests are in ``tests/test_decay.py``, with records written by ``tests/cases/
 4.4 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks and post steps of a run of the working tree on 38d6f2c were run again in the same way. Its two transients took 0.21 to 0.25 CPU-s of ngspice per corner, and the post step 0.9 to 1.3 CPU-s, about 13 CPU-s over nine corners. The fit keeps OpenBLAS to one thread, since it otherwise took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of 5822c70 in Section 5.1 were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``), each followed by its post step, and each gave the damping_min of the signoff run. The two transients took 1.06 to 1.27 CPU-s of ngspice per corner and the post step 0.70 to 0.83 CPU-s, about 17 CPU-s over nine corners. The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================
@@ -504,7 +504,7 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 5.1 Kicked transient
 --------------------
 
-The figures of pa_kick below come from ``signoff run signoff/pa.toml`` on the working tree of the pa_kick work over 38d6f2c (2026-12-23, ``build/signoff/pa/spec/pa_kick``), and the table is written by ``make pa-plots`` (``tools/kick_plot.py``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00978 (ff_m40, code 16) to 0.01074 (ss_85, code 31), a factor of 1.96 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. Code 31 damps the mode by about 1% more than code 16. Fits of tt_27, code 16 and ss_m40, code 31 with the floor lowered to 1e-6 (a scratch copy of the fit, not part of the post step) found the output tank near 2.41 GHz and the resonance of the input bond wire with the gate near 12.0 GHz, with damping ratios of 0.095 to 0.096, both below the floor by 6 ns. The largest mode that the floor left out in the run was 2.4e-5 of the prompt peak (ss_m40, code 31). The figures per corner, code and node are given in the following table.
+The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of 5822c70 (2026-12-23, ``build/signoff/pa/spec/pa_kick``), and the table is written by ``tools/kick_plot.py`` (``make pa-plots``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00978 (ff_m40, code 16) to 0.01074 (ss_85, code 31), a factor of 1.96 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. Code 31 damps the mode by about 1% more than code 16. Fits of tt_27, code 16 and ss_m40, code 31 with the floor lowered to 1e-6 (a scratch copy of the fit, not part of the post step) found the output tank near 2.41 GHz and the resonance of the input bond wire with the gate near 12.0 GHz, with damping ratios of 0.095 to 0.096, both below the floor by 6 ns. The largest mode that the floor left out in the run was 2.4e-5 of the prompt peak (ss_m40, code 31). The figures per corner, code and node are given in the following table.
 
 .. list-table::
    :header-rows: 1
