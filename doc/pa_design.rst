@@ -504,7 +504,7 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 5.1 Kicked transient
 --------------------
 
-The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of 5822c70 (2026-12-23, ``build/signoff/pa/spec/pa_kick``), and the table is written by ``tools/kick_plot.py`` (``make pa-plots``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00978 (ff_m40, code 16) to 0.01074 (ss_85, code 31), a factor of 1.96 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. Code 31 damps the mode by about 1% more than code 16. Fits of tt_27, code 16 and ss_m40, code 31 with the floor lowered to 1e-6 (a scratch copy of the fit, not part of the post step) found the output tank near 2.41 GHz and the resonance of the input bond wire with the gate near 12.0 GHz, with damping ratios of 0.095 to 0.096, both below the floor by 6 ns. The largest mode that the floor left out in the run was 2.4e-5 of the prompt peak (ss_m40, code 31). The figures per corner, code and node are given in the following table.
+The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of 5822c70 (2026-12-23, ``build/signoff/pa/spec/pa_kick``), and the table is written by ``tools/kick_plot.py`` (``make pa-plots``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00978 (ff_m40, code 16) to 0.01074 (ss_85, code 31), a factor of 1.96 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. Code 31 damps the mode by about 1% more than code 16. The fit of ``tools/decay.py`` run by hand on the records of tt_27 (code 16), ss_m40 and ff_m40 (code 31) of the run of ace6a33 with the floor lowered to 1e-6 found, beside the supply mode, only the output tank near 2.41 GHz with damping ratios of 0.093 to 0.096 and at most 1.9e-5 of the prompt peak, and the sample-to-sample alternation at 49 to 50 GHz with at most 2.4e-5 (the gate at ss_m40, code 31). The resonance of the input bond wire with the gate and pad capacitance (9 to 13 GHz) left no mode above 1e-6 of the prompt peak after 6 ns. The largest mode that the floor left out in the run was 2.4e-5 of the prompt peak (ss_m40, code 31). The figures per corner, code and node are given in the following table.
 
 .. list-table::
    :header-rows: 1

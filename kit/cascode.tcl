@@ -130,12 +130,7 @@ proc jasrf::cascode::draw {params} {
         jasrf::rect m3 $inner $y0 $right $y1
     }
     jasrf::fingers::stub $left [dict get $levels bottom] [dict get $levels G]
-    for {set i 0} {$i <= $count} {incr i} {
-        set net [lindex $nets $i]
-        if {$net ne "rail"} {
-            jasrf::fingers::via2 [jasrf::fingers::column_centre 0 $i $l] {*}[dict get $levels $net]
-        }
-    }
+    jasrf::fingers::column_vias $nets $levels $l rail
 
     # resistor above the G bus: its left pad sits over the start of the
     # cascode gate bus, and a Metal1 strap joins the two

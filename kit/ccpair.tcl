@@ -139,12 +139,7 @@ proc jasrf::ccpair::draw {params} {
     }
     lassign [dict get $levels S] s0 s1
     jasrf::rect m2 $left $s0 $right $s1
-    for {set i 0} {$i <= $count} {incr i} {
-        set net [lindex $nets $i]
-        if {$net ne "S"} {
-            jasrf::fingers::via2 [jasrf::fingers::column_centre 0 $i $l] {*}[dict get $levels $net]
-        }
-    }
+    jasrf::fingers::column_vias $nets $levels $l S
 
     # Dummy gates are off: their top contacts sit on a Metal1 piece at the
     # GA bus level, joined to the outer source column's Metal1 raised to it.

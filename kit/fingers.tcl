@@ -239,6 +239,17 @@ proc jasrf::fingers::via2 {centre y0 y1} {
     jasrf::rect via2 [expr {$centre - $via}] [expr {$middle - $via}] [expr {$centre + $via}] [expr {$middle + $via}]
 }
 
+# Via2 on the strip of every column whose net is not skip, onto that net's
+# Metal3 bus in levels.
+proc jasrf::fingers::column_vias {nets levels l skip} {
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set net [lindex $nets $i]
+        if {$net ne $skip} {
+            via2 [column_centre 0 $i $l] {*}[dict get $levels $net]
+        }
+    }
+}
+
 # Metal2 stub from a Metal1 bus up or down to a Metal3 bus, 0.3 um wide
 # from x0, with a Via1 cut in the one and a Via2 cut in the other. Each bus
 # is given as its lower and upper edge and is 0.3 um high.

@@ -103,12 +103,7 @@ proc jasrf::mirror::draw {params} {
     lassign [dict get $levels rail] r0 r1
     jasrf::rect m2 $left $r0 $right $r1
     jasrf::fingers::stub $left [dict get $levels gate] [dict get $levels in]
-    for {set i 0} {$i <= $count} {incr i} {
-        set net [lindex $nets $i]
-        if {$net ne "rail"} {
-            jasrf::fingers::via2 [jasrf::fingers::column_centre 0 $i $l] {*}[dict get $levels $net]
-        }
-    }
+    jasrf::fingers::column_vias $nets $levels $l rail
 
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
     set ports [dict create]

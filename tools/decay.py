@@ -15,6 +15,8 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
+import post_step  # noqa: E402
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # ----------------------------------------------------------------------------
@@ -49,7 +51,7 @@ def read(path, names):
     if not os.path.isfile(path):
         raise DecayError(f"no record {path}")
     with open(path, errors="replace") as stream:
-        lines = [line for line in stream.read().splitlines()]
+        lines = stream.read().splitlines()
     while lines and lines[0].startswith("#"):
         lines.pop(0)
     if not lines:
@@ -160,13 +162,19 @@ def prompt_peak(time, nodes):
     return max(float(np.max(np.abs(values[before] - values[0]))) for values in nodes.values())
 
 
-def judge(path):
-    """Least-damped mode of each node of one code's record, as
-    {node: (frequency, damping, amplitude) or None}, its prompt peak and the
-    largest mode that the floor left out, over the prompt peak."""
+def load(path):
+    """Time, step and {node: values} of one code's record."""
     time, columns = read(path, [column for _, column in NODES])
     step = check_time(time, path)
-    nodes = {node: columns[column] for node, column in NODES}
+    return time, step, {node: columns[column] for node, column in NODES}
+
+
+def judge(path, record=None):
+    """Least-damped mode of each node of one code's record, as
+    {node: (frequency, damping, amplitude) or None}, its prompt peak and the
+    largest mode that the floor left out, over the prompt peak. record is
+    what load(path) gave, where the caller has it already."""
+    time, step, nodes = record or load(path)
     peak = prompt_peak(time, nodes)
     if peak == 0:
         raise DecayError(f"{path}: no node moves before {T_START * 1e9:g} ns, so the kick is missing")
@@ -190,12 +198,12 @@ def least_of(table):
     return key, table[key]
 
 
-# A damping ratio prints in full, so that rounding cannot carry it across
-# its limit.
 def printed(value):
     return f"{value:#.6g}"
 
 
+# A damping ratio prints in full, so that rounding cannot carry it across
+# its limit.
 def post(folder):
     table = {}
     lines = []
@@ -223,17 +231,7 @@ USAGE = "usage: decay.py [DIR]"
 
 def main(argv):
     try:
-        if len(argv) > 1 or (argv and argv[0].startswith("-")):
-            raise DecayError(USAGE)
-        if argv:
-            folder = argv[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = os.environ["SIGNOFF_DIR"]
-        else:
-            raise DecayError("no DIR given and SIGNOFF_DIR is not set")
-        if not os.path.isdir(folder):
-            raise DecayError(f"no folder {folder}")
-        lines = post(folder)
+        lines = post(post_step.folder(argv, USAGE, DecayError))
     except DecayError as error:
         print(f"decay: {error}", file=sys.stderr)
         return 1

@@ -37,9 +37,9 @@ def load(run_dir):
     for corner in CORNERS:
         for code in decay.CODES:
             path = os.path.join(run_dir, corner, f"pa_kick_code{code}.txt")
-            time, columns = decay.read(path, [column for _, column in decay.NODES])
-            least, peak, _ = decay.judge(path)
-            nodes = {node: columns[column] for node, column in decay.NODES}
+            record = decay.load(path)
+            least, peak, _ = decay.judge(path, record)
+            time, _, nodes = record
             runs[corner, code] = (time, nodes, least, peak)
     return runs
 

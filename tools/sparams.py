@@ -11,6 +11,8 @@ import sys
 import numpy as np
 import skrf
 
+import post_step
+
 NUMBER    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NONFINITE = re.compile(r"(?i)[-+]?(?:nan|inf|infinity)(?:\(\w*\))?")
 
@@ -250,17 +252,7 @@ USAGE = "usage: sparams.py [DIR]"
 
 def main(argv):
     try:
-        if len(argv) > 1 or (argv and argv[0].startswith("-")):
-            raise SparamError(USAGE)
-        if argv:
-            folder = argv[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = os.environ["SIGNOFF_DIR"]
-        else:
-            raise SparamError("no DIR given and SIGNOFF_DIR is not set")
-        if not os.path.isdir(folder):
-            raise SparamError(f"no folder {folder}")
-        lines = post(folder)
+        lines = post(post_step.folder(argv, USAGE, SparamError))
     except SparamError as error:
         print(f"sparams: {error}", file=sys.stderr)
         return 1
