@@ -6,7 +6,8 @@ pa_idle quiescent power of the PA with no RF input
 * carrier. pdc_mw is the power into the PA's VDD pin at the nominal code 16,
 * since the bench replica has a supply of its own. Once pa_top exists it is
 * the sum over the VDD pins of the PA and the DAC. Codes 0 and 31 are printed
-* under other names.
+* under other names. Each code prints the op_ quantities that
+* tools/op_guard.py judges.
 *
 * signoff supplies the models, temperature and cells and drops the .lib line
 * below.
@@ -41,6 +42,14 @@ let pdc_mw = -1e3 * vsupply * i(vvdd)
 let iq_ma = -1e3 * i(vvdd)
 let vbias_v = v(vbias)
 print pdc_mw iq_ma vbias_v
+let op_ivdd_ma_code16 = -1e3 * i(vvdd)
+let op_iout_ma_code16 = 1e3 * i(lpkg_out)
+let op_vbias_v_code16 = v(vbias)
+let op_vout_v_code16 = v(out)
+let op_vdd_v_code16 = v(vdd)
+let op_vss_v_code16 = v(vss)
+print op_ivdd_ma_code16 op_iout_ma_code16 op_vbias_v_code16
+print op_vout_v_code16 op_vdd_v_code16 op_vss_v_code16
 
 let iref = iref_nom * 0.68
 alter @irep[dc] = iref
@@ -48,6 +57,14 @@ op
 let pdc_mw_code0 = -1e3 * vsupply * i(vvdd)
 let iq_ma_code0 = -1e3 * i(vvdd)
 print pdc_mw_code0 iq_ma_code0
+let op_ivdd_ma_code0 = -1e3 * i(vvdd)
+let op_iout_ma_code0 = 1e3 * i(lpkg_out)
+let op_vbias_v_code0 = v(vbias)
+let op_vout_v_code0 = v(out)
+let op_vdd_v_code0 = v(vdd)
+let op_vss_v_code0 = v(vss)
+print op_ivdd_ma_code0 op_iout_ma_code0 op_vbias_v_code0
+print op_vout_v_code0 op_vdd_v_code0 op_vss_v_code0
 
 let iref = iref_nom * 1.3
 alter @irep[dc] = iref
@@ -55,6 +72,14 @@ op
 let pdc_mw_code31 = -1e3 * vsupply * i(vvdd)
 let iq_ma_code31 = -1e3 * i(vvdd)
 print pdc_mw_code31 iq_ma_code31
+let op_ivdd_ma_code31 = -1e3 * i(vvdd)
+let op_iout_ma_code31 = 1e3 * i(lpkg_out)
+let op_vbias_v_code31 = v(vbias)
+let op_vout_v_code31 = v(out)
+let op_vdd_v_code31 = v(vdd)
+let op_vss_v_code31 = v(vss)
+print op_ivdd_ma_code31 op_iout_ma_code31 op_vbias_v_code31
+print op_vout_v_code31 op_vdd_v_code31 op_vss_v_code31
 .endc
 
 .end

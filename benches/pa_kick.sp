@@ -1,13 +1,15 @@
-pa_kick kicked transient of the PA with no carrier, codes 16 and 31
+pa_kick kicked transient of the PA with no carrier, codes 0, 16 and 31
 * ============================================================================
 * pa_kick.sp        kicked transient of the PA, no carrier
 * ============================================================================
 * A 10 ps, 10 mV pulse in series with the die IN pin and another in series
 * with the VDD source start every mode of the PA, its board and its package
-* in one run. The run repeats at codes 16 and 31 with steps of 2 ps at most,
-* and writes v(out), the follower gate and the die VDD on a 10 ps grid,
+* in one run. The run repeats at codes 0, 16 and 31 with steps of 2 ps at
+* most, and writes v(out), the follower gate and the die VDD on a 10 ps grid,
 * which tools/decay.py fits from 6 to 20 ns. The default trapezoidal method
-* is kept, because Gear integration adds damping of its own.
+* is kept, because Gear integration adds damping of its own. Each code also
+* prints the op_ quantities of the operating point before the kick, which
+* tools/op_guard.py judges.
 *
 * signoff supplies the models, temperature and cells and drops the .lib line
 * below.
@@ -44,10 +46,37 @@ set wr_vecnames
 option numdgt = 10
 let iref_nom = @irep[dc]
 
+* code 0
+let iref = iref_nom * 0.68
+alter @irep[dc] = iref
+tran 10p 20n 0 2p
+let iq_ma_code0 = -1e3 * i(vvdd)[0]
+print iq_ma_code0
+let op_ivdd_ma_code0 = -1e3 * i(vvdd)[0]
+let op_iout_ma_code0 = 1e3 * i(lpkg_out)[0]
+let op_vbias_v_code0 = v(vbias)[0]
+let op_vout_v_code0 = v(out)[0]
+let op_vdd_v_code0 = v(vdd)[0]
+let op_vss_v_code0 = v(vss)[0]
+print op_ivdd_ma_code0 op_iout_ma_code0 op_vbias_v_code0
+print op_vout_v_code0 op_vdd_v_code0 op_vss_v_code0
+linearize v(out) v(xpa.gate) v(vdd)
+wrdata pa_kick_code0.txt v(out) v(xpa.gate) v(vdd)
+
 * code 16
+let iref = iref_nom
+alter @irep[dc] = iref
 tran 10p 20n 0 2p
 let iq_ma_code16 = -1e3 * i(vvdd)[0]
 print iq_ma_code16
+let op_ivdd_ma_code16 = -1e3 * i(vvdd)[0]
+let op_iout_ma_code16 = 1e3 * i(lpkg_out)[0]
+let op_vbias_v_code16 = v(vbias)[0]
+let op_vout_v_code16 = v(out)[0]
+let op_vdd_v_code16 = v(vdd)[0]
+let op_vss_v_code16 = v(vss)[0]
+print op_ivdd_ma_code16 op_iout_ma_code16 op_vbias_v_code16
+print op_vout_v_code16 op_vdd_v_code16 op_vss_v_code16
 linearize v(out) v(xpa.gate) v(vdd)
 wrdata pa_kick_code16.txt v(out) v(xpa.gate) v(vdd)
 
@@ -57,6 +86,14 @@ alter @irep[dc] = iref
 tran 10p 20n 0 2p
 let iq_ma_code31 = -1e3 * i(vvdd)[0]
 print iq_ma_code31
+let op_ivdd_ma_code31 = -1e3 * i(vvdd)[0]
+let op_iout_ma_code31 = 1e3 * i(lpkg_out)[0]
+let op_vbias_v_code31 = v(vbias)[0]
+let op_vout_v_code31 = v(out)[0]
+let op_vdd_v_code31 = v(vdd)[0]
+let op_vss_v_code31 = v(vss)[0]
+print op_ivdd_ma_code31 op_iout_ma_code31 op_vbias_v_code31
+print op_vout_v_code31 op_vdd_v_code31 op_vss_v_code31
 linearize v(out) v(xpa.gate) v(vdd)
 wrdata pa_kick_code31.txt v(out) v(xpa.gate) v(vdd)
 .endc

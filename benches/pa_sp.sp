@@ -9,6 +9,11 @@ pa_sp S-parameters of the PA at DAC codes 0, 16 and 31
 * one Touchstone file per code into the run folder, which tools/sparams.py
 * reads. The 10 MHz grid holds 2.45 GHz as a point.
 *
+* An operating point can converge to a non-physical state without a warning,
+* so each code also prints the op_ quantities at bench level (VDD pin, output
+* bond wire, VBIAS, OUT and the die rails), which tools/op_guard.py judges
+* before the S-parameters are read.
+*
 * signoff supplies the models, temperature and cells and drops the .lib line
 * below.
 
@@ -43,6 +48,14 @@ op
 let iq_ma_code0 = -1e3 * i(vvdd)
 let vbias_v_code0 = v(vbias)
 print iq_ma_code0 vbias_v_code0
+let op_ivdd_ma_code0 = -1e3 * i(vvdd)
+let op_iout_ma_code0 = 1e3 * i(lpkg_out)
+let op_vbias_v_code0 = v(vbias)
+let op_vout_v_code0 = v(out)
+let op_vdd_v_code0 = v(vdd)
+let op_vss_v_code0 = v(vss)
+print op_ivdd_ma_code0 op_iout_ma_code0 op_vbias_v_code0
+print op_vout_v_code0 op_vdd_v_code0 op_vss_v_code0
 sp lin 1991 100meg 20g
 let Rbase = 50
 wrs2p pa_sp_code0.s2p
@@ -54,6 +67,14 @@ op
 let iq_ma_code16 = -1e3 * i(vvdd)
 let vbias_v_code16 = v(vbias)
 print iq_ma_code16 vbias_v_code16
+let op_ivdd_ma_code16 = -1e3 * i(vvdd)
+let op_iout_ma_code16 = 1e3 * i(lpkg_out)
+let op_vbias_v_code16 = v(vbias)
+let op_vout_v_code16 = v(out)
+let op_vdd_v_code16 = v(vdd)
+let op_vss_v_code16 = v(vss)
+print op_ivdd_ma_code16 op_iout_ma_code16 op_vbias_v_code16
+print op_vout_v_code16 op_vdd_v_code16 op_vss_v_code16
 sp lin 1991 100meg 20g
 let Rbase = 50
 wrs2p pa_sp_code16.s2p
@@ -65,6 +86,14 @@ op
 let iq_ma_code31 = -1e3 * i(vvdd)
 let vbias_v_code31 = v(vbias)
 print iq_ma_code31 vbias_v_code31
+let op_ivdd_ma_code31 = -1e3 * i(vvdd)
+let op_iout_ma_code31 = 1e3 * i(lpkg_out)
+let op_vbias_v_code31 = v(vbias)
+let op_vout_v_code31 = v(out)
+let op_vdd_v_code31 = v(vdd)
+let op_vss_v_code31 = v(vss)
+print op_ivdd_ma_code31 op_iout_ma_code31 op_vbias_v_code31
+print op_vout_v_code31 op_vdd_v_code31 op_vss_v_code31
 sp lin 1991 100meg 20g
 let Rbase = 50
 wrs2p pa_sp_code31.s2p

@@ -176,7 +176,7 @@ The kit model's own figure is taken from N one-finger sg13_lv_nmos instances in 
 
 For the follower the model deck reads 1.389 ohm with rfmode=1 and 0.334 ohm with rfmode=0, as the review did (1.39 and 0.33 ohm). Its operating point gives rg = 70.8 ohm an instance, or 1.180 ohm over 60, and the model figure lies 11% below that. rfmode=1 selects the non-quasi-static form of the model (sg13g2_lv_nmos_psp_rf on pspnqs103va), which also moves the channel term, so the difference is not rg alone. With 20 and 40 segments the follower's ladder reads 1.566 and 1.567 ohm, and the rest of the 0.3% gap to rg_ohm is the current that the bars carry and the unequal draw of the fingers.
 
-``tests/test_gate_resistance.py`` requires the ladder within 15% of rg_ohm for all four cells. A copy of the kit with the one-end third in place of the twelfth, and a copy with the poly sheet resistance doubled, each made by a textual substitution in a temporary folder, fall outside that band for every cell. A lone finger of 120 ohm in the ladder reads 9.90 ohm against a twelfth of 10 ohm, and 12.2 ohm with the end nodes left without capacitance. The model figure of the follower must lie within 15% of the operating-point rg over 60. A missing, garbled or out-of-range dict, a dict of another generator, an unparsed or incomplete network and garbled ngspice output each fail with a one-line error. ``tests/kit.test`` holds rg_ohm of rfnmos_w2_nf8 and its parts against a hand calculation written in its comments. The model deck takes 0.2 to 0.6 CPU-s per cell and the ladder under 0.05 CPU-s.
+``tests/test_gate_resistance.py`` requires the ladder within 15% of rg_ohm for all four cells. A copy of the kit with the one-end third in place of the twelfth, and a copy with the poly sheet resistance doubled, each made by a textual substitution in a temporary folder, give an rg_ohm outside that band around the ladder of the unchanged kit for every cell. The ladder reads the same network as the calculation, so a wrong sheet value in the kit itself would move both and stay inside the band. A lone finger of 120 ohm in the ladder reads 9.90 ohm against a twelfth of 10 ohm, and 12.2 ohm with the end nodes left without capacitance. The model figure of the follower must lie within 15% of the operating-point rg over 60. A missing, garbled or out-of-range dict, a dict of another generator, an unparsed or incomplete network and garbled ngspice output each fail with a one-line error. ``tests/kit.test`` holds rg_ohm of rfnmos_w2_nf8 and its parts against a hand calculation written in its comments (tests rg-hand and rg-parts), and only that calculation catches a wrong sheet value. The model deck takes 0.2 to 0.6 CPU-s per cell and the ladder under 0.05 CPU-s.
 
 3 Guard ring
 ============
@@ -680,6 +680,8 @@ Before mirror_nc1_l2 was drawn, nmos mirrors were tried at schematic level with 
 A plain thin-oxide mirror misses at any length. At ff_85 its threshold is low enough that the output 0.3 V below V(IN) sits at the edge of saturation, and a longer channel does not move that edge, so L = 32 um reads much as L = 8 um does. The self-cascode holds the drain of its lower device, but its upper device meets the same edge with its gate at V(IN) and its drain 0.3 V below, so it gains only 1.6 percentage points and still misses. In the two cascodes with a resistor the cascode gates sit at V(IN) and the lower gates I R below, so the resistor lifts IN and leaves the lower devices saturated. The wide, short cascode reads 0.64%. Lower and cascode devices of one size fit the finger row of Section 6.5, and that design reads 1.71%, set by the side above the input at ff_85. The thick-oxide mirror meets with margin because its higher threshold keeps the output away from the edge, but 4 um of it carries 0.8 uA at that density, and the finger row draws thin-oxide devices only. ``tests/test_mirror_plot.py`` holds plain_l8 to the bench's figures of mirror_n1_l8 at tt_27 within 0.25 percentage points on each side, and refuses an attempt whose input breaks the headroom and an unknown attempt.
 
 mirror_nc1_l2 reads 1.71% at ff_85 on its extracted netlist, as its bare devices do, and passes drc, lvs, pex and the ring bench in the run above. It is added to the bench beside the four plain mirrors, which stay under the row.
+
+The three missed plain-topology attempts are written as records for the out_of_reach list of mirror_error_pct, which only the owner of the specification sets, under ``doc/attempts/`` as ``mirror_error_pct_plain_l8.rst``, ``mirror_error_pct_plain_l32.rst`` and ``mirror_error_pct_self_cascode.rst``. Each gives V(IN) and both sides at the nine corners from a run of ``tools/mirror_attempts.py`` on e97a7fa (2026-12-23), whose worst figures are those of the table above.
 
 8.5 prim_pair and prim_pair_p
 -----------------------------

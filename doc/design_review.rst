@@ -78,7 +78,7 @@ A second reading of the plan gave the cases below. The PA exists as a schematic 
    * - S1
      - The 1 nH gate bond wire resonates with the gate and pad capacitance at 9 to 13 GHz (1 nH with 0.19 pF gives 11.5 GHz), beyond the 10 GHz end of pa_sp. An .sp run linearises an unstable point without warning, and pa_large and pa_ripple read only the carrier, its sidebands and the supply power.
      - The PA gets an own check on the extracted pa_top with the package: a transient without carrier, started by a small kick, with steps of 5 ps or less, that must decay at all nine corners. K is read to at least 15 GHz in that check.
-     - pa_sp judges K and abs(Delta) to 20 GHz on the schematic (rows kf_min_wide and delta_max_wide). pa_kick, a transient without carrier kicked at the gate and on VDD with steps of 2 ps or less, judges damping_min at codes 16 and 31 at the nine corners on the schematic (least 0.00978 at ff_m40 and code 16, PA design document, Section 5.1). The row waits for the layout and pa_top.
+     - pa_sp judges K and abs(Delta) to 20 GHz on the schematic (rows kf_min_wide and delta_max_wide). pa_kick, a transient without carrier kicked at the gate and on VDD with steps of 2 ps or less, judges damping_min at codes 0, 16 and 31 at the nine corners on the schematic (least 0.00965 at ff_m40 and code 0, PA design document, Section 5.1). The row waits for the layout and pa_top.
    * - S2
      - Every PA bench uses one nominal code, while the user can set D[4:0] to 31. At code 31 the follower idles near 31/16 of its nominal current, with a larger gm and a more negative input resistance, so K can fall below 1 at ff or -40 C.
      - pa_sp computes kf_min and delta_max at several codes up to 31 at every corner and prints the worst. Gain and power figures stay at the nominal code.
@@ -120,7 +120,7 @@ A review of the primitives after RC extraction (on 6f811a0) gave the findings be
      - The kit's rfmode=1 model puts a fixed 40 ohm on each instance, and the extracted netlists carry no finger gate resistance (the gate net is one node behind one resistor).
      - major
      - The kit computes rg_ohm of each RF cell from its dict and the drawn geometry (kit design document, Section 2.5) and prints it in the build log. The PA schematic keeps rfmode=0, and its S21 and K are given with rg_ohm in series and with rfmode=1 as a bound. The pending row on gate resistance keeps its 'tool:' reason and names this check as the one that stands in.
-     - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on c329227), and copies of the calculation with the one-end factor or the poly sheet doubled fall outside. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).
+     - ``tests/test_gate_resistance.py`` holds an RC ladder of the drawn network in ngspice within 15% of rg_ohm for all four RF cells (within 0.5% in ``make rg-table`` on c329227), and copies of the calculation with the one-end factor or the poly sheet doubled give an rg_ohm outside that band around the ladder of the unchanged kit. The ladder reads the same network, so a wrong sheet value in the kit itself would move both, and only the hand calculation of ``tests/kit.test`` (rg-hand and rg-parts) catches it. The PA follower's 2.493 ohm lowers S21 at ss_85 by 0.017 dB and raises K at ff_m40 by 0.012, and rfmode=1 by -0.361 dB and +0.290 (PA design document, Section 6).
 
 4 Findings of the feasibility runs and of the revised plan
 ==========================================================
@@ -140,7 +140,7 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - The feasibility runs confirmed the code 31 case of Section 2. With the follower current doubled, S21 at ff_m40 rose to 8.91 dB and K fell to 0.944, below 1 from 3.69 to 5.54 GHz.
      - critical
      - The DAC adds a fixed base source of about 34 units, so code 0 gives about 0.68 and code 31 about 1.3 times the nominal current. The stability rows are judged at codes 0, 16 and 31.
-     - pa_sp judges kf_min, delta_max and the wide rows at codes 0, 16 and 31 at nine corners on the schematic, with the bench replica scaled to 0.68, 1 and 1.3 of nominal. The least K is 1.124 at ff_m40 and code 31 (``signoff run signoff/pa.toml`` on 6ce01f2). pa_kick judges damping_min at codes 16 and 31 at nine corners, least 0.00978 at ff_m40 and code 16 (PA design document, Section 5.1). The DAC, with dac_dc and iq_code31_ma, is not built, and the rows wait for pa_top.
+     - pa_sp judges kf_min, delta_max and the wide rows at codes 0, 16 and 31 at nine corners on the schematic, with the bench replica scaled to 0.68, 1 and 1.3 of nominal. The least K is 1.124 at ff_m40 and code 31 (``signoff run signoff/pa.toml`` on 6ce01f2). pa_kick judges damping_min at codes 0, 16 and 31 at nine corners, least 0.00965 at ff_m40 and code 0 (PA design document, Section 5.1). The DAC, with dac_dc and iq_code31_ma, is not built, and the rows wait for pa_top.
    * - F1
      - A C_b of a twentieth left the die ripple at 10.0 mV and moved the sidebands from 59.3 to 46.7 dB below the carrier, which still passes ripple_rej_db. The cut acts on the RF ground of the drain instead, and K fell to -0.67 between 2.49 and 2.99 GHz.
      - critical
@@ -190,7 +190,7 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - A ratio of late to early envelope peaks passes a sustained oscillation. A constant tone at 40% of the early peak, added at 4.44 or 11 GHz to recorded kick responses of the stable design, read 0.40 to 0.48 against the 0.5 of the first plan.
      - major
      - damping_min comes from a fit of damped sinusoids, with the kick pulses in one run per code. Its limit of 0.005 leaves a factor of about 2.5 on the slowest mode of the stable design and fails a sustained tone.
-     - ``tools/decay.py`` fits damped sinusoids from 6 to 20 ns with a matrix pencil, and no envelope ratio is used. ``tests/test_decay.py`` adds a constant tone at 40% of the prompt peak and a slowly growing tone to a recorded PA kick response (``tests/cases/pa_kick_ff_m40_code31.txt``), and both must read below 0.005. It also reads a parallel RLC tank of known Q in ngspice within 10% (0.0111110 against 0.0111111 at Q = 45), and the supply mode of the PA at tt_27 against the half-power width of an AC run (0.0102843 against 0.0102844). On the schematic the least damping ratio is 0.00978 at ff_m40 and code 16, a factor of 1.96 above the limit (PA design document, Section 5.1).
+     - ``tools/decay.py`` fits damped sinusoids from 6 to 20 ns with a matrix pencil, and no envelope ratio is used. ``tests/test_decay.py`` adds a constant tone at 40% of the prompt peak and a slowly growing tone to a recorded PA kick response (``tests/cases/pa_kick_ff_m40_code31.txt``), and both must read below 0.005. It also reads a parallel RLC tank of known Q in ngspice within 10% (0.0111110 against 0.0111111 at Q = 45), and the supply mode of the PA at tt_27 against the half-power width of an AC run (0.0102843 against 0.0102844). On the schematic the least damping ratio is 0.00965 at ff_m40 and code 0, a factor of 1.93 above the limit (PA design document, Section 5.1). A growing mode counts down to 1e-6 of the prompt peak below 30 GHz (Section 5 of this table).
    * - T4
      - Sixteen steps from -8 dBm end at +6 dBm, below the feasibility P1dB of +6.17 dBm at tt and +7.33 dBm at ss_85. Those corners would print no P1dB, and two rows would fail on a design that meets them.
      - major
@@ -200,4 +200,34 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - At 0.385 CPU-s per simulated ns on extracted pa_top, the PA benches and the cb_twentieth fault take 62 to 64 of the 80 CPU-minutes of a CI run before anything else runs. That rate was taken before the DAC was part of pa_top.
      - major
      - Every bench and fault is timed on the extracted pa_top, DAC included, under two cores before it enters CI. The step plan of T4 and one kick run per code, which carries both pulses, keep the time down.
-     - The CPU time of each PA bench is given in the PA design document, Section 4.4, from runs on the schematic (pa_kick about 1.9 CPU-s a corner for both codes on the run of 5822c70), and both codes share one deck. The time on the extracted pa_top under two cores cannot be taken, because pa_top does not exist (unbuilt:cell:pa_top).
+     - The CPU time of each PA bench is given in the PA design document, Section 4.5, from runs on the schematic (pa_kick about 3.1 CPU-s a corner for its three codes, post steps included, on the run of Section 5.1 of that document), and the three codes share one deck. The time on the extracted pa_top under two cores cannot be taken, because pa_top does not exist (unbuilt:cell:pa_top).
+
+5 Findings of the review of the PA schematic and its stability bench
+=====================================================================
+
+A review of the PA schematic, its stability bench and the repairs landed at e97a7fa ran its cases on a scratch copy of the project. Its findings are listed in the following table with the case that fails, the severity, the fix and the test that covers it. V1 and V2 are the findings of that name in the design review of the architecture, Section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1, V2
+     - pa_sp at 1.21 times the nominal reference at ff_85 converged without a warning at code 16 to a point with the die VDD at 1.200262 V, above the supply, 2.618 mA flowing back out of the VDD pin and OUT at -14.3 mV, and read S21 of 8.33 dB against about 7.65 dB at the neighbouring scales. A guard that stopped the bench would turn the open-strap fault of the layout phase into a crash, which signoff counts as no catch.
+     - critical
+     - Every PA bench prints the VDD pin current, the DC current out through the output bond wire, VBIAS, OUT and the die rails at each code, and ``tools/op_guard.py`` prints op_ok as 1 where the VDD current is positive and within 2% of the bond-wire current and VBIAS and OUT lie between the rails, and 0 otherwise, while the bench still prints its figures. The project's rows op_ok_sp, op_ok_kick and op_ok_idle hold op_ok at 1. While the PA has no layout they are stretch rows, and a goal on each schematic figure gates it, because a plain row would fail for want of the layout and the locked pending list has no row to hold it (PA design document, Section 4.4).
+     - ``tests/test_op_guard.py`` holds each limit 0.01% or 1 uV either side, the least over codes in both orders and the refused logs, and runs the committed case ``tests/cases/pa_op_ff_85.sp`` with pa_sp's own control block, which must give op_ok_code16 = 0 and good points at codes 0 and 31. A scratch copy with that case as pa_sp's circuit failed the goal at ff_85 alone and ended SIGNOFF FAIL. op_ok is 1 for every bench, code and corner of the run in the PA design document, Section 5.1.
+   * - Growing mode
+     - ``tools/decay.py`` dropped every pole under 1e-4 of the prompt peak, growing ones included. A tone at 4.44 GHz with a damping ratio of -0.001, added to v(out) of the committed record at 5e-5 of the prompt peak (8.7e-5 in the window), read damping_min 0.00987 and passed.
+     - major
+     - A growing pole counts down to 1e-6 of the prompt peak below the alternation band, which starts at 0.6 of the Nyquist frequency of the record (30 GHz on the 10 ps grid). The trapezoidal rule's alternation lies in that band, and the fit resolves growing tones with their sign from 3e-7 of the prompt peak. The largest pole in the band is printed as alternation_codeN.
+     - ``tests/test_decay.py`` fails the case of the review at every node, counts and leaves out growing tones at 1.25 and 0.8 times the growth floor, counts a growing tone at 28 GHz and leaves one at 32 GHz to the band, and resolves tones of 3e-7 from 0.2 to 29 GHz with their sign. A growing tone on the frequency of the supply mode merges with it and is not caught, which stays in as a listed miss (PA design document, Section 4.3).
+   * - Code 0
+     - pa_kick kicked codes 16 and 31 only, while damping falls with current, so code 0 is the least damped code (0.009650 against 0.009784 at ff_m40, and 0.010129 against 0.010284 at tt_27, in the review).
+     - major
+     - pa_kick runs codes 0, 16 and 31, and damping_min is the least over the three, as the locked row now states.
+     - The run of the PA design document, Section 5.1, gives 0.00965 at ff_m40 and code 0 as the least over nine corners and three codes, and 0.01013 at tt_27, code 0. ``tests/test_decay.py`` picks the least over nodes and the three codes with the values in both orders.

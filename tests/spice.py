@@ -28,17 +28,31 @@ def ngspice(folder, deck, name="deck", timeout=300):
     return spice_run.run(folder, deck, name, timeout)[0]
 
 
-def typical(title, netlist):
-    """Header of a PA bench run outside signoff at tt_27: models, temperature
-    and the netlist in place of what signoff supplies."""
+# Model sections of the locked corners that the tests run at
+CORNERS = {
+    "tt_27": ("mos_tt", "res_typ", "cap_typ", "dio_tt", 27),
+    "ff_85": ("mos_ff", "res_bcs", "cap_bcs", "dio_ff", 85),
+}
+
+
+def header(title, netlist, corner):
+    """Header of a PA bench run outside signoff at one corner: models,
+    temperature and the netlist, where one is given, in place of what
+    signoff supplies."""
+    mos, res, cap, dio, temp = CORNERS[corner]
+    include = f".include {netlist}\n" if netlist else ""
     return f"""* {title}
-.lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.lib {MODELS}/cornerDIO.lib dio_tt
-.temp 27
-.include {netlist}
-"""
+.lib {MODELS}/cornerMOSlv.lib {mos}
+.lib {MODELS}/cornerRES.lib {res}
+.lib {MODELS}/cornerCAP.lib {cap}
+.lib {MODELS}/cornerDIO.lib {dio}
+.temp {temp}
+{include}"""
+
+
+def typical(title, netlist):
+    """Header of a PA bench run outside signoff at tt_27."""
+    return header(title, netlist, "tt_27")
 
 
 # ----------------------------------------------------------------------------

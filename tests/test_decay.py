@@ -57,7 +57,7 @@ def folder_of(tmp_path, records):
 def least(folder, time, columns):
     """Least damping ratio of one record's nodes, as the post step picks it."""
     path = cases.write(folder / "record.txt", time, columns)
-    found, _, _ = decay.judge(str(path))
+    found = decay.judge(str(path))[0]
     return min(mode[1] for mode in found.values() if mode is not None)
 
 
@@ -97,7 +97,7 @@ def tank(tmp_path, frequency, quality):
     spice.ngspice(tmp_path, TANK.format(capacitance=capacitance, resistance=resistance))
     time, columns = decay.read(str(tmp_path / "tank.txt"), ["v(tank)"])
     step = decay.check_time(time, "tank")
-    modes, _ = decay.modes(time, columns["v(tank)"], step, 0.0)
+    modes, _, _ = decay.modes(time, columns["v(tank)"], step, 0.0)
     expected = math.sqrt(inductance / capacitance) / (2 * resistance)
     return modes, expected
 
@@ -155,6 +155,119 @@ def test_recorded_kick_with_a_growing_tone_fails(node, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Growing modes under the floor
+# ----------------------------------------------------------------------------
+# A growing tone counts down to GROWING, 1e-6 of the prompt peak, below the
+# alternation band. The fit gives a tone that starts at the kick the peak
+# it reaches at the end of the window, so each tone here is started at the
+# size that puts that peak where the case wants it.
+
+def growing_tone(time, frequency, share, peak, damping=-0.001):
+    """A tone that grows from the start of the record to share of the
+    prompt peak at the end of the window."""
+    omega = 2 * math.pi * frequency / math.sqrt(1 - damping ** 2)
+    growth = math.exp(-damping * omega * decay.T_STOP)
+    return cases.tone(time, frequency, share * peak / growth, start=0.0, damping=damping)
+
+
+def recorded_with(node, tone):
+    time, columns = cases.recorded()
+    peak = prompt_of(time, columns)
+    columns[node] = columns[node] + tone(time, peak)
+    return time, columns
+
+
+# The case of the review: 5e-5 of the prompt peak at the start, 8.7e-5 in
+# the window, under the floor of 1e-4.
+@pytest.mark.parametrize("node", cases.COLUMNS)
+def test_growing_tone_under_the_floor_fails(node, tmp_path):
+    time, columns = recorded_with(node, lambda time, peak: cases.tone(time, 4.44e9, 5e-5 * peak, start=0.0,
+                                                                        damping=-0.001))
+    found = least(tmp_path, time, columns)
+    assert found < 0
+    assert found == pytest.approx(-0.001, rel=0.05)
+
+
+@pytest.mark.parametrize("share, counted", [(0.8, False), (1.25, True)])
+@pytest.mark.parametrize("node", cases.COLUMNS)
+def test_growth_floor_either_side(node, share, counted, tmp_path):
+    time, columns = recorded_with(node, lambda time, peak: growing_tone(time, 4.44e9, share * decay.GROWING, peak))
+    path = cases.write(tmp_path / "record.txt", time, columns)
+    found = decay.judge(str(path))[0]
+    damping = min(mode[1] for mode in found.values() if mode is not None)
+    assert (damping < 0) == counted
+    if not counted:
+        assert damping >= LIMIT
+
+    # Below the growth floor the fit still resolves the tone with its sign
+    peak = prompt_of(time, columns)
+    every, _, _ = decay.modes(time, columns[node], cases.STEP, 0.0)
+    tone = [mode for mode in every if abs(mode[0] - 4.44e9) < 0.01e9]
+    assert len(tone) == 1
+    assert tone[0][1] == pytest.approx(-0.001, rel=0.2)
+    assert tone[0][2] == pytest.approx(share * decay.GROWING * peak, rel=0.05)
+
+
+# The fit resolves a growing tone with its sign far below the growth floor,
+# from the lowest counted frequency to the band, at every node: here a tone
+# that starts at 3e-7 of the prompt peak.
+@pytest.mark.parametrize("frequency", [0.2e9, 2.4e9, 4.44e9, 11e9, 19.5e9, 29e9])
+@pytest.mark.parametrize("node", cases.COLUMNS)
+def test_fit_resolves_a_growing_tone_below_the_growth_floor(node, frequency):
+    time, columns = recorded_with(node, lambda time, peak: cases.tone(time, frequency, 3e-7 * peak, start=0.0,
+                                                                        damping=-0.001))
+    every, _, _ = decay.modes(time, columns[node], cases.STEP, 0.0)
+    nearest = min(every, key=lambda mode: abs(mode[0] - frequency))
+    assert nearest[0] == pytest.approx(frequency, rel=0.01)
+    assert nearest[1] < 0
+
+
+# The band starts at 0.6 of the 50 GHz Nyquist frequency of the 10 ps grid.
+# A growing tone of 1e-5, between the two floors, counts at 28 GHz and is
+# left to the band at 32 GHz, where it is printed as the alternation.
+@pytest.mark.parametrize("frequency, counted", [(28e9, True), (32e9, False)])
+def test_alternation_band_either_side(frequency, counted, tmp_path):
+    assert decay.ALTERNATE / (2 * cases.STEP) == pytest.approx(30e9)
+    time, columns = recorded_with("v(out)", lambda time, peak: growing_tone(time, frequency, 1e-5, peak))
+    path = cases.write(tmp_path / "record.txt", time, columns)
+    found, _, _, band = decay.judge(str(path))
+    damping = min(mode[1] for mode in found.values() if mode is not None)
+    assert (damping < 0) == counted
+    if not counted:
+        assert damping >= LIMIT
+        assert band == pytest.approx(1e-5, rel=0.05)
+
+
+# The floor still counts every pole in the band that reaches it.
+def test_mode_in_the_band_above_the_floor_counts(tmp_path):
+    time, columns = recorded_with("v(out)", lambda time, peak: cases.tone(time, 45e9, 1e-3 * peak,
+                                                                            start=0.0, damping=0.0002))
+    assert least(tmp_path, time, columns) == pytest.approx(0.0002, rel=0.05)
+
+
+# The alternation of the committed record lies in the band, where the
+# growing poles of the fit sit, and below the band no growing pole reaches
+# the growth floor, so the record passes as it did under the floor alone.
+def test_recorded_alternation_is_in_the_band(tmp_path):
+    time, columns = cases.recorded()
+    path = cases.write(tmp_path / "record.txt", time, columns)
+    found, _, left, band = decay.judge(str(path))
+    assert min(mode[1] for mode in found.values() if mode is not None) >= LIMIT
+    assert 1e-6 < band < decay.FLOOR
+    assert left < decay.FLOOR
+
+
+# Listed miss: a growing tone within about 1% of the frequency of the supply
+# mode, which is a thousand times larger at the die VDD, merges with it into
+# one pole whose damping ratio stays above the limit, so it is not caught.
+@pytest.mark.xfail(strict=True, reason="listed miss: a growing tone on the supply mode's frequency merges with it")
+def test_growing_tone_on_the_supply_mode_fails(tmp_path):
+    time, columns = recorded_with("v(vdd)", lambda time, peak: cases.tone(time, 0.959e9, 1e-5 * peak,
+                                                                            start=0.0, damping=-0.001))
+    assert least(tmp_path, time, columns) < LIMIT
+
+
+# ----------------------------------------------------------------------------
 # Synthetic records
 # ----------------------------------------------------------------------------
 
@@ -194,7 +307,7 @@ def test_floor_either_side(share, counted, tmp_path):
     columns["v(vdd)"] = columns["v(vdd)"] + cases.tone(time, 2e9, share * floor, start=decay.T_START)
     found = least(tmp_path, time, columns)
     assert (found == pytest.approx(0.0, abs=1e-4)) == counted
-    _, _, left = decay.judge(str(tmp_path / "record.txt"))
+    _, _, left, _ = decay.judge(str(tmp_path / "record.txt"))
     if not counted:
         assert left == pytest.approx(share * decay.FLOOR, rel=1e-3)
 
@@ -202,18 +315,21 @@ def test_floor_either_side(share, counted, tmp_path):
 # Each case puts the least damped mode at another node and code, and the
 # others at larger ratios, so a pick by order or of the largest shows.
 PLACES = [
-    ((16, "v(out)"), 0.006),
-    ((16, "v(xpa.gate)"), 0.007),
-    ((16, "v(vdd)"), 0.008),
-    ((31, "v(out)"), 0.009),
-    ((31, "v(xpa.gate)"), 0.010),
-    ((31, "v(vdd)"), 0.011),
+    ((0, "v(out)"), 0.006),
+    ((0, "v(xpa.gate)"), 0.007),
+    ((0, "v(vdd)"), 0.008),
+    ((16, "v(out)"), 0.009),
+    ((16, "v(xpa.gate)"), 0.010),
+    ((16, "v(vdd)"), 0.011),
+    ((31, "v(out)"), 0.012),
+    ((31, "v(xpa.gate)"), 0.013),
+    ((31, "v(vdd)"), 0.014),
 ]
 
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_least_over_nodes_and_codes(tmp_path, order):
-    places = PLACES if order == "rising" else [(place, 0.017 - value) for place, value in PLACES]
+    places = PLACES if order == "rising" else [(place, 0.020 - value) for place, value in PLACES]
     records = {}
     for code in decay.CODES:
         modes = {node: [(0.9e9, value, 2e-4)] for (where, node), value in places if where == code}
@@ -221,7 +337,7 @@ def test_least_over_nodes_and_codes(tmp_path, order):
     code, stdout, stderr = run(folder_of(tmp_path, records))
     assert code == 0, stderr
     figures = printed(stdout)
-    expected_code = 16 if order == "rising" else 31
+    expected_code = 0 if order == "rising" else 31
     assert figures["damping_min"] == pytest.approx(0.006, rel=1e-3)
     assert figures["damping_min_code"] == expected_code
     assert figures["damping_min_ghz"] == pytest.approx(0.9, rel=1e-3)
@@ -295,6 +411,38 @@ def test_coarse_step_is_refused(tmp_path):
         decay.judge(str(path))
 
 
+# STEP_MAX holds with a slack of 1e-3 of the step, so 10.02 ps is just past
+# it and 9.99 ps just inside.
+@pytest.mark.parametrize("step, refused", [(10.02e-12, True), (9.99e-12, False)])
+def test_step_either_side_of_the_limit(tmp_path, step, refused):
+    path = good(tmp_path, step=step, stop=20.05e-9)
+    if refused:
+        with pytest.raises(decay.DecayError, match="coarser than 10 ps"):
+            decay.judge(str(path))
+    else:
+        decay.judge(str(path))
+
+
+# The residual of the fit jumps from about 1e-12 on a sum of modes to about
+# 0.6 with any content that is not one (a step of 1e-7 V in a kicked ring
+# read 0.62), so no record lands near the 1% of RESIDUAL. The comparison is
+# held at the measured residual of the stepped record instead, with the
+# limit set 0.1% either side of it.
+@pytest.mark.parametrize("scale, refused", [(0.999, True), (1.001, False)])
+def test_residual_either_side_of_the_limit(tmp_path, monkeypatch, scale, refused):
+    time = cases.grid()
+    values = cases.kicked(time, {"v(out)": [(0.9e9, 0.02, 2e-4)]})["v(out)"] + np.where(time > 13e-9, 1e-7, 0.0)
+    window = (time >= decay.T_START) & (time <= decay.T_STOP)
+    _, _, residual = decay.pencil(values[window] - values[0], cases.STEP)
+    assert 0.1 < residual < 1
+    monkeypatch.setattr(decay, "RESIDUAL", residual * scale)
+    if refused:
+        with pytest.raises(decay.DecayError, match="the fit leaves"):
+            decay.modes(time, values, cases.STEP, 0.0)
+    else:
+        decay.modes(time, values, cases.STEP, 0.0)
+
+
 def test_record_without_a_kick_is_refused(tmp_path):
     time = cases.grid()
     columns = {name: np.full(time.shape, level) for name, level in zip(cases.COLUMNS, cases.LEVELS)}
@@ -316,10 +464,11 @@ def test_record_that_is_no_sum_of_modes_is_refused(tmp_path):
 
 def test_missing_code_fails_the_post(tmp_path):
     good(tmp_path, "pa_kick_code16.txt")
+    good(tmp_path, "pa_kick_code31.txt")
     code, stdout, stderr = run(tmp_path)
     assert code == 1
     assert stdout == ""
-    assert "no record" in stderr and "pa_kick_code31.txt" in stderr
+    assert "no record" in stderr and "pa_kick_code0.txt" in stderr
 
 
 def test_no_mode_anywhere_fails_the_post(tmp_path):
@@ -400,7 +549,7 @@ def supply_mode(tmp_path_factory):
     text = (ROOT / "benches" / "pa_kick.sp").read_text()
     kick = tmp_path_factory.mktemp("pa_kick")
     spice.ngspice(kick, bench(text, None))
-    found, _, _ = decay.judge(str(kick / "pa_kick_code16.txt"))
+    found = decay.judge(str(kick / "pa_kick_code16.txt"))[0]
     ac = tmp_path_factory.mktemp("pa_ac")
     spice.ngspice(ac, bench(text, AC))
     return found["vdd"], half_power(ac / "supply.txt")

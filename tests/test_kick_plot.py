@@ -26,7 +26,7 @@ def run_folder(tmp_path, skip=None):
     for index, corner in enumerate(kick_plot.CORNERS):
         folder = tmp_path / corner
         folder.mkdir(parents=True)
-        for code in (16, 31):
+        for code in kick_plot.decay.CODES:
             if (corner, code) == skip:
                 continue
             modes = {"v(vdd)": [(0.9e9, damping_of(index, code), 2e-4)]}
@@ -40,7 +40,7 @@ def test_plot_and_table(tmp_path):
     assert kick_plot.main([str(folder), str(png), str(rst)]) == 0
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     text = rst.read_text()
-    assert text.count("   * - ") == 1 + 2 * len(kick_plot.CORNERS)
+    assert text.count("   * - ") == 1 + 3 * len(kick_plot.CORNERS)
     block = re.search(r"   \* - ss_85\n     - 31\n     - \S+\n     - (.+)\n     - (.+)\n     - (\S+) ", text)
     assert block[1] == "no mode" and block[2] == "no mode"
     assert float(block[3]) == 0.004

@@ -40,7 +40,13 @@ def idle(tmp_path_factory):
 .control
 op
 let ratio = i(vvdd) / i(vrep)
-print ratio
+let id_ma_code31 = 1e3 * @n.xpa.xm1.nsg13_lv_nmos[ids]
+print ratio id_ma_code31
+let iref_code16 = @irep[dc] / 1.3
+alter @irep[dc] = iref_code16
+op
+let id_ma = 1e3 * @n.xpa.xm1.nsg13_lv_nmos[ids]
+print id_ma
 .endc
 """
     body = body.replace("\n.end\n", extra + "\n.end\n")
@@ -52,9 +58,14 @@ def test_nominal_current(idle):
     assert idle["iq_ma"] == pytest.approx(IQ_NOMINAL, abs=0.03)
 
 
-def test_power_is_supply_times_current(idle):
-    assert idle["pdc_mw"] == pytest.approx(1.2 * idle["iq_ma"], rel=1e-6)
-    assert idle["pdc_mw_code31"] == pytest.approx(1.2 * idle["iq_ma_code31"], rel=1e-6)
+# pdc_mw comes from the current of the supply source. The second source is
+# the follower's drain current read from the device at codes 16 and 31,
+# times the 1.2 V of the supply, and a hand figure of 1.2 V times the
+# chosen nominal current.
+def test_power_against_the_device(idle):
+    assert idle["pdc_mw"] == pytest.approx(1.2 * idle["id_ma"], rel=1e-3)
+    assert idle["pdc_mw_code31"] == pytest.approx(1.2 * idle["id_ma_code31"], rel=1e-3)
+    assert idle["pdc_mw"] == pytest.approx(1.2 * IQ_NOMINAL, rel=0.012)
 
 
 def test_codes_in_order(idle):
@@ -63,7 +74,8 @@ def test_codes_in_order(idle):
 
 
 # The replica runs at Vds = VBIAS and the follower at 1.2 V, so the follower
-# carries more than 18 replica currents. The added op runs after the bench's
-# own control block, which leaves the replica at code 31.
+# carries more than 18 replica currents. The added control block runs after
+# the bench's own, which leaves the replica at code 31, and takes its first
+# figures there.
 def test_replica_ratio(idle):
     assert FINGERS < idle["ratio"] < 1.4 * FINGERS

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ROOT / "benches" / "pa_board.inc"
-BENCHES = ("pa_sp", "pa_idle")
+BENCHES = ("pa_sp", "pa_idle", "pa_kick")
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
@@ -295,11 +295,32 @@ def test_empty_include_fails():
 
 
 # Every PA bench reads the include and places the PA on the die nets that
-# the order check assumes.
+# the order check assumes. A pin may instead reach its die net through one
+# voltage source, as the kick of pa_kick does at IN.
+DIE_NETS = ["in", "vbias", "out", "vdd", "vss", "vdd"]
+
+
+def pin_nets(deck):
+    """The nets of the one PA instance of a deck, each taken back to the die
+    net that a lone voltage source joins it to."""
+    line = re.findall(r"(?mi)^X\w*\s+(.*\bpa)\s*$", deck)
+    assert len(line) == 1, "one PA instance"
+    sources = [fields[1:3] for fields in (row.split() for row in deck.splitlines())
+               if fields and re.fullmatch(r"(?i)v\w*", fields[0]) and len(fields) >= 3]
+    nets = []
+    for net in line[0].split()[:6]:
+        joined = [a if b == net else b for a, b in sources if net in (a, b)]
+        nets.append(joined[0] if net not in DIE_NETS and len(joined) == 1 else net)
+    return nets
+
+
 @pytest.mark.parametrize("bench", BENCHES)
 def test_benches_read_include(bench):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert re.search(r"(?m)^\.include \$ROOT/benches/pa_board\.inc$", deck)
-    line = re.findall(r"(?mi)^X\w*\s+(.*\bpa)\s*$", deck)
-    assert len(line) == 1, "one PA instance"
-    assert line[0].split()[:6] == ["in", "vbias", "out", "vdd", "vss", "vdd"]
+    assert pin_nets(deck) == DIE_NETS
+
+
+def test_pin_on_another_net_fails():
+    deck = "Xpa in_x vbias out vdd vss vdd pa\nRx in_x in 1\n"
+    assert pin_nets(deck) != DIE_NETS

@@ -23,7 +23,7 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 # Record and fit
 # ----------------------------------------------------------------------------
 
-CODES      = (16, 31)
+CODES      = (0, 16, 31)
 NODES      = (("out", "v(out)"), ("gate", "v(xpa.gate)"), ("vdd", "v(vdd)"))
 T_START    = 6e-9        # s, start of the fitted window
 T_STOP     = 20e-9       # s, end of the record and of the window
@@ -32,6 +32,8 @@ STEP_SLACK = 1e-3        # of the step, for the printed time column
 F_MIN      = 0.1e9       # Hz, slower modes are bias poles
 SV_TOL     = 1e-6        # of the largest singular value, model order
 FLOOR      = 1e-4        # of the run's prompt peak, least mode counted
+GROWING    = 1e-6        # of the run's prompt peak, least growing mode counted
+ALTERNATE  = 0.6         # of the Nyquist frequency, start of the alternation band
 RESIDUAL   = 1e-2        # of the window's RMS, largest fit error
 
 
@@ -127,28 +129,41 @@ def pencil(samples, step):
     return logs / step, np.abs(amplitudes), residual
 
 
-def modes(time, values, step, floor):
-    """(frequency in Hz, damping ratio, peak amplitude in V) of each mode of
-    one node above F_MIN and the floor, least damped first, and the largest
-    peak of those above F_MIN that the floor leaves out."""
+# A mode counts above F_MIN at the floor or more. A growing mode counts
+# down to the growth floor, which lies well above the least tone that the
+# fit resolves with its sign, except in the alternation band from ALTERNATE
+# of the Nyquist frequency up. There the trapezoidal rule's sample-to-sample
+# alternation leaves poles that grow and decay at random, so only the floor
+# holds.
+def modes(time, values, step, floor, growing=0.0):
+    """(frequency in Hz, damping ratio, peak amplitude in V) of each counted
+    mode of one node, least damped first, the largest peak that the floors
+    leave out below the alternation band, and the largest peak left out in
+    the band."""
     window = (time >= T_START - STEP_SLACK * step) & (time <= T_STOP + STEP_SLACK * step)
     samples = values[window] - values[0]
     poles, amplitudes, residual = pencil(samples, step)
     if residual > RESIDUAL:
         raise DecayError(f"the fit leaves {residual:.3g} of the window's RMS, more than {RESIDUAL:g}")
+    band = ALTERNATE / (2 * step)
     found = []
     below = 0.0
+    alternation = 0.0
     for pole, amplitude in zip(poles, amplitudes):
         frequency = pole.imag / (2 * math.pi)
+        damping = -pole.real / abs(pole)
 
         # A real ring is a conjugate pair of poles, each with half its peak
+        peak = 2 * amplitude
         if frequency <= F_MIN:
             continue
-        if 2 * amplitude >= floor:
-            found.append((frequency, -pole.real / abs(pole), 2 * amplitude))
+        if peak >= floor or (damping < 0 and peak >= growing and frequency < band):
+            found.append((frequency, damping, peak))
+        elif frequency >= band:
+            alternation = max(alternation, peak)
         else:
-            below = max(below, 2 * amplitude)
-    return sorted(found, key=lambda mode: mode[1]), below
+            below = max(below, peak)
+    return sorted(found, key=lambda mode: mode[1]), below, alternation
 
 
 # ----------------------------------------------------------------------------
@@ -171,23 +186,26 @@ def load(path):
 
 def judge(path, record=None):
     """Least-damped mode of each node of one code's record, as
-    {node: (frequency, damping, amplitude) or None}, its prompt peak and the
-    largest mode that the floor left out, over the prompt peak. record is
-    what load(path) gave, where the caller has it already."""
+    {node: (frequency, damping, amplitude) or None}, its prompt peak, and
+    the largest peaks left out below and in the alternation band, over the
+    prompt peak. record is what load(path) gave, where the caller has it
+    already."""
     time, step, nodes = record or load(path)
     peak = prompt_peak(time, nodes)
     if peak == 0:
         raise DecayError(f"{path}: no node moves before {T_START * 1e9:g} ns, so the kick is missing")
     least = {}
     left = 0.0
+    band = 0.0
     for node, values in nodes.items():
         try:
-            found, below = modes(time, values, step, FLOOR * peak)
+            found, below, alternation = modes(time, values, step, FLOOR * peak, GROWING * peak)
         except DecayError as error:
             raise DecayError(f"{path}: {node}: {error}") from error
         least[node] = found[0] if found else None
         left = max(left, below / peak)
-    return least, peak, left
+        band = max(band, alternation / peak)
+    return least, peak, left, band
 
 
 def least_of(table):
@@ -208,9 +226,10 @@ def post(folder):
     table = {}
     lines = []
     for code in CODES:
-        least, peak, left = judge(os.path.join(folder, f"pa_kick_code{code}.txt"))
+        least, peak, left, band = judge(os.path.join(folder, f"pa_kick_code{code}.txt"))
         lines.append(f"prompt_mv_code{code} = {printed(peak * 1e3)}")
         lines.append(f"left_out_code{code} = {printed(left)}")
+        lines.append(f"alternation_code{code} = {printed(band)}")
         for node, mode in least.items():
             table[code, node] = mode
             if mode is None:

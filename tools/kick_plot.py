@@ -3,7 +3,7 @@
 # kick_plot.py            kick responses and damping of a pa_kick run
 # ============================================================================
 # Usage: kick_plot.py RUN_DIR PNG [TABLE]
-# RUN_DIR holds one folder a corner with the two records of pa_kick
+# RUN_DIR holds one folder a corner with the three records of pa_kick
 # (build/signoff/pa/spec/pa_kick after signoff run). PNG gets the die VDD
 # response of the least damped corner and the least damping ratio per corner
 # and code, TABLE an RST list-table of the least damped mode per corner, code
@@ -21,7 +21,7 @@ import decay  # noqa: E402
 
 CORNERS = ("tt_27", "tt_m40", "tt_85", "ss_m40", "ss_27", "ss_85", "ff_m40", "ff_27", "ff_85")
 LIMITS  = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "pa.limits.toml")
-MARKERS = {16: "o", 31: "s"}
+MARKERS = {0: "^", 16: "o", 31: "s"}
 
 
 def limit():
@@ -38,7 +38,7 @@ def load(run_dir):
         for code in decay.CODES:
             path = os.path.join(run_dir, corner, f"pa_kick_code{code}.txt")
             record = decay.load(path)
-            least, peak, _ = decay.judge(path, record)
+            least, peak, _, _ = decay.judge(path, record)
             time, _, nodes = record
             runs[corner, code] = (time, nodes, least, peak)
     return runs

@@ -78,8 +78,10 @@ The PA core is the xschem schematic `blocks/pa/pa.sch` with its symbol `blocks/p
 
 | bench | deck | figures |
 |-------|------|---------|
-| pa_sp | `benches/pa_sp.sp`, post `tools/sparams.py` | s21_db, f_op_ghz, s11_db at code 16; kf_min, delta_max (0.1 to 10 GHz) and kf_min_wide, delta_max_wide (0.1 to 20 GHz), worst over codes 0, 16 and 31 |
-| pa_kick | `benches/pa_kick.sp`, post `tools/decay.py` | damping_min, the least damping ratio of the modes above 0.1 GHz fitted from 6 to 20 ns after a 10 ps kick at the gate and on VDD, over codes 16 and 31 and three nodes |
-| pa_idle | `benches/pa_idle.sp` | pdc_mw, power into the PA's VDD pin at code 16 |
+| pa_sp | `benches/pa_sp.sp`, post `tools/op_guard.py` and `tools/sparams.py` | s21_db, f_op_ghz, s11_db at code 16; kf_min, delta_max (0.1 to 10 GHz) and kf_min_wide, delta_max_wide (0.1 to 20 GHz), worst over codes 0, 16 and 31 |
+| pa_kick | `benches/pa_kick.sp`, post `tools/op_guard.py` and `tools/decay.py` | damping_min, the least damping ratio of the modes above 0.1 GHz fitted from 6 to 20 ns after a 10 ps kick at the gate and on VDD, over codes 0, 16 and 31 and three nodes, with growing modes counted down to 1e-6 of the prompt peak below 30 GHz |
+| pa_idle | `benches/pa_idle.sp`, post `tools/op_guard.py` | pdc_mw, power into the PA's VDD pin at code 16 |
 
-`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-plots` draws `doc/pa_sp.png` and `doc/pa_kick.png` with tables of S21, K and the damping ratios per corner and code from the last `signoff run signoff/pa.toml`, `make kick-case` writes the recorded kick response that the tests of `tools/decay.py` add tones to, and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
+Every PA bench prints op_ok, which `tools/op_guard.py` sets to 1 where the operating point of each code is physical: the current into the VDD pin is positive and within 2% of the DC current out through the output bond wire, and VBIAS and OUT lie between the die rails. The bench still prints its figures when op_ok is 0. The rows op_ok_sp, op_ok_kick and op_ok_idle are the project's own. While the PA has no layout they are stretch rows, and a goal on each schematic figure holds it at 1, because the locked pending list has no row for them.
+
+`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-parts` prints the typical values of the PA parts as bare kit devices at tt and 27 C, with the isolbox junction, the follower's gate resistance and the follower current of pa_idle (`tools/pa_parts.py`, into `build/pa_parts/`). `make pa-plots` draws `doc/pa_sp.png` and `doc/pa_kick.png` with tables of S21, K and the damping ratios per corner and code from the last `signoff run signoff/pa.toml`, `make kick-case` writes the recorded kick response that the tests of `tools/decay.py` add tones to, `make op-case` writes the pa_sp circuit at 1.21 times the nominal reference that converges to a non-physical point at ff_85 (`tests/cases/pa_op_ff_85.sp`), and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
