@@ -230,12 +230,12 @@ The rows op_ok_sp, op_ok_kick and op_ok_idle of ``signoff/pa.toml`` are the proj
 
 ``tests/test_op_guard.py`` holds the limits of the guard. A bond-wire current of 0.9799 and 1.0201 times the VDD current fails and 0.9801 and 1.0199 times passes, a VDD current of +1 nA passes where zero and -1 nA fail, and VBIAS and OUT fail 1 uV outside either rail and pass 1 uV inside. op_ok is the least over the codes with the bad code first or last. Logs that are missing, lack a quantity or a code, or hold a garbled, NaN, repeated, unknown or unparsed op_ line are refused. Every bench must run the guard first, print all six quantities at each code, and have its stretch row and goal. ``tests/cases/pa_op_ff_85.sp`` (``make op-case``) holds the circuit of pa_sp with the reference at 1.21 times its nominal value and the PA netlist of e97a7fa, so that it keeps the bad point when the PA changes. Run at ff_85 with pa_sp's own control block, it must give op_ok_code16 = 0 with the VDD current reversed, OUT below VSS and the die VDD above 1.2 V, op_ok_code0 = op_ok_code31 = 1 as good points, and still an S21 of more than 6 dB at code 16 from ``tools/sparams.py``. At tt_27, pa_idle and pa_sp must give op_ok = 1, and the VDD pin current and the bond-wire current of pa_idle at code 31 must agree within 0.1% with the follower's drain current read from the device.
 
-A scratch copy of the project with pa_sp's circuit replaced by that case and ``signoff run signoff/pa.toml --only spec,goals`` (2026-12-23, on the tree of this landing) printed op_ok_sp as 0 at ff_85 and 1 at the eight other corners, failed the goal ``spec.op_ok_sp.schematic: 0 (at least 1)`` and ended SIGNOFF FAIL, with s21_db_code16 still printed as 8.33 dB. In the run of Section 5, op_ok is 1 for every bench, code and corner.
+A scratch copy of the project with pa_sp's circuit replaced by that case and ``signoff run signoff/pa.toml --only spec,goals`` (2026-12-23, on the tree that became caa31ec) printed op_ok_sp as 0 at ff_85 and 1 at the eight other corners, failed the goal ``spec.op_ok_sp.schematic: 0 (at least 1)`` and ended SIGNOFF FAIL, with s21_db_code16 still printed as 8.33 dB. In the run of Section 5, op_ok is 1 for every bench, code and corner.
 
 4.5 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of Section 5.1, with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, about 28 CPU-s over nine corners. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, about 28 CPU-s over nine corners. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================
@@ -519,7 +519,7 @@ The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the sam
 5.1 Kicked transient
 --------------------
 
-The figures of pa_kick below come from ``signoff run signoff/pa.toml`` on the tree of this landing before its commit (parent e97a7fa, 2026-12-23, ``build/signoff/pa/spec/pa_kick``), at codes 0, 16 and 31, and the table is written by ``tools/kick_plot.py`` (``make pa-plots``) from its records. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00965 (ff_m40, code 0) to 0.01074 (ss_85, code 31), a factor of 1.93 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. The damping falls with the follower current, so code 0 is the least damped code at every corner: 0.00965 against 0.00978 at code 16 at ff_m40, and 0.01013 against 0.01028 at tt_27. The fit of ``tools/decay.py`` run by hand on the records of tt_27 (code 16), ss_m40 and ff_m40 (code 31) of the run of ace6a33 with the floor lowered to 1e-6 found, beside the supply mode, only the output tank near 2.41 GHz with damping ratios of 0.093 to 0.096 and at most 1.9e-5 of the prompt peak, and the sample-to-sample alternation at 49 to 50 GHz with at most 2.4e-5 (the gate at ss_m40, code 31). The resonance of the input bond wire with the gate and pad capacitance (9 to 13 GHz) left no mode above 1e-6 of the prompt peak after 6 ns. In this run the largest mode left out below the alternation band was 1.87e-5 of the prompt peak (ff_m40, code 16), the largest pole in the band 2.36e-5 (ss_m40, code 31), no growing pole below the band reached the growth floor, and op_ok was 1 at every code and corner. The figures per corner, code and node are given in the following table.
+The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of caa31ec (2026-12-23, ``build/signoff/pa/spec/pa_kick``), at codes 0, 16 and 31. The table is written by ``tools/kick_plot.py`` (``make pa-plots``) from the records of a run of the same tree before its commit, whose pa_kick post logs are identical to those of the clone's run. At every corner, code and node the least damped mode is the supply resonance of the VDD bond wire and the ground return (1.1 nH) with C_b. It lies at 0.87 GHz at the ss corners, 0.91 GHz at tt and 0.96 GHz at ff, against 0.915 GHz from 1 / (2 pi sqrt(1.1 nH 27.5 pF)). Its damping ratio runs from 0.00965 (ff_m40, code 0) to 0.01074 (ss_85, code 31), a factor of 1.93 above the limit. The bond wire's 0.1 ohm alone would give (0.1 ohm / 2) sqrt(C_b / 1.1 nH) = 0.0079, so the die adds the rest of the loss, and which of its parts does so is not separated here. The damping falls with the follower current, so code 0 is the least damped code at every corner: 0.00965 against 0.00978 at code 16 at ff_m40, and 0.01013 against 0.01028 at tt_27. The fit of ``tools/decay.py`` run by hand on the records of tt_27 (code 16), ss_m40 and ff_m40 (code 31) of the run of ace6a33 with the floor lowered to 1e-6 found, beside the supply mode, only the output tank near 2.41 GHz with damping ratios of 0.093 to 0.096 and at most 1.9e-5 of the prompt peak, and the sample-to-sample alternation at 49 to 50 GHz with at most 2.4e-5 (the gate at ss_m40, code 31). The resonance of the input bond wire with the gate and pad capacitance (9 to 13 GHz) left no mode above 1e-6 of the prompt peak after 6 ns. In this run the largest mode left out below the alternation band was 1.87e-5 of the prompt peak (ff_m40, code 16), the largest pole in the band 2.36e-5 (ss_m40, code 31), no growing pole below the band reached the growth floor, and op_ok was 1 at every code and corner. The figures per corner, code and node are given in the following table.
 
 .. list-table::
    :header-rows: 1
