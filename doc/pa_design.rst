@@ -216,13 +216,13 @@ Its tests are in ``tests/test_decay.py``, with records written by ``tests/cases/
 - A tone that grows at a damping ratio of -0.001 from 5e-5 of the prompt peak (8.7e-5 in the window), under the floor, added at 4.44 GHz to any node of the committed record, must read below 0 (the case of the review). Growing tones whose peak in the window is 0.8 and 1.25 times the growth floor are left out and counted at every node, and the fit still finds the one left out with its sign. A growing tone of 1e-5 is counted at 28 GHz and left to the alternation band at 32 GHz, where it is printed as alternation_codeN, while a pole in the band above the floor still counts. The committed record keeps its alternation in the band, between 1e-6 and the floor.
 - Listed miss: a growing tone within about 1% of the 0.96 GHz supply mode, added at 1e-5 of the prompt peak to the die VDD, merges with that mode, which is a thousand times larger there, into one pole whose damping ratio stays above the limit. The test is kept and marked as an expected failure.
 - Synthetic rings of 0.0049 and 0.0051 must land on their side of the limit, the least of two modes at one node and the least over nodes and codes are picked with the values in both orders, a ring at 0.09 GHz is left out and one at 0.11 GHz is counted, and tones of 0.9 and 1.1 times the floor are left out and counted.
-- A missing, empty, short, garbled or non-uniform record, a missing node, a record that starts late, a coarse step, a record without a kick, a missing code and a run without any mode are refused. A step of 10.02 ps, just past the 10 ps limit and its slack of 1e-3, is refused and one of 9.99 ps taken. The residual of the fit jumps from about 1e-12 on a sum of modes to about 0.6 with any content that is not one (a step of 0.1 uV in a kicked ring read 0.62), so no record lands near the 1% limit. The test therefore takes the residual of that stepped record and sets the limit 0.1% either side of it.
+- A missing, empty, short, garbled or non-uniform record, a missing node, a record that starts late, a coarse step, a record without a kick, a missing code and a run without any mode are refused. A step of 10.02 ps, just past the 10 ps limit and its slack of 1e-3, is refused and one of 9.99 ps taken. The residual of the fit jumps from about 1e-12 on a sum of modes to about 0.6 with any content that is not one (a step of 0.1 uV in a kicked ring read 0.62 in a scratch run, and the test holds that record between 0.1 and 1), so no record lands near the 1% limit. The test therefore takes the residual of that stepped record and sets the limit 0.1% either side of it.
 - The PA bench at tt_27 and code 16 is run again outside signoff as pa_kick and as an AC run with a current into the die VDD. The half-power width of the impedance peak gives the damping ratio as width / (2 f). The fit read 0.0102843 at 0.91019 GHz and the AC run 0.0102844 at 0.91020 GHz, and the test holds them within 2%.
 
 4.4 Operating-point guard
 -------------------------
 
-An operating point of ngspice can converge to a point that is not physical without a warning. pa_sp at 1.21 times the nominal reference at ff_85 does so at code 16: the die VDD sits at 1.200262 V, above the 1.2 V supply, 2.618 mA flows back out of the VDD pin, OUT sits at -14.3 mV and S21 reads 8.33 dB, against about 7.65 dB at 1.20 and 1.22 times in the review (design review of the architecture, Section 7, V1). Every PA bench therefore prints, for each of codes 0, 16 and 31, the current into the die VDD pin (op_ivdd_ma), the DC current out through the output bond wire (op_iout_ma), VBIAS, OUT and the die rails (op_vbias_v, op_vout_v, op_vdd_v, op_vss_v). These are bench-level figures, because the follower's devices are renumbered once the block is extracted. pa_kick takes them at the first time point, which is the operating point before the kick.
+An operating point of ngspice can converge to a point that is not physical without a warning. pa_sp at 1.21 times the nominal reference at ff_85 does so at code 16: in the scratch run at the end of this section the die VDD sat at 1.20026 V, above the 1.2 V supply, 2.618 mA flowed back out of the VDD pin, OUT sat at -14.3 mV and S21 read 8.33 dB. The review read about 7.65 dB at 1.20 and 1.22 times (design review of the architecture, Section 7, V1). Every PA bench therefore prints, for each of codes 0, 16 and 31, the current into the die VDD pin (op_ivdd_ma), the DC current out through the output bond wire (op_iout_ma), VBIAS, OUT and the die rails (op_vbias_v, op_vout_v, op_vdd_v, op_vss_v). These are bench-level figures, because the follower's devices are renumbered once the block is extracted. pa_kick takes them at the first time point, which is the operating point before the kick.
 
 ``tools/op_guard.py`` runs first in the post step of each bench. It reads these lines from the run log and prints op_ok_codeN as 1 where the VDD pin current is positive and agrees within 2% of it with the bond-wire current, and VBIAS and OUT lie between the die VSS and the die VDD, and 0 otherwise, with op_ok as the least over the codes. The reasons for a 0 go to the post step's log. The bench's other figures are printed whatever op_ok reads, so that a dead follower still fails the rows that its bench measures (design review of the architecture, V2). A missing, garbled, repeated or unknown line, or a code other than 0, 16 and 31, stops the post step with an error and no figures.
 
@@ -230,12 +230,12 @@ The rows op_ok_sp, op_ok_kick and op_ok_idle of ``signoff/pa.toml`` are the proj
 
 ``tests/test_op_guard.py`` holds the limits of the guard. A bond-wire current of 0.9799 and 1.0201 times the VDD current fails and 0.9801 and 1.0199 times passes, a VDD current of +1 nA passes where zero and -1 nA fail, and VBIAS and OUT fail 1 uV outside either rail and pass 1 uV inside. op_ok is the least over the codes with the bad code first or last. Logs that are missing, lack a quantity or a code, or hold a garbled, NaN, repeated, unknown or unparsed op_ line are refused. Every bench must run the guard first, print all six quantities at each code, and have its stretch row and goal. ``tests/cases/pa_op_ff_85.sp`` (``make op-case``) holds the circuit of pa_sp with the reference at 1.21 times its nominal value and the PA netlist of e97a7fa, so that it keeps the bad point when the PA changes. Run at ff_85 with pa_sp's own control block, it must give op_ok_code16 = 0 with the VDD current reversed, OUT below VSS and the die VDD above 1.2 V, op_ok_code0 = op_ok_code31 = 1 as good points, and still an S21 of more than 6 dB at code 16 from ``tools/sparams.py``. At tt_27, pa_idle and pa_sp must give op_ok = 1, and the VDD pin current and the bond-wire current of pa_idle at code 31 must agree within 0.1% with the follower's drain current read from the device.
 
-A scratch copy of the project with pa_sp's circuit replaced by that case and ``signoff run signoff/pa.toml --only spec,goals`` (2026-12-23, on the tree that became caa31ec) printed op_ok_sp as 0 at ff_85 and 1 at the eight other corners, failed the goal ``spec.op_ok_sp.schematic: 0 (at least 1)`` and ended SIGNOFF FAIL, with s21_db_code16 still printed as 8.33 dB. In the run of Section 5, op_ok is 1 for every bench, code and corner.
+A scratch copy of the project with pa_sp's circuit replaced by that case and ``signoff run signoff/pa.toml --only spec,goals`` (2026-12-23, on the tree that became caa31ec) printed op_ok_sp as 0 at ff_85 and 1 at the eight other corners, failed the goal ``spec.op_ok_sp.schematic: 0 (at least 1)`` and ended SIGNOFF FAIL, with s21_db_code16 still printed as 8.33 dB. Its guard log at ff_85 gave the VDD current of -2.61779 mA and OUT at -0.0142703 V against rails of 0 and 1.20026 V. In the run of Section 5, op_ok is 1 for every bench, code and corner.
 
 4.5 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, about 28 CPU-s over nine corners. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, which comes to about 28 CPU-s over nine corners at that rate (four corners were not timed). The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================

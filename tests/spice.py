@@ -8,7 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
 
 import spice_run  # noqa: E402
 
@@ -28,10 +29,11 @@ def ngspice(folder, deck, name="deck", timeout=300):
     return spice_run.run(folder, deck, name, timeout)[0]
 
 
-# Model sections of the locked corners that the tests run at
+# Process, resistor and capacitor sections and temperature of the locked
+# corners that the tests run at
 CORNERS = {
-    "tt_27": ("mos_tt", "res_typ", "cap_typ", "dio_tt", 27),
-    "ff_85": ("mos_ff", "res_bcs", "cap_bcs", "dio_ff", 85),
+    "tt_27": ("tt", "typ", "typ", 27),
+    "ff_85": ("ff", "bcs", "bcs", 85),
 }
 
 
@@ -39,20 +41,20 @@ def header(title, netlist, corner):
     """Header of a PA bench run outside signoff at one corner: models,
     temperature and the netlist, where one is given, in place of what
     signoff supplies."""
-    mos, res, cap, dio, temp = CORNERS[corner]
-    include = f".include {netlist}\n" if netlist else ""
-    return f"""* {title}
-.lib {MODELS}/cornerMOSlv.lib {mos}
-.lib {MODELS}/cornerRES.lib {res}
-.lib {MODELS}/cornerCAP.lib {cap}
-.lib {MODELS}/cornerDIO.lib {dio}
-.temp {temp}
-{include}"""
+    lines = [f"* {title}"] + spice_run.models(*CORNERS[corner])
+    if netlist:
+        lines.append(f".include {netlist}")
+    return "\n".join(lines) + "\n"
 
 
 def typical(title, netlist):
     """Header of a PA bench run outside signoff at tt_27."""
     return header(title, netlist, "tt_27")
+
+
+def bench_body(bench):
+    """The body of benches/BENCH.sp for a run outside signoff."""
+    return spice_run.bench_body(ROOT / "benches" / f"{bench}.sp", ROOT)
 
 
 # ----------------------------------------------------------------------------

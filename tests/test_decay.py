@@ -523,9 +523,8 @@ wrdata supply.txt mag(v(vdd))
 """
 
 
-def bench(text, control):
-    body = text.split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(ROOT))
+def bench(control):
+    body = spice.bench_body("pa_kick")
     if control is not None:
         body = re.sub(r"(?s)\.control.*\.endc", control, body)
     return HEADER + body
@@ -546,12 +545,11 @@ def half_power(path):
 def supply_mode(tmp_path_factory):
     if not NETLIST.is_file():
         subprocess.run(["make", "build/netlist/pa.spice"], cwd=ROOT, check=True)
-    text = (ROOT / "benches" / "pa_kick.sp").read_text()
     kick = tmp_path_factory.mktemp("pa_kick")
-    spice.ngspice(kick, bench(text, None))
+    spice.ngspice(kick, bench(None))
     found = decay.judge(str(kick / "pa_kick_code16.txt"))[0]
     ac = tmp_path_factory.mktemp("pa_ac")
-    spice.ngspice(ac, bench(text, AC))
+    spice.ngspice(ac, bench(AC))
     return found["vdd"], half_power(ac / "supply.txt")
 
 

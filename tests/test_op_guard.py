@@ -177,12 +177,6 @@ def control_of(bench):
     return re.search(r"(?s)\.control.*?\.endc\n", text)[0]
 
 
-def body_of(bench):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    body = text.split("\n", 1)[1]
-    return re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(ROOT))
-
-
 @pytest.fixture(scope="module")
 def netlist():
     if not NETLIST.is_file():
@@ -223,7 +217,7 @@ def test_bad_point_still_gives_its_figures(bad_case):
 # current agrees with the follower's drain current from the device itself.
 @pytest.mark.parametrize("bench", ["pa_idle", "pa_sp"])
 def test_benches_at_tt_27_pass(netlist, tmp_path, bench):
-    deck = spice.typical(f"{bench} at tt_27 for the tests", netlist) + body_of(bench)
+    deck = spice.typical(f"{bench} at tt_27 for the tests", netlist) + spice.bench_body(bench)
     spice.spice_run.run(tmp_path, deck, "run")
     lines, reasons = op_guard.judge(str(tmp_path))
     assert lines[-1] == "op_ok = 1", reasons
@@ -237,7 +231,7 @@ let id_ma_code31 = 1e3 * @n.xpa.xm1.nsg13_lv_nmos[ids]
 print id_ma_code31
 .endc
 """
-    deck = spice.typical("pa_idle at tt_27 for the tests", netlist) + body_of("pa_idle").replace("\n.end\n", extra + ".end\n")
+    deck = spice.typical("pa_idle at tt_27 for the tests", netlist) + spice.bench_body("pa_idle").replace("\n.end\n", extra + ".end\n")
     stdout = spice.ngspice(tmp_path, deck, "run")
     device = float(re.search(r"(?m)^id_ma_code31 = (\S+)", stdout)[1])
     point = op_guard.read(str(tmp_path / "run.log"))[31]

@@ -33,9 +33,7 @@ def figures(text):
 def idle(tmp_path_factory):
     if not NETLIST.is_file():
         subprocess.run(["make", "build/netlist/pa.spice"], cwd=ROOT, check=True)
-    deck = (ROOT / "benches" / "pa_idle.sp").read_text()
-    body = deck.split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(ROOT))
+    body = spice.bench_body("pa_idle")
     extra = """
 .control
 op

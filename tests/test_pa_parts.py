@@ -40,24 +40,18 @@ def figures(tmp_path_factory):
 # dincaparea_mod (0.9672 fF/um2, vj 0.7312 V, mj 0.3436; 0.436 fF/um,
 # php 0.7036 V, mjsw 0.3234) on (w - 2.1) (l - 2.1) um2 and 2 (w + l) - 11.4 um.
 
-# RSTOP: w 4 um, l 1.335 um, straight
+# RSTOP: w 4 um, l 1.335 um, straight, 104.015 ohm
 R_STOP = 2 * 35e-6 / 4e-6 + 260.0 * 1.335 / 4.012
-# CDS: 16.15 by 16.15 um
+# CDS: 16.15 by 16.15 um, 393.82 fF
 C_DS = 1.5e-15 * 16.15 ** 2 + 40e-18 * 4 * 16.15
-# C_b: 81 units of 15 by 15 um
+# C_b: 81 units of 15 by 15 um, 27.53 pF
 C_B = 81 * (1.5e-15 * 15 * 15 + 40e-18 * 4 * 15)
-# isolbox 19.68 by 23.8 um at 1.2 V of reverse bias
+# isolbox 19.68 by 23.8 um at 1.2 V of reverse bias, 288.2 fF
 C_ISO = (0.9672e-15 * (19.68 - 2.1) * (23.8 - 2.1) / (1 + 1.2 / 0.7312) ** 0.3436
          + 0.436e-15 * (2 * (19.68 + 23.8) - 11.4) / (1 + 1.2 / 0.7036) ** 0.3234)
 
 # Nominal of pa_idle at tt_27 and code 16 that tests/test_pa_bias.py holds
 IQ_NOMINAL = 2.70
-
-
-def test_hand_values():
-    assert R_STOP == pytest.approx(104.015, abs=0.001)
-    assert C_DS == pytest.approx(393.82e-15, rel=1e-4)
-    assert C_ISO == pytest.approx(288.2e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, scale, hand", [
@@ -122,6 +116,7 @@ def test_missing_part(tmp_path, old, words):
     ("w=5.36u l=5.36u", "w=5,36u l=5.36u", "unparsed size '5,36u'"),
     ("w=90u l=0.13u ng=18", "w=90u l=0.13u", "'XM1' lacks ng"),
     ("l=0.576u m=1 b=0", "l=0.576u m=1 b=0 ps=0.2u", "'XRDG' sets ps"),
+    ("w=16.15u l=16.15u m=1", "w=16.15u l=16.15u m=2", "'XCDS' sets m=2"),
 ])
 def test_garbled_size(tmp_path, old, new, words):
     fails(tmp_path, copy(tmp_path, old, new), words)

@@ -55,16 +55,9 @@ def corners(path=LIMITS):
     return found
 
 
-# The model lines follow the header that signoff writes for a run.
 def header(corner):
     process, vdd, temp, res, cap = corner
-    libs = spice_run.MODELS
-    return [f".lib {libs}/cornerMOSlv.lib mos_{process}",
-            f".lib {libs}/cornerMOShv.lib mos_{process}",
-            f".lib {libs}/cornerRES.lib res_{res}",
-            f".lib {libs}/cornerCAP.lib cap_{cap}",
-            f".temp {temp:g}",
-            f".param vdd={vdd:g}"]
+    return spice_run.models(process, res, cap, temp) + [f".param vdd={vdd:g}"]
 
 
 def bench(path=DECK):

@@ -17,13 +17,11 @@ ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "pa.spice"
 DIE     = ROOT / "benches" / "pa_die.inc"
 IDLE    = ROOT / "benches" / "pa_idle.sp"
-MODELS  = spice_run.MODELS
 
 # ----------------------------------------------------------------------------
 # Bias and frequencies
 # ----------------------------------------------------------------------------
 
-TEMP      = 27          # C, tt corner
 F_PARTS   = 1e9         # Hz, passives and isolbox
 F_GATE    = 2.45e9      # Hz, follower input
 V_RES     = 0.1         # V, across each rppd
@@ -31,6 +29,7 @@ V_REVERSE = 1.2         # V, isolbox reverse bias
 VGS       = 0.7         # V
 VDS       = 1.2         # V
 
+TYPICAL    = spice_run.models("tt", "typ", "typ", 27)
 RESISTORS  = ("XRSTOP", "XRBIAS", "XRDG", "XRDS")
 CAPACITORS = ("XCDG", "XCDS")
 CELL       = "XCB"
@@ -93,13 +92,17 @@ def element(line, model, keys, where):
     unread = [key for key in sizes if key not in keys + ("m",)]
     if unread:
         raise PartError(f"{where}: '{words[0]}' sets {', '.join(unread)}, which pa_parts does not read")
+
+    # ngspice can drop m on a subcircuit without a word, and the kit's
+    # devices are subcircuits, so a part must be one instance.
+    if sizes.get("m", "1") != "1":
+        raise PartError(f"{where}: '{words[0]}' sets m={sizes['m']}; repeat the instance instead")
     read = {}
     for key in keys:
         if key in ("w", "l"):
             read[key] = length(sizes[key], where)
         else:
             read[key] = count(sizes[key], where, 0 if key == "b" else 1)
-    read["m"] = count(sizes.get("m", "1"), where, 1)
     return read
 
 
@@ -151,27 +154,23 @@ def um(value):
 
 
 def parts_deck(parts, units, isolbox):
-    lines = ["pa_parts passives and isolbox at tt_27",
-             f".lib {MODELS}/cornerRES.lib res_typ",
-             f".lib {MODELS}/cornerCAP.lib cap_typ",
-             f".lib {MODELS}/cornerDIO.lib dio_tt",
-             f".temp {TEMP}"]
+    lines = ["pa_parts passives and isolbox at tt_27"] + TYPICAL
     measures = []
     for name in RESISTORS:
         size = parts[name]
         node = name.lower()
         lines += [f"V{node} {node} 0 {V_RES}",
-                  f"{name} {node} 0 0 rppd w={um(size['w'])} l={um(size['l'])} b={size['b']} m={size['m']}"]
+                  f"{name} {node} 0 0 rppd w={um(size['w'])} l={um(size['l'])} b={size['b']}"]
         measures.append(("op", f"r_{node}", f"{V_RES} / (-i(v{node}))"))
     for name in CAPACITORS:
         size = parts[name]
         node = name.lower()
         lines += [f"V{node} {node} 0 dc 0 ac 1",
-                  f"{name} {node} 0 cap_cmim w={um(size['w'])} l={um(size['l'])} m={size['m']}"]
+                  f"{name} {node} 0 cap_cmim w={um(size['w'])} l={um(size['l'])}"]
         measures.append(("ac", f"c_{node}", f"imag(-i(v{node})) / (2 * pi * {F_PARTS:g})"))
     lines.append("Vxcb xcb 0 dc 0 ac 1")
     for k, size in enumerate(units):
-        lines.append(f"XCB_{k} xcb 0 cap_cmim w={um(size['w'])} l={um(size['l'])} m={size['m']}")
+        lines.append(f"XCB_{k} xcb 0 cap_cmim w={um(size['w'])} l={um(size['l'])}")
     measures.append(("ac", "c_xcb", f"imag(-i(vxcb)) / (2 * pi * {F_PARTS:g})"))
     lines += ["Visol isol 0 dc 0 ac 1",
               f"Visol_n isol_n 0 {V_REVERSE}",
@@ -181,15 +180,13 @@ def parts_deck(parts, units, isolbox):
 
 
 def follower_deck(size):
-    lines = ["pa_parts bare follower at tt_27",
-             f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-             f".temp {TEMP}"]
+    lines = ["pa_parts bare follower at tt_27"] + TYPICAL
     measures = []
     for mode in (1, 0):
         lines += [f"Vd{mode} d{mode} 0 {VDS}",
                   f"Vg{mode} g{mode} 0 dc {VGS} ac 1",
                   f"XM{mode} d{mode} g{mode} 0 0 sg13_lv_nmos w={um(size['w'])} l={um(size['l'])} "
-                  f"ng={size['ng']} m={size['m']} rfmode={mode}"]
+                  f"ng={size['ng']} rfmode={mode}"]
         measures.append(("op", f"rg_rf{mode}", f"@n.xm{mode}.nsg13_lv_nmos[rg]"))
         measures.append(("ac", f"rin_rf{mode}", f"real(v(g{mode}) / (-i(vg{mode})))"))
     return control(lines, measures, f"ac lin 1 {F_GATE:g} {F_GATE:g}")
@@ -204,20 +201,14 @@ def control(lines, measures, ac):
     return "\n".join(lines) + "\n"
 
 
-# pa_idle is run as tests/test_pa_bias.py runs it: the .lib line of the bench
-# is dropped for the tt_27 models, and the netlist is included.
+# pa_idle is run as tests/test_pa_bias.py runs it, with the tt_27 models in
+# place of the bench's .lib line and the netlist included.
 def idle_deck(netlist):
-    if not IDLE.is_file():
-        raise PartError(f"no {IDLE}")
-    body = IDLE.read_text().split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(ROOT))
-    return "\n".join(["pa_idle at tt_27 for pa_parts",
-                      f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-                      f".lib {MODELS}/cornerRES.lib res_typ",
-                      f".lib {MODELS}/cornerCAP.lib cap_typ",
-                      f".lib {MODELS}/cornerDIO.lib dio_tt",
-                      f".temp {TEMP}",
-                      f".include {netlist.resolve()}"]) + "\n" + body
+    try:
+        body = spice_run.bench_body(IDLE, ROOT)
+    except spice_run.SpiceError as error:
+        raise PartError(str(error)) from None
+    return "\n".join(["pa_idle at tt_27 for pa_parts"] + TYPICAL + [f".include {netlist.resolve()}"]) + "\n" + body
 
 
 # ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ============================================================================
-# spice_run.py            one ngspice batch run in its own folder
+# spice_run.py            ngspice runs and decks outside signoff
 # ============================================================================
 # Shared by the tools and the tests. The kit's start-up file loads the OSDI
 # models through $PDK, which the shell may point at another kit, so PDK is
@@ -22,6 +22,31 @@ TIMEOUT = 300           # s, a guard against a hung run, not a limit of any figu
 
 class SpiceError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Decks outside signoff
+# ----------------------------------------------------------------------------
+
+def models(process, res, cap, temp):
+    """Model lines and temperature of one corner, as signoff writes them at
+    the head of a run."""
+    return [f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+            f".lib {MODELS}/cornerRES.lib res_{res}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+            f".lib {MODELS}/cornerDIO.lib dio_{process}",
+            f".temp {temp:g}"]
+
+
+def bench_body(path, root):
+    """A bench deck without its title line and its own .lib lines, with
+    $ROOT filled in, for a run outside signoff."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no bench deck {path}")
+    body = path.read_text().split("\n", 1)[1]
+    return re.sub(r"(?m)^\.lib .*$", "", body).replace("$ROOT", str(root))
 
 
 def run(folder, deck, name="run", timeout=TIMEOUT):
