@@ -18,7 +18,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 NETLIST  := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef netlist pex pictures pa-plots mirror-plot kick-case op-case rg-table pa-gate pa-parts signoff test test-tcl test-py clean
+.PHONY: all gds lef netlist pex pictures pa-plots mirror-plot kick-case op-case rg-table pa-gate pa-parts pa-study signoff test test-tcl test-py clean
 .DELETE_ON_ERROR:
 
 all: gds lef netlist
@@ -164,6 +164,14 @@ rg-table: tools/gate_resistance.py $(KIT) $(RFCELLS:%=cells/%.tcl)
 
 pa-gate: build/netlist/pa.spice tools/pa_gate.py tools/gate_resistance.py tools/sparams.py
 	$(PYTHON) tools/pa_gate.py build/pa_gate
+
+# pa-study runs the current window, the part ranges, the nine corners at
+# three codes and the reference study of doc/pa_design.rst, Section 9, into
+# build/pa_study/ (tools/pa_study.py, with tools/pa_window.py and
+# tools/pa_refs.py).
+
+pa-study: build/netlist/pa.spice tools/pa_study.py tools/pa_window.py tools/pa_refs.py benches/pa_die.inc benches/pa_sp.sp
+	$(PYTHON) tools/pa_study.py build/pa_study | tee build/pa_study.txt
 
 # pa-parts prints the typical values of the PA parts as bare kit devices at
 # tt_27, and the follower current of pa_idle, into build/pa_parts/.

@@ -14,12 +14,12 @@
 * Board values
 * ----------------------------------------------------------------------------
 
-.param l_in   = 0.21n
-.param c_in   = 0.26p
-.param l_gate = 7.5n
+.param l_in   = 0.435n
+.param c_in   = 0.295p
+.param l_gate = 6.54n
 .param c_dc   = 33p
-.param l_load = 4.67n
-.param c_out  = 1.36p
+.param l_load = 4.21n
+.param c_out  = 1.16p
 .param q_ind  = 12
 .param f_q    = 2.45e9
 .param two_pi = 6.283185307179586

@@ -22,6 +22,13 @@ pa_kick kicked transient of the PA with no carrier, codes 0, 16 and 31
 .param edge    = 1p
 .param width   = 9p
 
+* ngspice's default reltol of 1e-3 lets an operating point settle with mA of
+* current unbalanced across the 0.1 ohm bond wires, and its first Newton
+* pass can land on a state far from the circuit's (VBIAS at 14 V), so the
+* tolerance is tightened and the operating point starts with gmin stepping.
+.option reltol=1e-5
+.option noopiter
+
 .include $ROOT/benches/pa_board.inc
 .include $ROOT/benches/pa_die.inc
 
@@ -44,11 +51,11 @@ Rload       rf_out      0           50
 set wr_singlescale
 set wr_vecnames
 option numdgt = 10
-let iref_nom = @irep[dc]
+let gain_nom = @frep[gain]
 
 * code 0
-let iref = iref_nom * 0.68
-alter @irep[dc] = iref
+let gain_code = gain_nom * 0.68
+alter @frep[gain] = gain_code
 tran 10p 20n 0 2p
 let iq_ma_code0 = -1e3 * i(vvdd)[0]
 print iq_ma_code0
@@ -64,8 +71,8 @@ linearize v(out) v(xpa.gate) v(vdd)
 wrdata pa_kick_code0.txt v(out) v(xpa.gate) v(vdd)
 
 * code 16
-let iref = iref_nom
-alter @irep[dc] = iref
+let gain_code = gain_nom
+alter @frep[gain] = gain_code
 tran 10p 20n 0 2p
 let iq_ma_code16 = -1e3 * i(vvdd)[0]
 print iq_ma_code16
@@ -81,8 +88,8 @@ linearize v(out) v(xpa.gate) v(vdd)
 wrdata pa_kick_code16.txt v(out) v(xpa.gate) v(vdd)
 
 * code 31
-let iref = iref_nom * 1.3
-alter @irep[dc] = iref
+let gain_code = gain_nom * 1.3
+alter @frep[gain] = gain_code
 tran 10p 20n 0 2p
 let iq_ma_code31 = -1e3 * i(vvdd)[0]
 print iq_ma_code31

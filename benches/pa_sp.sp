@@ -21,6 +21,13 @@ pa_sp S-parameters of the PA at DAC codes 0, 16 and 31
 
 .param vdd = 1.2
 
+* ngspice's default reltol of 1e-3 lets an operating point settle with mA of
+* current unbalanced across the 0.1 ohm bond wires, and its first Newton
+* pass can land on a state far from the circuit's (VBIAS at 14 V), so the
+* tolerance is tightened and the operating point starts with gmin stepping.
+.option reltol=1e-5
+.option noopiter
+
 .include $ROOT/benches/pa_board.inc
 .include $ROOT/benches/pa_die.inc
 
@@ -39,11 +46,11 @@ Vport2      rf_out      0           dc 0 ac 0 portnum 2 z0 50
 * ----------------------------------------------------------------------------
 
 .control
-let iref_nom = @irep[dc]
+let gain_nom = @frep[gain]
 
 * code 0
-let iref = iref_nom * 0.68
-alter @irep[dc] = iref
+let gain_code = gain_nom * 0.68
+alter @frep[gain] = gain_code
 op
 let iq_ma_code0 = -1e3 * i(vvdd)
 let vbias_v_code0 = v(vbias)
@@ -61,8 +68,8 @@ let Rbase = 50
 wrs2p pa_sp_code0.s2p
 
 * code 16
-let iref = iref_nom
-alter @irep[dc] = iref
+let gain_code = gain_nom
+alter @frep[gain] = gain_code
 op
 let iq_ma_code16 = -1e3 * i(vvdd)
 let vbias_v_code16 = v(vbias)
@@ -80,8 +87,8 @@ let Rbase = 50
 wrs2p pa_sp_code16.s2p
 
 * code 31
-let iref = iref_nom * 1.3
-alter @irep[dc] = iref
+let gain_code = gain_nom * 1.3
+alter @frep[gain] = gain_code
 op
 let iq_ma_code31 = -1e3 * i(vvdd)
 let vbias_v_code31 = v(vbias)

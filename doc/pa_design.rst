@@ -9,7 +9,7 @@ The PA core is a common-drain stage after "Low-Energy CMOS Common-Drain Power Am
 
 .. image:: pa_schematic.svg
 
-IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC level through R_Bias. The follower drain is VDD, grounded at RF by C_b, and its source drives OUT. One R-C network runs from IN and one from OUT to VSS. The follower is the thin-oxide sg13_lv_nmos of 18 fingers of 5 um at L = 0.13 um, with its body on OUT, as it will be drawn in an isolated p-well. VISO connects to no device in the schematic. The pins are listed in the following table.
+IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC level through R_Bias. The follower drain is VDD, grounded at RF by C_b, and its source drives OUT. One R-C network runs from IN and one from OUT to VSS. The follower is the thin-oxide sg13_lv_nmos of 26 fingers of 5 um at L = 0.13 um, with its body on OUT, as it will be drawn in an isolated p-well. The schematic writes it as 26 one-finger instances (``M1[25:0]``), the form in which the extraction writes a drawn follower, because the kit model gives one multi-finger instance (``ng`` = 26) only a 26th of the gate fringe capacitance of the same fingers as single devices (``cfrw`` = 2e-16 / ``ng``). At ss_85 with the follower as extracted that capacitance cost 0.98 dB of S21 in the design of the previous issue (Section 9). VISO connects to no device in the schematic. The pins are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC l
      - supply
      - NBL and NWell ring of the isolated p-well in the layout, no device here
 
-The values are those of the second feasibility design of the review (architecture, Section 7), and the next issue but one sizes them for the current window. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. Its 27.5 pF value matches. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on the schematic of e97a7fa, 2026-12-23.
+The values come from the current window study of Section 9. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on the tree of this issue before its commit (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -49,13 +49,13 @@ The values are those of the second feasibility design of the review (architectur
    * - follower
      - M1
      - sg13_lv_nmos
-     - w 90 um, ng 18, l 0.13 um
-     - 2.70 mA at tt_27, code 16
+     - 26 instances of w 5 um, ng 1, l 0.13 um
+     - 2.895 mA at tt_27, code 16
    * - gate stopper
      - RSTOP
      - rppd
-     - w 4 um, l 1.335 um
-     - 104.0 ohm
+     - w 4 um, l 0.985 um
+     - 81.33 ohm
    * - R_Bias
      - RBIAS
      - rppd
@@ -64,20 +64,20 @@ The values are those of the second feasibility design of the review (architectur
    * - gate damping
      - RDG, CDG
      - rppd, cap_cmim
-     - w 1 um, l 0.576 um, and 5.36 by 5.36 um
-     - 218.0 ohm, 44.0 fF
+     - w 1 um, l 0.515 um, and 2.3 by 2.3 um
+     - 202.3 ohm, 8.30 fF
    * - source damping
      - RDS, CDS
      - rppd, cap_cmim
-     - w 4 um, l 0.795 um, and 16.15 by 16.15 um
-     - 69.0 ohm, 394 fF
+     - w 4 um, l 0.765 um, and 15.36 by 15.36 um
+     - 67.08 ohm, 356.4 fF
    * - C_b
      - XCB
      - cell cmim_27p5
      - 9 by 9 units of 15 um
      - 27.53 pF
 
-The resistors are straight (b = 0). The layout issue chooses their stripes and sets b and l to the drawn shape.
+R_Bias keeps its 14.5 kohm, which puts the bias pole of R_Bias into the DC block C at 0.48 us. At 10 kohm S21 at ss_85 fell by 0.08 dB in a scratch run of ``tools/pa_window.py`` with the layout budget. The resistors are straight (b = 0). The layout issue chooses their stripes and sets b and l to the drawn shape.
 
 2 Board and package
 ===================
@@ -91,22 +91,22 @@ Every PA bench reads ``benches/pa_board.inc``, which holds the board networks an
      - Value
      - Series R
    * - L_in
-     - 0.21 nH
-     - 0.269 ohm
+     - 0.435 nH
+     - 0.558 ohm
    * - C_in
-     - 0.26 pF
+     - 0.295 pF
      -
    * - L (gate lead to ground)
-     - 7.5 nH
-     - 9.621 ohm
+     - 6.54 nH
+     - 8.389 ohm
    * - C (DC block)
      - 33 pF
      -
    * - L_load
-     - 4.67 nH
-     - 5.991 ohm
+     - 4.21 nH
+     - 5.401 ohm
    * - C_out
-     - 1.36 pF
+     - 1.16 pF
      -
    * - bond wire, every signal and supply pin
      - 1.0 nH
@@ -120,70 +120,14 @@ Every PA bench reads ``benches/pa_board.inc``, which holds the board networks an
 
 ``tests/test_pa_board.py`` reads the include as a graph. Along the series path of each pin from its source node to its die net, no board element may follow a package element, and each pin needs at least one package element. Every other element hangs in a branch to ground, where a board branch may sit only at or before the package lead and a package branch only at or after it, and no board element may touch a die net. The test also checks the series R of every board inductor and the package values. Its wrong cases, built from the real include by ``tests/cases/pa_board_cases.py``, put the input package between the source and the board network, hang L and its DC block or the output tank on the die side of the bond wire, move the lead capacitance to the source side, take the bond wire off OUT or the ground inductance off VSS, give L_load a Q of 6, shorten the bond wire, and cut or garble a line. Each of them fails.
 
-``benches/pa_die.inc`` holds what the benches add on the die side. The kit's isolbox device stands for the p-well to nBuLay junction of the isolated follower, which the schematic device lacks. It sits between OUT and the die VDD, with the nBuLay size that the generator draws for an 18-finger isolated dict (19.68 by 23.80 um, built once outside the configuration), and gives 288 fF from OUT at 1.2 V of reverse bias in the AC run at 1 GHz, tt and 27 C of ``make pa-parts`` (``tools/pa_parts.py``) on the schematic of e97a7fa, 2026-12-23.
+``benches/pa_die.inc`` holds what the benches add on the die side. The kit's isolbox device stands for the p-well to nBuLay junction of the isolated follower, which the schematic device lacks. It sits between OUT and the die VDD, with the nBuLay size that the generator draws for a 26-finger isolated dict (23.76 by 23.80 um, read from the GDS of a dict built once outside the configuration), and gives 352 fF from OUT at 1.2 V of reverse bias in the AC run at 1 GHz, tt and 27 C of ``make pa-parts`` (``tools/pa_parts.py``) on the tree of this issue.
 
 3 Bench bias
 ============
 
-Until the DAC exists, the benches set VBIAS with an ideal current into a diode-connected replica of one follower finger (5 um, L = 0.13 um), 1 to 18 against the follower, in ``benches/pa_die.inc``. The replica sits on the die ground, as the DAC's will, and has a supply of its own, so its current stays out of the PA's VDD pin. Codes 0, 16 and 31 scale the current by 0.68 + 0.02 code, which gives 0.68, 1 and 1.3 as a base source of 34 units and 31 trim units would.
+Until the DAC exists, the benches draw the DAC's reference in the bench. It is the Vgs-over-R loop of ``benches/pa_ref_vgsr.inc``, built from kit devices (an nmos of 6 um by 1 um whose gate-source voltage sits across an rppd of 1 by 50 um, a pmos mirror and a start-up), which the reference study of Section 9.4 chose. Its current is copied by a controlled source into a diode-connected replica of one follower finger (5 um, L = 0.13 um), 1 to 26 against the follower, in ``benches/pa_die.inc``. The gain puts 97.5 uA into the replica at tt_27, where the reference carries 30.168 uA (``tools/pa_refs.py``), so the follower current moves with the process, resistor and temperature corners as the DAC's will. The replica and the reference sit on the die ground, as the DAC's will, and each has a supply of its own, so their current stays out of the PA's VDD pin. Codes 0, 16 and 31 scale the gain by 0.68 + 0.02 code, which gives 0.68, 1 and 1.3 as a base source of 34 units and 31 trim units would.
 
-The nominal current is 2.70 mA in the follower at tt_27 and code 16. It is the current of the second feasibility design, whose window (2.42 to 5.26 mA) holds it with code 31 and a 3 sigma replica offset (about 1.51 times, 4.1 mA) below the top, and it lies inside the 2 to 3 mA of class AB. The replica current that gives it is 136.6 uA, set once at tt_27 with the follower at 1.2 V of Vds. The follower then carries 19.8 replica currents at code 16, not 18, because the replica runs at Vds = VBIAS (0.61 V), where drain-induced barrier lowering gives it less current per finger. For the same reason code 31 raises the follower current by 1.23 and code 0 lowers it to 0.74 at tt_27, not by 1.3 and 0.68. ``tests/test_pa_bias.py`` holds the current at tt_27 to 2.70 mA within 0.03 mA.
-
-The reference is a fixed ideal current, so it does not move with the resistor corner. That is the fixed-current case of the reference study of design review T1, and the study of the next issue but one replaces it with the reference that the DAC will build. The follower current and VBIAS at code 16 are given in the following table from pa_idle. VBIAS stays between 0.487 and 0.712 V over the nine corners and three codes (pa_sp), well inside the 1.2 V supply.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Iq, mA, codes 0, 16, 31
-     - VBIAS, V, code 16
-     - pdc_mw, code 16
-     - pdc_mw, code 31
-   * - tt_27
-     - 1.992, 2.701, 3.330
-     - 0.606
-     - 3.241
-     - 3.996
-   * - tt_m40
-     - 1.910, 2.609, 3.230
-     - 0.638
-     - 3.130
-     - 3.876
-   * - tt_85
-     - 2.058, 2.779, 3.417
-     - 0.579
-     - 3.334
-     - 4.100
-   * - ss_m40
-     - 1.845, 2.538, 3.155
-     - 0.686
-     - 3.045
-     - 3.786
-   * - ss_27
-     - 1.915, 2.616, 3.241
-     - 0.658
-     - 3.139
-     - 3.889
-   * - ss_85
-     - 1.974, 2.685, 3.318
-     - 0.634
-     - 3.222
-     - 3.981
-   * - ff_m40
-     - 1.962, 2.669, 3.296
-     - 0.584
-     - 3.203
-     - 3.955
-   * - ff_27
-     - 2.050, 2.768, 3.404
-     - 0.552
-     - 3.322
-     - 4.084
-   * - ff_85
-     - 2.120, 2.850, 3.495
-     - 0.525
-     - 3.420
-     - 4.194
+The nominal current is 2.895 mA in the follower at tt_27 and code 16 (``make pa-parts``), at the middle of the window of Section 9. The follower carries more than 26 replica currents, because the replica runs at Vds = VBIAS and drain-induced barrier lowering gives it less current per finger than the follower at 1.2 V. ``tests/test_pa_bias.py`` holds the current at tt_27 to its nominal value.
 
 4 Benches
 =========
@@ -191,7 +135,9 @@ The reference is a fixed ideal current, so it does not move with the resistor co
 4.1 pa_sp
 ---------
 
-``benches/pa_sp.sp`` runs the .sp analysis from 0.1 to 20 GHz in 10 MHz steps, so that 2.45 GHz is a point of the grid, with 50 ohm ports at the source and at the output lead. Its control block scales the replica current for codes 0, 16 and 31 with ``alter``, runs an operating point and the .sp analysis for each, and writes ``pa_sp_code0.s2p``, ``pa_sp_code16.s2p`` and ``pa_sp_code31.s2p`` into the run folder with ``wrs2p`` after ``let Rbase = 50``. An ngspice 45 run that changed the code with ``alterparam`` and ``reset`` before the .sp analysis crashed in a scratch deck, which is why ``alter`` on the source is used.
+``benches/pa_sp.sp`` runs the .sp analysis from 0.1 to 20 GHz in 10 MHz steps, so that 2.45 GHz is a point of the grid, with 50 ohm ports at the source and at the output lead. Its control block scales the replica current for codes 0, 16 and 31 with ``alter``, runs an operating point and the .sp analysis for each, and writes ``pa_sp_code0.s2p``, ``pa_sp_code16.s2p`` and ``pa_sp_code31.s2p`` into the run folder with ``wrs2p`` after ``let Rbase = 50``. An ngspice 45 run that changed the code with ``alterparam`` and ``reset`` before the .sp analysis crashed in a scratch deck, which is why ``alter`` on the controlled source's gain is used.
+
+Every PA bench runs with ``.option reltol=1e-5`` and ``.option noopiter``. With the default reltol of 1e-3 the operating point may settle with node voltages 1 mV off, which is mA across the 0.1 ohm bond wires: with the reference in the bench, pa_sp at ss_85 settled with 3.2 mA flowing out of the VDD pin while the follower drew 3.4 mA, against 2.59 mA in both with the tighter tolerance, and a first Newton pass at tt_m40 left VBIAS at 14 V. Over 1080 operating points of ``tools/pa_window.py`` (nine corners, 15 scales, four biases, two netlists) the default options gave 30 non-physical points (two of the eight sweeps stopped early), reltol alone 3 and the two options none (scratch runs on the tree of this issue, before the nominal current was last moved). The transient of pa_kick took the same CPU time with them.
 
 The post step ``tools/sparams.py`` reads the three files with scikit-rf and prints s21_db, s11_db and f_op_ghz at code 16, kf_min and delta_max from 0.1 to 10 GHz and kf_min_wide and delta_max_wide from 0.1 to 20 GHz, each the worst over the three codes, and the same figures per code under names ending in ``_codeN``. K is the Rollett factor (1 - abs(S11)^2 - abs(S22)^2 + abs(Delta)^2) / (2 abs(S12 S21)). A missing, truncated or garbled file, a sweep short of either end, a grid without 2.45 GHz, a port impedance other than 50 ohm and a zero S12 S21 each stop it with an error and no figures.
 
@@ -200,7 +146,7 @@ Its tests, in ``tests/test_sparams.py`` with files written by ``tests/cases/spar
 4.2 pa_idle
 -----------
 
-``benches/pa_idle.sp`` runs an operating point with the source and the load as 50 ohm resistors and no carrier, and prints pdc_mw, the power into the PA's VDD pin at code 16. Once pa_top exists, the row takes the sum over the VDD pins of the PA and the DAC. ``tests/test_pa_bias.py`` runs the bench outside signoff at tt_27 and holds pdc_mw at codes 16 and 31 within 0.1% of 1.2 V times the follower's drain current, read from the device itself (``@n.xpa.xm1.nsg13_lv_nmos[ids]``), and within 1.2% of the hand figure of 1.2 V times the chosen 2.70 mA.
+``benches/pa_idle.sp`` runs an operating point with the source and the load as 50 ohm resistors and no carrier, and prints pdc_mw, the power into the PA's VDD pin at code 16 plus the DAC's full-scale limit of 0.4 mW (architecture, Section 1.3), and pdc_pa_mw, the PA pin alone. Once pa_top exists, the row takes the sum over the VDD pins of the PA and the DAC. ``tests/test_pa_bias.py`` runs the bench outside signoff at tt_27 and holds pdc_mw at codes 16 and 31 within 0.1% of 1.2 V times the follower's drain current, read from the device itself (``@n.xpa.xm1.nsg13_lv_nmos[ids]``), and within 1.2% of the hand figure of 1.2 V times the chosen 2.70 mA.
 
 4.3 pa_kick
 -----------
@@ -217,6 +163,8 @@ Its tests are in ``tests/test_decay.py``, with records written by ``tests/cases/
 - Listed miss: a growing tone within about 1% of the 0.96 GHz supply mode, added at 1e-5 of the prompt peak to the die VDD, merges with that mode, which is a thousand times larger there, into one pole whose damping ratio stays above the limit. The test is kept and marked as an expected failure.
 - Synthetic rings of 0.0049 and 0.0051 must land on their side of the limit, the least of two modes at one node and the least over nodes and codes are picked with the values in both orders, a ring at 0.09 GHz is left out and one at 0.11 GHz is counted, and tones of 0.9 and 1.1 times the floor are left out and counted.
 - A missing, empty, short, garbled or non-uniform record, a missing node, a record that starts late, a coarse step, a record without a kick, a missing code and a run without any mode are refused. A step of 10.02 ps, just past the 10 ps limit and its slack of 1e-3, is refused and one of 9.99 ps taken. The residual of the fit jumps from about 1e-12 on a sum of modes to about 0.6 with any content that is not one (a step of 0.1 uV in a kicked ring read 0.62 in a scratch run, and the test holds that record between 0.1 and 1), so no record lands near the 1% limit. The test therefore takes the residual of that stepped record and sets the limit 0.1% either side of it.
+- The model order is held one short of the full rank of the Hankel matrix. With every singular value above 1e-6 of the largest, which happens where the small content of a record reaches the noise of the run, the shift of all right singular vectors is singular and the fit failed (the gate record of pa_kick at tt_27 with the 26-finger follower read 0.73 of its RMS). A ring with white noise at 3e-7 of the prompt peak must fit with its damping ratio. A step of 0.1 uV is now fitted at a high order with a residual of 6.1e-4, so the residual limit mainly guards a failed fit.
+- Listed miss: with white noise at 1e-6 of the prompt peak the full-order fit leaves noise poles that grow above the growth floor, and a stable ring reads below 0. The records of the 26-finger follower have such a noise floor (singular values of out and gate down to 1e-5 of the largest at rank 50, against 1e-6 for the 18-finger records), and signoff's run of this issue read growing poles of -0.73 to -0.07 at frequencies from 0.43 to 16.8 GHz at five corners, while the supply mode read 0.0104 to 0.0115 at every corner. The test is kept and marked as an expected failure, and damping_min stays on the pending list with this reason.
 - The PA bench at tt_27 and code 16 is run again outside signoff as pa_kick and as an AC run with a current into the die VDD. The half-power width of the impedance peak gives the damping ratio as width / (2 f). The fit read 0.0102843 at 0.91019 GHz and the AC run 0.0102844 at 0.91020 GHz, and the test holds them within 2%.
 
 4.4 Operating-point guard
@@ -239,6 +187,8 @@ The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run agai
 
 5 Results on the schematic
 ==========================
+
+The tables of Sections 5 and 5.1 are those of the 18-finger design of the previous issues, on which the benches and the fit were built. The figures of the 26-finger design at nine corners and three codes are in Section 9.3, and the rows of ``signoff run signoff/pa.toml`` on it in Section 9.8.
 
 The figures below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of commit 6ce01f2 (``build/signoff/pa/spec/pa_sp`` and ``pa_idle``). The table is written by ``make pa-plots`` (``tools/pa_plots.py``) from the Touchstone files and run logs of that run. They are schematic figures with the bench replica and count as no row met (architecture, Section 1.3). The rows themselves stay on ``signoff/pending`` until the layout and pa_top exist.
 
@@ -700,9 +650,9 @@ The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the s
 6 Follower gate resistance
 ==========================
 
-The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 18 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 2.493 ohm. Of this, 1.246 ohm is the fingers, 0.771 ohm the stubs and contacts at their ends, 0.262 ohm the buses and 0.213 ohm the strap from its middle.
+The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 26 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 1.965 ohm. Of this, 0.863 ohm is the fingers, 0.534 ohm the stubs and contacts at their ends, 0.356 ohm the buses and 0.213 ohm the strap from its middle.
 
-``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the follower's gate. The third gives the follower rfmode=1 as one instance, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.7 ohm at its operating point with rfmode=1, and Re(Zin) at 2.45 GHz of 42.3 ohm against 1.11 ohm with rfmode=0, in ``make pa-parts`` (``tools/pa_parts.py``) on the schematic of e97a7fa, 2026-12-23. The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``tools/pa_gate.py build/pa_gate`` on c329227 (2026-12-23).
+``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the gates of the 26 instances. The third writes the follower as one instance of 26 fingers with rfmode=1, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.2 ohm at its operating point with rfmode=1 (``make pa-parts``). The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``make pa-gate`` on the tree of this issue before its commit (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -713,37 +663,37 @@ The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF
      - Least K (code 31)
    * - ss_85
      - unchanged
-     - 6.426
-     - 1.561
+     - 6.397
+     - 1.219
    * - ss_85
      - rg_ohm in series
-     - 6.409
-     - 1.574
+     - 6.360
+     - 1.236
    * - ss_85
      - rfmode=1
-     - 6.065
-     - 1.885
+     - 6.075
+     - 1.372
    * - ff_m40
      - unchanged
-     - 7.616
-     - 1.124
+     - 7.446
+     - 0.988
    * - ff_m40
      - rg_ohm in series
-     - 7.597
-     - 1.136
+     - 7.407
+     - 1.004
    * - ff_m40
      - rfmode=1
-     - 7.224
-     - 1.413
+     - 7.037
+     - 1.145
 
-With rg_ohm in series, the least S21 (ss_85, code 16) falls by 0.017 dB and the least K (ff_m40, code 31) rises by 0.012. With rfmode=1 they change by -0.361 dB and +0.290. Both ways lower S21 and raise K, and the calculated resistance is small against the 104 ohm stopper. The S21 margin at ss_85 is 0.41 dB with rg_ohm and 0.07 dB at the bound. Each run took 0.27 to 0.55 CPU-s of ngspice in two runs of the script.
+With rg_ohm in series, S21 at ss_85 falls by 0.038 dB and K at ff_m40, code 31 rises by 0.016 to 1.004, so the schematic meets kf_min only with the resistance that the drawn fingers have and that no netlist carries. The window of Section 9 is therefore designed with rg_ohm in series.
 
 7 Faults
 ========
 
-The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run above it was caught: S21 at code 16 fell to 4.61 dB at ss_85 and stayed between 4.61 and 5.43 dB at the nine corners. The layout phase moves the entry to spec:s21_db.
+The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. It is caught in the run of Section 9.8. The layout phase moves the entry to spec:s21_db.
 
-The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the faults check of the run of Section 5.1 it was caught: the least K fell to -0.747 at ff_m40 and stayed between -0.747 and -0.688 at the nine corners. At ff_m40 and code 31, K of that run lies below 0 only from 3.31 to 4.01 GHz, with its least at 3.80 GHz, and reads 1.45 at 2.45 GHz (1.57 at code 16 and 1.76 at code 0), as read from the Touchstone files of the faults check with scikit-rf. C_b grounds the drain at RF, which is the part of it that K sees. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list. A run of pa_kick on the patched schematic (``signoff sim signoff/pa.toml pa_kick --schematic`` in a patched copy) read damping_min of 0.0270 to 0.0321 with the least damped mode near 3.5 to 3.8 GHz, so the PA between 50 ohm ports does not oscillate with the cut, while K below 0 says that some passive source or load would make it do so.
+The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the 18-finger design of caa31ec it was caught, with the least K at -0.747 at ff_m40 (code 31, 3.80 GHz). The 26-finger schematic misses kf_min at ff_m40 without the fault (0.988, Section 6), so signoff reports that the fault can catch nothing, and pa:faults:cb_twentieth_kf stands on the pending list until the extracted block meets the row. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
 
 8 Not covered yet
 =================
@@ -751,6 +701,389 @@ The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b,
 The following items bear on these rows and are not in the figures above.
 
 - The follower's gate resistance in the figures of Section 5. The schematic device runs with rfmode=0, and Section 6 gives the change with the calculated resistance and with the rfmode=1 bound.
-- The 3 sigma offset of the one-finger replica and the reference that the DAC will build, which the current window issue sets.
-- Every layout parasitic and the DAC's supply current.
+- Every layout parasitic beyond the budget of Section 9.1, and the DAC's supply current beyond its 0.4 mW limit.
 - A growing mode within about 1% of the frequency of the supply mode merges with it in the fit and is not caught on its own (Section 4.3, listed miss).
+
+9 Current window
+================
+
+The window study sizes the follower, the stopper, the damping networks, R_Bias, C_b and the board values so that code 16 meets S21 at the slow corners, code 31 with a 3 sigma replica offset meets K at the cold corners, and the PA pin with the DAC's 0.4 mW stays under 4 mW at every corner. ``make pa-study`` (``tools/pa_study.py``) makes every figure of this section, from runs of ``tools/pa_window.py``, which runs the circuit of pa_sp at a list of scales of the nominal replica current with an operating point and an .sp analysis each. The figures below come from one run of it on the tree of this issue before its commit (2026-12-23, ``build/pa_study.txt``).
+
+9.1 Netlists and layout budget
+------------------------------
+
+The study runs the PA in three forms. The schematic form is the netlist of the product. The extracted form gives each finger the drain and source diffusion that Magic extracts from the kit's rfnmos (shared columns of 0.95 pF area and 5.38 um perimeter at 5 um, outer source columns of 1.7 pF and 10.68 um) and puts the follower's calculated rg_ohm of 1.965 ohm (Section 6) in series with the gate. The budget form adds the layout budget of the following table to the extracted form. The layout issue draws the block to this budget, and an own check reads each node from the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Budget
+     - Origin
+   * - gate to OUT
+     - 8 fF
+     - the follower cell's gate coupling, the 60-finger cell's scaled to 18 fingers (design review, V4)
+   * - gate to VDD
+     - 3 fF
+     - the same, to the drain
+   * - gate to VSS
+     - 5 fF
+     - stopper to gate bus wiring
+   * - IN to VSS
+     - 10 fF
+     - pin, stopper and gate damping wiring
+   * - OUT to VSS
+     - 50 fF
+     - source bar and strap
+   * - source to OUT
+     - 0.5 ohm
+     - source bar and strap, in series
+
+On a design between the review's and this one (scratch runs, not kept), each element cost at ss_85 about 0.10 dB (gate to OUT), 0.10 dB (gate to VDD), 0.15 dB (gate to VSS) and 0.09 dB (source resistance), and IN and OUT to VSS less than 0.03 dB. The budget form reads 0.32 dB less than the schematic at ss_85 and code 16 in the design below (6.077 against 6.397 dB), for the budget, the extracted diffusion and rg_ohm together. The margin left for the layout is this budget plus what remains above the limits in the budget form.
+
+9.2 Window
+----------
+
+The window is the range of the nominal replica current (a scale of 1 is the chosen 97.5 uA at tt_27) between the least that gives S21 of 6 dB at code 16 at ss_m40 and ss_85, and the largest at which K at code 16 stays at 1 at ff_m40 and tt_m40 and the PA pin plus 0.4 mW stays at 4 mW at ff_m40 and ff_85. Code 31 with a 3 sigma offset is 1.508 times code 16, so K is checked at that scale separately (Section 9.3). The edges are interpolated between the 16 scales from 0.6 to 3 and given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form and bias
+     - S21 edge, ss_85
+     - S21 edge, ss_m40
+     - K edge, ff_m40
+     - power edge, ff_m40
+     - power edge, ff_85
+     - window, ratio
+   * - schematic, vgsr
+     - 0.856 (2.463 mA)
+     - 0.649
+     - 1.189
+     - 1.010 (3.000 mA)
+     - 1.043
+     - 0.856 to 1.010, 1.180
+   * - extracted, vgsr
+     - 0.871 (2.497 mA)
+     - 0.661
+     - 1.344
+     - 1.010
+     - 1.043
+     - 0.871 to 1.010, 1.160
+   * - budget, vgsr
+     - 0.972 (2.686 mA)
+     - 0.740
+     - 2.391
+     - 1.029 (3.000 mA)
+     - 1.060
+     - 0.972 to 1.029, 1.059
+   * - budget, fixed current
+     - 0.930
+     - 0.783
+     - 2.524
+     - 1.088
+     - 0.982
+     - 0.930 to 0.982, 1.056
+
+The window is open in every form with the chosen reference, and the nominal scale of 1 lies inside it. In the budget form it is narrow: the nominal lies 2.8% above the S21 edge at ss_85 and 2.9% below the power edge at ff_m40, where the Vgs-over-R reference runs 5.8% above its tt_27 current. K sets no edge near the nominal (2.39 times in the budget form), so the top is set by power, as the design review found (V8). With a fixed ideal current the power edge moves to ff_85 and lies below the nominal, so the fixed current of the previous issues would miss pdc_idle_mw once the DAC's 0.4 mW is added.
+
+9.3 Nine corners at three codes
+-------------------------------
+
+The figures of the schematic form at codes 0, 16 and 31, and code 31 with a 3 sigma offset (1.508 times code 16), are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iq, mA, code 16
+     - S21, dB, code 16
+     - least K, codes 0, 16, 31
+     - K, code 31 + 3 sigma
+     - largest abs(Delta), to 20 GHz
+     - PA pin + 0.4 mW, code 16
+   * - tt_27
+     - 2.895
+     - 6.939
+     - 1.101
+     - 1.076
+     - 0.828
+     - 3.874
+   * - tt_m40
+     - 2.901
+     - 7.232
+     - 1.071
+     - 1.049
+     - 0.829
+     - 3.881
+   * - tt_85
+     - 2.858
+     - 6.552
+     - 1.135
+     - 1.109
+     - 0.826
+     - 3.830
+   * - ss_m40
+     - 2.812
+     - 7.135
+     - 1.144
+     - 1.119
+     - 0.829
+     - 3.774
+   * - ss_27
+     - 2.805
+     - 6.811
+     - 1.178
+     - 1.151
+     - 0.828
+     - 3.766
+   * - ss_85
+     - 2.779
+     - 6.397
+     - 1.219
+     - 1.190
+     - 0.826
+     - 3.735
+   * - ff_m40
+     - 2.976
+     - 7.446
+     - 0.988
+     - 0.969
+     - 0.830
+     - 3.971
+   * - ff_27
+     - 2.961
+     - 7.164
+     - 1.013
+     - 0.992
+     - 0.828
+     - 3.953
+   * - ff_85
+     - 2.908
+     - 6.781
+     - 1.042
+     - 1.020
+     - 0.827
+     - 3.889
+
+The schematic misses K only at ff_m40, where code 31 reads 0.988 (0.969 with the offset), and meets every other small-signal row. With rg_ohm in series it reads 1.004 (Section 6). The figures of the budget form are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iq, mA, code 16
+     - S21, dB, code 16
+     - least K, codes 0, 16, 31
+     - K, code 31 + 3 sigma
+     - largest abs(Delta), to 20 GHz
+     - PA pin + 0.4 mW, code 16
+   * - tt_27
+     - 2.858
+     - 6.643
+     - 1.189
+     - 1.165
+     - 0.827
+     - 3.830
+   * - tt_m40
+     - 2.862
+     - 6.932
+     - 1.159
+     - 1.137
+     - 0.829
+     - 3.835
+   * - tt_85
+     - 2.824
+     - 6.249
+     - 1.225
+     - 1.199
+     - 0.826
+     - 3.789
+   * - ss_m40
+     - 2.774
+     - 6.823
+     - 1.238
+     - 1.213
+     - 0.829
+     - 3.729
+   * - ss_27
+     - 2.769
+     - 6.500
+     - 1.273
+     - 1.246
+     - 0.827
+     - 3.723
+   * - ss_85
+     - 2.746
+     - 6.077
+     - 1.315
+     - 1.286
+     - 0.825
+     - 3.696
+   * - ff_m40
+     - 2.935
+     - 7.167
+     - 1.069
+     - 1.050
+     - 0.829
+     - 3.922
+   * - ff_27
+     - 2.923
+     - 6.890
+     - 1.095
+     - 1.074
+     - 0.828
+     - 3.907
+   * - ff_85
+     - 2.872
+     - 6.500
+     - 1.125
+     - 1.103
+     - 0.826
+     - 3.847
+
+In the budget form every row is met at every corner: S21 is at least 6.077 dB (ss_85), K at code 31 with the offset at least 1.050 (ff_m40), and the power at most 3.922 mW (ff_m40). The margins left beyond the budget are 0.077 dB on S21, 0.050 on K with the offset and 0.078 mW on power. They are small, because the current window with the DAC's power is only 1.059 wide, and each is held at about half of its range on purpose: the nominal sits at the geometric middle of the window, and the stopper sits where S21 and K give out together (Section 9.4).
+
+9.4 Stopper and damping resistor ranges
+---------------------------------------
+
+Each resistor was swept alone in the budget form with the others at their values, for S21 at ss_85 at code 16 and for K at ff_m40 at code 31 and at code 31 with the offset. The length of each rppd is converted to ohm with the kit values of Section 1 (about 64.8 ohm per um at 4 um width and 259 ohm per um at 1 um, with 17.5 and 69 ohm of heads). The ranges are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Chosen
+     - S21 of 6 dB at ss_85 up to
+     - K of 1 at ff_m40, code 31, from
+     - K of 1 with the offset from
+     - Range
+   * - stopper (w 4 um)
+     - 0.985 um, 81.3 ohm
+     - 1.031 um, 84.3 ohm
+     - 0.861 um, 73.3 ohm
+     - 0.895 um, 75.5 ohm
+     - 75.5 to 84.3 ohm
+   * - gate damping (w 1 um)
+     - 0.515 um, 202 ohm
+     - 3.70 um, 1027 ohm
+     - below 0.5 um
+     - below 0.5 um
+     - the kit's least length to 1027 ohm
+   * - source damping (w 4 um)
+     - 0.765 um, 67.1 ohm
+     - 0.987 um, 81.5 ohm
+     - below 0.5 um
+     - below 0.5 um
+     - the kit's least length to 81.5 ohm
+
+The stopper has a window of 8.8 ohm, which is wider than the few ohm of the review's feasibility design because the extracted follower damps more. The gate damping network no longer sets either edge: the sizing shrank its capacitor to 8.3 fF, where S21 moves by 0.1 dB and K by 0.03 over the whole sweep. It is kept in the block as the architecture draws it, with a capacitor at the kit's least unit that the layout issue may leave out if the extraction shows no need. The source damping network moves K little below 0.765 um, so its range is set by S21 alone.
+
+9.5 Reference study
+-------------------
+
+Each candidate reference of ``tools/pa_refs.py`` was drawn from kit devices in ``benches/pa_ref_cgm.inc`` (beta multiplier with an rppd of 6.24 kohm), ``benches/pa_ref_vgsr.inc`` (Vgs over an rppd of 1 by 50 um) and ``benches/pa_ref_rvdd.inc`` (an rppd of 25.8 kohm from the reference's own 1.2 V into an nmos diode), with the resistor corner that each locked corner pairs with its process. Each fed the bench replica through a gain set to give the nominal replica current at tt_27, in the budget form. Their current at the nine corners over the tt_27 value, and the rows, are given in the following tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cgm
+     - vgsr
+     - rvdd
+   * - tt_27
+     - 1.000
+     - 1.000
+     - 1.000
+   * - tt_m40
+     - 0.808
+     - 1.058
+     - 0.999
+   * - tt_85
+     - 1.204
+     - 0.941
+     - 0.998
+   * - ss_m40
+     - 0.719
+     - 1.059
+     - 0.868
+   * - ss_27
+     - 0.884
+     - 1.008
+     - 0.872
+   * - ss_85
+     - 1.059
+     - 0.957
+     - 0.872
+   * - ff_m40
+     - 0.921
+     - 1.058
+     - 1.155
+   * - ff_27
+     - 1.147
+     - 0.994
+     - 1.152
+   * - ff_85
+     - 1.389
+     - 0.926
+     - 1.146
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - S21 ss_m40, dB
+     - S21 ss_85, dB
+     - K ff_m40, code 31
+     - K, code 31 + 3 sigma
+     - PA + 0.4 mW, ff_85
+     - PA + 0.4 mW, ff_m40
+   * - fixed ideal current
+     - 6.674
+     - 6.192
+     - 1.077
+     - 1.057
+     - 4.049
+     - 3.772
+   * - constant gm (cgm)
+     - 5.760
+     - 6.339
+     - 1.088
+     - 1.068
+     - 5.063
+     - 3.564
+   * - Vgs over R (vgsr)
+     - 6.823
+     - 6.077
+     - 1.069
+     - 1.050
+     - 3.847
+     - 3.922
+   * - rppd from VDD (rvdd)
+     - 6.295
+     - 5.830
+     - 1.058
+     - 1.039
+     - 4.439
+     - 4.170
+
+Only the Vgs-over-R reference lands inside the window: its current falls at 85 C, where the power row binds, and rises at -40 C, where S21 at ss_m40 has room. The constant-gm reference misses S21 at ss_m40 (0.72 times its current) and power at ff_85 (1.39 times), as the review found for a beta multiplier (V8). A resistor from VDD follows the resistor corner and misses S21 at ss_85 and power at both fast corners. The DAC must build the Vgs-over-R reference. Its start-up was checked only in simulation, where the kit models start the loop without it (``tools/pa_refs.py``).
+
+9.6 Trim span and replica
+-------------------------
+
+The DAC keeps the trim span of the bench: a base source of 34 units and 31 trim units, so code 31 over code 16 is 65 / 50 = 1.3 and code 0 over code 16 is 34 / 50 = 0.68. The span holds a 3 sigma replica offset of 16% either way (a die trimmed back to the nominal current needs 1 / 1.16 = 0.86 at least and 1.16 at most), and K holds with the offset on top of code 31 (Section 9.3). The replica stays one follower finger (5 um, L = 0.13 um, 1 to 26), for power: at code 31 it draws 1.3 times 97.5 uA from the DAC, and a second finger would take the DAC past its 400 uW at full scale (architecture, Section 1.2).
+
+9.7 Sizing steps
+----------------
+
+The design came out of three sizing steps, each run with scratch scripts on ``tools/pa_window.py`` that are not kept.
+
+- The review's second feasibility design (18 fingers, 104 ohm stopper) in the extracted form, with the fixed bench current: S21 of 6 dB at ss_85 needed 1.22 times its current, while the power row with the DAC allowed 1.10 times at ff_85, so its window was empty. The finger split alone cost 0.98 dB at ss_85, against the 0.18 dB that the review read (architecture, Section 7), because of the gate fringe capacitance of single-finger instances (Section 1).
+- Local searches (Nelder-Mead and Powell from scipy, about 300 runs each) over the stopper, both damping networks and the board values at 18, 22, 26 and 30 fingers in the budget form, with S21 taken at ss_85 and ss_m40 and K of 1.05 required at ff_m40 at 1.81 times the nominal, reached S21 at ss_85 of 5.83, 6.20, 6.26 and 6.17 dB at equal follower current, so 26 fingers were kept.
+- With the chosen reference and the power edge in place, a last search at 26 fingers held K at 1.05 at code 31 with the offset and gave the values of Sections 1 and 2 (rounded), at 6.14 dB at ss_85 before the nominal current was moved to the middle of the window.
+
+9.8 Rows in sign-off
+--------------------
+
+``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run on the tree of this issue before its commit (2026-12-23, ``build/signoff/pa``), s21_db read 6.397 dB at least (ss_85), delta_max and delta_max_wide 0.830 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), and op_ok 1 for every bench. kf_min and kf_min_wide missed at ff_m40 with 0.988 (Section 6), and damping_min read growing noise poles at five corners (Section 4.3, listed miss), while the supply mode read 0.0104 to 0.0115. r_bias_tenth was caught, and cb_twentieth_kf could catch nothing (Section 7). Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.

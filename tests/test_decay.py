@@ -423,24 +423,47 @@ def test_step_either_side_of_the_limit(tmp_path, step, refused):
         decay.judge(str(path))
 
 
-# The residual of the fit jumps from about 1e-12 on a sum of modes to about
-# 0.6 with any content that is not one (a step of 1e-7 V in a kicked ring
-# read 0.62), so no record lands near the 1% of RESIDUAL. The comparison is
-# held at the measured residual of the stepped record instead, with the
-# limit set 0.1% either side of it.
+# A step of 1e-7 V in a kicked ring is not a sum of modes, but the fit
+# takes it at a high order with a small residual (6.1e-4 of the window's
+# RMS with the order held one short of full rank; 0.62 before that, when
+# the full-rank pencil was singular). The comparison is held at the
+# measured residual of the stepped record, with the limit set 0.1% either
+# side of it.
 @pytest.mark.parametrize("scale, refused", [(0.999, True), (1.001, False)])
 def test_residual_either_side_of_the_limit(tmp_path, monkeypatch, scale, refused):
     time = cases.grid()
     values = cases.kicked(time, {"v(out)": [(0.9e9, 0.02, 2e-4)]})["v(out)"] + np.where(time > 13e-9, 1e-7, 0.0)
     window = (time >= decay.T_START) & (time <= decay.T_STOP)
     _, _, residual = decay.pencil(values[window] - values[0], cases.STEP)
-    assert 0.1 < residual < 1
+    assert 0 < residual < decay.RESIDUAL
     monkeypatch.setattr(decay, "RESIDUAL", residual * scale)
     if refused:
         with pytest.raises(decay.DecayError, match="the fit leaves"):
             decay.modes(time, values, cases.STEP, 0.0)
     else:
         decay.modes(time, values, cases.STEP, 0.0)
+
+
+# A ring with white noise at 1.5e-5 of its peak (3e-7 of the prompt) fills
+# every singular value above the order tolerance. The order is held one short
+# of full rank, where the shifted pencil of all right vectors would be
+# singular (the gate record of pa_kick at tt_27 with the 26-finger follower
+# read 0.73 of its RMS so). Noise twice as large leaves growing noise poles
+# above the growth floor, which fail a stable record (a listed weakness).
+def test_full_rank_record_still_fits():
+    time = cases.grid()
+    values = cases.kicked(time, {"v(out)": [(0.9e9, 0.011, 2e-5)]})["v(out)"]
+    values = values + np.random.default_rng(1).normal(0.0, 3e-10, time.size)
+    window = (time >= decay.T_START) & (time <= decay.T_STOP)
+    samples = values[window] - values[0]
+    depth = samples.size // 3
+    hankel = np.lib.stride_tricks.sliding_window_view(samples, depth + 1)
+    singular = np.linalg.svd(np.array(hankel), compute_uv=False)
+    assert np.all(singular > decay.SV_TOL * singular[0])
+    found, _, _ = decay.modes(time, values, cases.STEP, 1e-7, decay.GROWING * 1e-3)
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(0.9e9, rel=1e-3)
+    assert found[0][1] == pytest.approx(0.011, rel=0.02)
 
 
 def test_record_without_a_kick_is_refused(tmp_path):
@@ -557,3 +580,15 @@ def test_supply_mode_against_ac(supply_mode):
     (frequency, damping, _), (peak, width) = supply_mode
     assert frequency == pytest.approx(peak, rel=0.002)
     assert damping == pytest.approx(width, rel=0.02)
+
+
+# Listed miss: with white noise at 1e-6 of the prompt, as in the records of
+# pa_kick with the 26-finger follower, the full-order fit leaves noise poles
+# that grow above the growth floor, and a stable ring reads below 0.
+@pytest.mark.xfail(strict=True, reason="noise poles at the growth floor count as growing modes")
+def test_noise_at_the_growth_floor_reads_no_growing_mode():
+    time = cases.grid()
+    values = cases.kicked(time, {"v(out)": [(0.9e9, 0.011, 2e-5)]})["v(out)"]
+    values = values + np.random.default_rng(1).normal(0.0, 1e-9, time.size)
+    found, _, _ = decay.modes(time, values, cases.STEP, 1e-7, decay.GROWING * 1e-3)
+    assert min(mode[1] for mode in found) > 0

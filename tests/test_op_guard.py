@@ -23,9 +23,10 @@ import sparams  # noqa: E402
 import spice  # noqa: E402
 
 BENCHES = ("pa_sp", "pa_kick", "pa_idle")
+FINGERS = 26
 
 # A physical point at code 16, as pa_idle prints it at tt_27
-GOOD = {"op_ivdd_ma": 2.701, "op_iout_ma": 2.701, "op_vbias_v": 0.606, "op_vout_v": 0.0165,
+GOOD = {"op_ivdd_ma": 2.895, "op_iout_ma": 2.895, "op_vbias_v": 0.574, "op_vout_v": 0.0144,
         "op_vdd_v": 1.1997, "op_vss_v": 0.0}
 
 
@@ -116,8 +117,8 @@ REFUSED = [
     ("missing", lambda text: None, "no run log"),
     ("quantity missing", lambda text: re.sub(r"(?m)^op_vout_v_code16 = .*\n", "", text), "no op_vout_v_code16"),
     ("code missing", lambda text: re.sub(r"(?m)^op_\w+_code31 = .*\n", "", text), "_code31"),
-    ("garbled", lambda text: text.replace("op_ivdd_ma_code0 = 2.701", "op_ivdd_ma_code0 = 2.7x1"), "garbled value"),
-    ("nan", lambda text: text.replace("op_ivdd_ma_code0 = 2.701", "op_ivdd_ma_code0 = nan"), "garbled value"),
+    ("garbled", lambda text: text.replace("op_ivdd_ma_code0 = 2.895", "op_ivdd_ma_code0 = 2.8x5"), "garbled value"),
+    ("nan", lambda text: text.replace("op_ivdd_ma_code0 = 2.895", "op_ivdd_ma_code0 = nan"), "garbled value"),
     ("twice", lambda text: text + "op_vdd_v_code16 = 1.2\n", "printed twice"),
     ("unknown", lambda text: text + "op_vgate_v_code16 = 0.6\n", "unknown quantity"),
     ("unparsed", lambda text: text + "op_vdd_v_code16 1.2\n", "unparsed line"),
@@ -172,9 +173,43 @@ def test_every_bench_is_guarded():
 # The PA benches in ngspice
 # ----------------------------------------------------------------------------
 
-def control_of(bench):
+# The committed case is the circuit of the old design, fed by an ideal
+# Irep, so it runs under the control block that pa_sp had then: the same
+# op_ quantities and Touchstone files, with the codes set on @irep[dc].
+SCALES = {0: "iref_nom * 0.68", 16: "iref_nom", 31: "iref_nom * 1.3"}
+
+
+def irep_control():
+    lines = [".control", "let iref_nom = @irep[dc]"]
+    for code, scale in SCALES.items():
+        lines += ["", f"* code {code}",
+                  f"let iref = {scale}",
+                  "alter @irep[dc] = iref",
+                  "op",
+                  f"let iq_ma_code{code} = -1e3 * i(vvdd)",
+                  f"let vbias_v_code{code} = v(vbias)",
+                  f"print iq_ma_code{code} vbias_v_code{code}",
+                  f"let op_ivdd_ma_code{code} = -1e3 * i(vvdd)",
+                  f"let op_iout_ma_code{code} = 1e3 * i(lpkg_out)",
+                  f"let op_vbias_v_code{code} = v(vbias)",
+                  f"let op_vout_v_code{code} = v(out)",
+                  f"let op_vdd_v_code{code} = v(vdd)",
+                  f"let op_vss_v_code{code} = v(vss)",
+                  f"print op_ivdd_ma_code{code} op_iout_ma_code{code} op_vbias_v_code{code}",
+                  f"print op_vout_v_code{code} op_vdd_v_code{code} op_vss_v_code{code}",
+                  "sp lin 1991 100meg 20g",
+                  "let Rbase = 50",
+                  f"wrs2p pa_sp_code{code}.s2p"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+# The two option lines of every PA bench
+OPTIONS = [".option reltol=1e-5", ".option noopiter"]
+
+
+def options_of(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    return re.search(r"(?s)\.control.*?\.endc\n", text)[0]
+    return re.findall(r"(?m)^\.option .*$", text)
 
 
 @pytest.fixture(scope="module")
@@ -184,18 +219,25 @@ def netlist():
     return NETLIST
 
 
-# The committed case reproduces the point of the review: at 1.21 times the
-# nominal reference at ff_85, code 16 converges with the VDD current
-# reversed and OUT below VSS, while codes 0 and 31 are good points. pa_sp's
-# own control block runs it, and the S-parameters are still written.
-@pytest.fixture(scope="module")
-def bad_case(tmp_path_factory):
+def case_run(folder, options):
+    """The committed case at ff_85 with the option lines, then the Irep
+    control block."""
     text = CASE.read_text()
     title, circuit = text.split("\n", 1)
-    deck = (spice.header(title, None, "ff_85") + circuit).replace("\n.end\n", "\n" + control_of("pa_sp") + ".end\n")
-    folder = tmp_path_factory.mktemp("pa_op_ff_85")
+    assert "\nIrep " in circuit and circuit.endswith("\n.end\n")
+    tail = "".join(line + "\n" for line in options) + irep_control()
+    deck = (spice.header(title, None, "ff_85") + circuit).replace("\n.end\n", "\n" + tail + ".end\n")
     spice.spice_run.run(folder, deck, "run")
     return folder
+
+
+# The committed case reproduces the point of the review: at 1.21 times the
+# nominal reference at ff_85, code 16 converges with the VDD current
+# reversed and OUT below VSS, while codes 0 and 31 are good points. The
+# S-parameters are still written.
+@pytest.fixture(scope="module")
+def bad_case(tmp_path_factory):
+    return case_run(tmp_path_factory.mktemp("pa_op_ff_85"), [])
 
 
 def test_bad_point_fails(bad_case):
@@ -213,6 +255,18 @@ def test_bad_point_still_gives_its_figures(bad_case):
     assert float(figures["s21_db_code16"]) > 6
 
 
+# With the benches' tighter tolerance and gmin stepping at the start, the
+# same case converges to a good point at every code.
+def test_bench_options_mend_the_case(tmp_path):
+    for bench in BENCHES:
+        assert options_of(bench) == OPTIONS, bench
+    case_run(tmp_path, OPTIONS)
+    lines, reasons = op_guard.judge(str(tmp_path))
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures == {"op_ok_code0": "1", "op_ok_code16": "1", "op_ok_code31": "1", "op_ok": "1"}, reasons
+    assert reasons == []
+
+
 # At tt_27 every code of every bench is a good point, and the VDD pin
 # current agrees with the follower's drain current from the device itself.
 @pytest.mark.parametrize("bench", ["pa_idle", "pa_sp"])
@@ -223,17 +277,24 @@ def test_benches_at_tt_27_pass(netlist, tmp_path, bench):
     assert lines[-1] == "op_ok = 1", reasons
 
 
+# ngspice reads the brackets of XM1[k] as a parameter index in an @ vector,
+# so show prints each finger's drain current, and the test sums them.
 def test_vdd_pin_against_the_device(netlist, tmp_path):
-    extra = """
-.control
-op
-let id_ma_code31 = 1e3 * @n.xpa.xm1.nsg13_lv_nmos[ids]
-print id_ma_code31
-.endc
-"""
-    deck = spice.typical("pa_idle at tt_27 for the tests", netlist) + spice.bench_body("pa_idle").replace("\n.end\n", extra + ".end\n")
+    _, body = spice.subcircuit(netlist, "pa")
+    fingers = sorted(int(k) for k in re.findall(r"(?mi)^XM1\[(\d+)\]\s", "\n".join(body)))
+    assert fingers == list(range(FINGERS))
+    names = [f"n.xpa.xm1[{k}].nsg13_lv_nmos" for k in fingers]
+    extra = "\n".join([".control", "op", "echo fingers_code31"]
+                      + [f"show {name} : ids" for name in names] + [".endc", ""])
+    deck = spice.typical("pa_idle at tt_27 for the tests", netlist) + spice.bench_body("pa_idle").replace("\n.end\n", "\n" + extra + ".end\n")
     stdout = spice.ngspice(tmp_path, deck, "run")
-    device = float(re.search(r"(?m)^id_ma_code31 = (\S+)", stdout)[1])
+    section = stdout.split("\nfingers_code31\n", 1)[1]
+    devices = re.findall(r"(?m)^\s*device\s+(\S+)\s*$", section)
+    currents = re.findall(r"(?m)^\s*ids\s+(\S+)\s*$", section)
+    assert len(devices) == len(currents) == FINGERS
+    for device, name in zip(devices, names):
+        assert name.startswith(device), (device, name)
+    device = 1e3 * sum(float(current) for current in currents)
     point = op_guard.read(str(tmp_path / "run.log"))[31]
     assert point["op_ivdd_ma"] == pytest.approx(device, rel=1e-3)
     assert point["op_iout_ma"] == pytest.approx(device, rel=1e-3)

@@ -254,12 +254,19 @@ def test_include_passes():
     assert check_file(INCLUDE) == []
 
 
+# Board values, H and F
+BOARD = {"l_in": 0.435e-9, "c_in": 0.295e-12, "l_gate": 6.54e-9, "c_dc": 33e-12,
+         "l_load": 4.21e-9, "c_out": 1.16e-12}
+
+
 def test_include_values():
     params, elements = read_include(INCLUDE.read_text())
+    for name, value in BOARD.items():
+        assert params[name] == pytest.approx(value, rel=1e-9), name
     values = {name: value for name, _, _, value in elements}
-    assert values["Rgate_brd"] == pytest.approx(9.6211, abs=1e-4)
-    assert values["Rload_brd"] == pytest.approx(5.9908, abs=1e-4)
-    assert values["Rin_brd"] == pytest.approx(0.26939, abs=1e-5)
+    assert values["Rgate_brd"] == pytest.approx(8.3896, abs=1e-4)
+    assert values["Rload_brd"] == pytest.approx(5.4007, abs=1e-4)
+    assert values["Rin_brd"] == pytest.approx(0.55803, abs=1e-5)
 
 
 @pytest.mark.parametrize("case", sorted(CASES))

@@ -40,22 +40,44 @@ def figures(tmp_path_factory):
 # dincaparea_mod (0.9672 fF/um2, vj 0.7312 V, mj 0.3436; 0.436 fF/um,
 # php 0.7036 V, mjsw 0.3234) on (w - 2.1) (l - 2.1) um2 and 2 (w + l) - 11.4 um.
 
-# RSTOP: w 4 um, l 1.335 um, straight, 104.015 ohm
-R_STOP = 2 * 35e-6 / 4e-6 + 260.0 * 1.335 / 4.012
-# CDS: 16.15 by 16.15 um, 393.82 fF
-C_DS = 1.5e-15 * 16.15 ** 2 + 40e-18 * 4 * 16.15
+def rppd(w, l):
+    """Straight rppd of w by l um, ohm."""
+    return 2 * 35e-6 / (w * 1e-6) + 260.0 * l / (w + 0.012)
+
+
+def cmim(w, l):
+    """cap_cmim of w by l um, F."""
+    return 1.5e-15 * w * l + 40e-18 * 2 * (w + l)
+
+
+# RSTOP: w 4 um, l 0.985 um, 81.33 ohm
+R_STOP = rppd(4.0, 0.985)
+# RBIAS: w 1 um, l 56.2 um, 14508.7 ohm
+R_BIAS = rppd(1.0, 56.2)
+# RDG: w 1 um, l 0.515 um, 202.31 ohm
+R_DG = rppd(1.0, 0.515)
+# RDS: w 4 um, l 0.765 um, 67.08 ohm
+R_DS = rppd(4.0, 0.765)
+# CDG: 2.3 by 2.3 um, 8.303 fF
+C_DG = cmim(2.3, 2.3)
+# CDS: 15.36 by 15.36 um, 356.35 fF
+C_DS = cmim(15.36, 15.36)
 # C_b: 81 units of 15 by 15 um, 27.53 pF
-C_B = 81 * (1.5e-15 * 15 * 15 + 40e-18 * 4 * 15)
-# isolbox 19.68 by 23.8 um at 1.2 V of reverse bias, 288.2 fF
-C_ISO = (0.9672e-15 * (19.68 - 2.1) * (23.8 - 2.1) / (1 + 1.2 / 0.7312) ** 0.3436
-         + 0.436e-15 * (2 * (19.68 + 23.8) - 11.4) / (1 + 1.2 / 0.7036) ** 0.3234)
+C_B = 81 * cmim(15.0, 15.0)
+# isolbox 23.76 by 23.8 um at 1.2 V of reverse bias, 352.07 fF
+C_ISO = (0.9672e-15 * (23.76 - 2.1) * (23.8 - 2.1) / (1 + 1.2 / 0.7312) ** 0.3436
+         + 0.436e-15 * (2 * (23.76 + 23.8) - 11.4) / (1 + 1.2 / 0.7036) ** 0.3234)
 
 # Nominal of pa_idle at tt_27 and code 16 that tests/test_pa_bias.py holds
-IQ_NOMINAL = 2.70
+IQ_NOMINAL = 2.895
 
 
 @pytest.mark.parametrize("name, scale, hand", [
     ("r_ohm_rstop", 1.0, R_STOP),
+    ("r_ohm_rbias", 1.0, R_BIAS),
+    ("r_ohm_rdg", 1.0, R_DG),
+    ("r_ohm_rds", 1.0, R_DS),
+    ("c_ff_cdg", 1e-15, C_DG),
     ("c_ff_cds", 1e-15, C_DS),
     ("c_pf_cb", 1e-12, C_B),
     ("c_ff_isolbox", 1e-15, C_ISO),
@@ -85,9 +107,9 @@ def test_follower_current(figures):
 # Bad inputs fail with one line
 # ----------------------------------------------------------------------------
 
-def copy(tmp_path, old, new):
+def copy(tmp_path, old, new, times=1):
     text = NETLIST.read_text()
-    assert text.count(old) == 1, f"'{old}' is in the netlist {text.count(old)} times"
+    assert text.count(old) == times, f"'{old}' is in the netlist {text.count(old)} times"
     path = tmp_path / "pa.spice"
     path.write_text(text.replace(old, new))
     return path
@@ -104,7 +126,7 @@ def test_missing_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("old, words", [
-    ("XRDS OUT DAMP_S VSS rppd w=4.0u l=0.795u m=1 b=0\n", "0 lines of part XRDS"),
+    ("XRDS OUT DAMP_S VSS rppd w=4.0u l=0.765u m=1 b=0\n", "0 lines of part XRDS"),
     ("XCB VDD VSS cmim_27p5\n", "0 lines of part XCB"),
 ])
 def test_missing_part(tmp_path, old, words):
@@ -112,14 +134,53 @@ def test_missing_part(tmp_path, old, words):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("l=0.795u", "l=0.795x", "unparsed size '0.795x'"),
-    ("w=5.36u l=5.36u", "w=5,36u l=5.36u", "unparsed size '5,36u'"),
-    ("w=90u l=0.13u ng=18", "w=90u l=0.13u", "'XM1' lacks ng"),
-    ("l=0.576u m=1 b=0", "l=0.576u m=1 b=0 ps=0.2u", "'XRDG' sets ps"),
-    ("w=16.15u l=16.15u m=1", "w=16.15u l=16.15u m=2", "'XCDS' sets m=2"),
+    ("l=0.765u", "l=0.765x", "unparsed size '0.765x'"),
+    ("w=2.3u l=2.3u", "w=2,3u l=2.3u", "unparsed size '2,3u'"),
+    ("l=0.515u m=1 b=0", "l=0.515u m=1 b=0 ps=0.2u", "'XRDG' sets ps"),
+    ("w=15.36u l=15.36u m=1", "w=15.36u l=15.36u m=2", "'XCDS' sets m=2"),
 ])
 def test_garbled_size(tmp_path, old, new, words):
     fails(tmp_path, copy(tmp_path, old, new), words)
+
+
+# ----------------------------------------------------------------------------
+# Follower instances
+# ----------------------------------------------------------------------------
+# The follower is the 26 lines XM1[25] to XM1[0] of one finger each; a
+# change to all of them is made on the text they share.
+
+FINGER = "VDD GATE OUT OUT sg13_lv_nmos w=5u l=0.13u ng=1 m=1\n"
+
+
+@pytest.mark.parametrize("old, new, times, words", [
+    ("XM1[", "XM2[", 26, "no follower lines XM1[k]"),
+    (f"XM1[0] {FINGER}", f"XM1[0] {FINGER}XM1[26] {FINGER.replace('w=5u', 'w=4u')}", 1,
+     "the follower instances differ in nets or sizes"),
+    ("XM1[7] VDD GATE OUT OUT", "XM1[7] VDD GATE VSS OUT", 1, "the follower instances differ in nets or sizes"),
+    (f"XM1[0] {FINGER}", f"XM1[0] {FINGER}XM1[3] {FINGER}", 1, "not numbered one-finger instances"),
+    (f"XM1[7] {FINGER}", "", 1, "not numbered one-finger instances"),
+    ("ng=1 m=1\n", "ng=2 m=1\n", 26, "not numbered one-finger instances"),
+    ("ng=1 m=1\n", "m=1\n", 26, "follower sizes unread"),
+    ("w=5u l=0.13u", "w=5x l=0.13u", 26, "follower sizes unread"),
+    ("ng=1 m=1\n", "ng=1 m=2\n", 26, "carry m=2"),
+], ids=["missing", "second_unequal", "one_unequal_net", "twice", "gap", "two_fingers_each",
+        "lacks_ng", "w_garbled", "m2"])
+def test_follower_refused(tmp_path, old, new, times, words):
+    fails(tmp_path, copy(tmp_path, old, new, times), words)
+
+
+# pa_parts runs the bare follower with its own rfmode, so a follower key that
+# it does not read must be refused, as on the other parts.
+def test_follower_key_not_read(tmp_path):
+    fails(tmp_path, copy(tmp_path, "ng=1 m=1\n", "ng=1 m=1 rfmode=1\n", 26), "rfmode")
+
+
+# w=5e-6 is the same 5 um finger in metres
+def test_follower_width_in_metres(tmp_path, figures):
+    code, stdout, stderr = run(tmp_path, copy(tmp_path, "w=5u l=0.13u", "w=5e-6 l=0.13u", 26))
+    assert code == 0, stderr
+    metres = {name: float(value) for name, value in spice.printed(stdout).items()}
+    assert metres["rg_ohm_follower_rfmode0"] == pytest.approx(figures["rg_ohm_follower_rfmode0"], rel=1e-6)
 
 
 # pa_idle instantiates the whole subcircuit, so an unknown device there fails

@@ -114,7 +114,10 @@ def pencil(samples, step):
     _, singular, right = np.linalg.svd(hankel, full_matrices=False)
     if singular[0] == 0:
         return np.zeros(0, complex), np.zeros(0), 0.0
-    order = int(np.sum(singular > SV_TOL * singular[0]))
+    # With every singular value above the tolerance (a record whose small
+    # content reaches the noise of the run) the shift of all right vectors
+    # is singular, so the order stays one short of the full rank.
+    order = min(int(np.sum(singular > SV_TOL * singular[0])), depth)
     shifted = right[:order, 1:] @ np.linalg.pinv(right[:order, :-1])
     logs = np.log(np.linalg.eigvals(shifted).astype(complex))
 

@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 import gate_resistance as gate
+import pa_window
 import sparams
 import spice_run
 
@@ -28,11 +29,7 @@ SIM      = ROOT / "build" / "signoff" / "pa.sim.pa_sp" / "spec" / "pa_sp"
 CORNERS  = ("ss_85", "ff_m40")
 WAYS     = ("plain", "rg", "rfmode1")
 
-# Keys of the follower's drawn geometry beyond those of the netlist, and the
-# dict whose other keys it takes
-FOLLOWER_DICT = ROOT / "cells" / "rfnmos_iso_w5_nf60.tcl"
-FOLLOWER_KEYS = "gate_bus 0.8 bar 4.0 iso 1"
-DEVICE = re.compile(r"(?m)^(XM1\s+\S+\s+)(GATE)(\s+\S+\s+\S+\s+sg13_lv_nmos\b)(.*)$")
+FOLLOWER_LINE = re.compile(r"(?m)^(XM1\[\d+\]\s+\S+\s+)GATE(\s+\S+\s+\S+\s+sg13_lv_nmos\b.*)$")
 
 
 class PaGateError(Exception):
@@ -44,41 +41,48 @@ class PaGateError(Exception):
 # ----------------------------------------------------------------------------
 
 def follower(netlist_text):
-    """w, l and ng of the one follower line XM1 ... GATE ... sg13_lv_nmos."""
-    found = DEVICE.findall(netlist_text)
-    if len(found) != 1:
-        raise PaGateError(f"{len(found)} follower lines 'XM1 D GATE S B sg13_lv_nmos', not one")
-    sizes = dict(re.findall(r"(\w+)=(\S+)", found[0][3]))
+    """Finger count, finger width and length of the follower's one-finger
+    instances XM1[k]."""
     try:
-        w = float(sizes["w"].rstrip("u"))
-        l = float(sizes["l"].rstrip("u"))
-        ng = int(sizes["ng"])
-    except (KeyError, ValueError):
-        raise PaGateError(f"follower sizes unread: '{found[0][3].strip()}'")
-    if "rfmode" in sizes:
-        raise PaGateError("the follower line sets rfmode already")
-    return w, l, ng
+        fingers, wf, l, _ = pa_window.follower_lines(netlist_text)
+    except pa_window.WindowError as error:
+        raise PaGateError(str(error)) from None
+    if len(FOLLOWER_LINE.findall(netlist_text)) != fingers:
+        raise PaGateError("the follower's gate is not on net GATE")
+    return fingers, wf, l
 
 
-def follower_rg(w, l, ng):
-    overrides = f"wf {w / ng:.3f} nf {ng} l {l:.3f} {FOLLOWER_KEYS}"
-    return gate.kit_network(FOLLOWER_DICT, overrides=overrides), overrides
+def follower_rg(fingers, wf, l):
+    result, overrides = pa_window.follower_rg(fingers, wf, l)
+    return result, overrides
 
 
 # ----------------------------------------------------------------------------
 # Variants of the cells file
 # ----------------------------------------------------------------------------
 
+def into_pa(text, lines):
+    try:
+        return pa_window.into_pa(text, lines)
+    except pa_window.WindowError as error:
+        raise PaGateError(str(error)) from None
+
+
 def variant(cells_text, way, rg_ohm):
-    if len(DEVICE.findall(cells_text)) != 1:
-        raise PaGateError("cells.spice does not hold the follower line once")
+    fingers, wf, l = follower(cells_text)
     if way == "plain":
         return cells_text
     if way == "rg":
-        return DEVICE.sub(lambda m: f"RG_FOLLOWER GATE GATE_RG {rg_ohm:.6g}\n"
-                                    f"{m[1]}GATE_RG{m[3]}{m[4]}", cells_text)
+        text = FOLLOWER_LINE.sub(lambda m: f"{m[1]}GATE_RG{m[2]}", cells_text)
+        return into_pa(text, [f"RG_FOLLOWER GATE GATE_RG {rg_ohm:.6g}"])
     if way == "rfmode1":
-        return DEVICE.sub(lambda m: f"{m[1]}{m[2]}{m[3]}{m[4]} rfmode=1", cells_text)
+        # the follower as one instance, as the fixed 40 ohm of the model
+        # counts once a device
+        match = FOLLOWER_LINE.search(cells_text)
+        one = (f"XM1 {match[0].split()[1]} GATE {match[0].split()[3]} {match[0].split()[4]} sg13_lv_nmos "
+               f"w={fingers * wf:g}u l={l:g}u ng={fingers} m=1 rfmode=1")
+        text = FOLLOWER_LINE.sub("", cells_text)
+        return into_pa(text, [one])
     raise PaGateError(f"unknown way {way}")
 
 
@@ -90,7 +94,11 @@ def signoff_deck(corner):
     done = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", corner],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
     folder = SIM / corner
-    if done.returncode != 0 or not (folder / "run.sp").is_file():
+    # signoff sim exits 1 where a row is missed, which the deck still serves;
+    # any other failure leaves no "row ..." lines or no deck
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    missed_only = done.returncode == 1 and rows and all(", met on" in r or ", missed on" in r for r in rows)
+    if (done.returncode != 0 and not missed_only) or not (folder / "run.sp").is_file():
         tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
         raise PaGateError(f"signoff sim {BENCH} --corner {corner} failed: {tail[0]}")
     return folder
@@ -160,10 +168,10 @@ def main(arguments):
     try:
         if not NETLIST.is_file():
             raise PaGateError(f"no {NETLIST.relative_to(ROOT)}; run make build/netlist/pa.spice")
-        w, l, ng = follower(NETLIST.read_text())
-        result, overrides = follower_rg(w, l, ng)
+        fingers, wf, l = follower(NETLIST.read_text())
+        result, overrides = follower_rg(fingers, wf, l)
         rg = result["rg_ohm"]
-        print(f"follower: w {w:g} um, l {l:g} um, {ng} fingers; drawn as rfnmos with {overrides}")
+        print(f"follower: {fingers} fingers of {wf:g} um, l {l:g} um; drawn as rfnmos with {overrides}")
         print("rg_ohm_follower = %.4f" % rg)
         print("parts_follower: " + ", ".join(f"{k} {v:.4f}" for k, v in result["parts"].items())
               + f"; fed at {result['feed']}")

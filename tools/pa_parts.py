@@ -11,6 +11,7 @@ import re
 import sys
 from pathlib import Path
 
+import pa_window
 import spice_run
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -125,7 +126,12 @@ def read_parts(netlist):
         parts[name] = element(instance(body, name, where), "rppd", ("w", "l", "b"), where)
     for name in CAPACITORS:
         parts[name] = element(instance(body, name, where), "cap_cmim", ("w", "l"), where)
-    parts[FOLLOWER] = element(instance(body, FOLLOWER, where), "sg13_lv_nmos", ("w", "l", "ng"), where)
+    # the follower's one-finger instances, run as one bare device of them all
+    try:
+        fingers, wf, l, _ = pa_window.follower_lines(text)
+    except pa_window.WindowError as error:
+        raise PartError(f"{where}: {error}") from None
+    parts[FOLLOWER] = {"w": fingers * wf * 1e-6, "l": l * 1e-6, "ng": fingers}
 
     cell = [word for word in instance(body, CELL, where).split() if "=" not in word][-1]
     units = []

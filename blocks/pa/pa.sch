@@ -9,7 +9,8 @@ K {}
 V {}
 S {}
 E {}
-T {Follower M1 is the isolated thin-oxide nmos, 18 fingers of 5 um, body on OUT.
+T {Follower M1 is the isolated thin-oxide nmos, 26 fingers of 5 um, body on OUT,
+as 26 one-finger instances, the form in which the extraction writes it.
 VISO (NBL and NWell ring) connects to no device in this schematic.
 C_b is the cmim_27p5 cell, and the other passives are kit devices.} -400 220 0 0 0.25 0.25 {}
 N -400 -200 -100 -200 {lab=IN}
@@ -35,7 +36,7 @@ N 500 -170 460 -170 {lab=VSS}
 C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=RSTOP
 value=104
 w=4.0u
-l=1.335u
+l=0.985u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,7 +56,7 @@ m=1
 C {sg13g2_pr/rppd.sym} -250 -150 0 0 {name=RDG
 value=218
 w=1.0u
-l=0.576u
+l=0.515u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -64,15 +65,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} -250 -70 0 0 {name=CDG
 model=cap_cmim
-w=5.36u
-l=5.36u
+w=2.3u
+l=2.3u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1[25:0]
 l=0.13u
-w=90u
-ng=18
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -80,7 +81,7 @@ spiceprefix=X
 C {sg13g2_pr/rppd.sym} 300 10 0 0 {name=RDS
 value=69
 w=4.0u
-l=0.795u
+l=0.765u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -89,8 +90,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 300 90 0 0 {name=CDS
 model=cap_cmim
-w=16.15u
-l=16.15u
+w=15.36u
+l=15.36u
 m=1
 spiceprefix=X
 }

@@ -84,4 +84,4 @@ The PA core is the xschem schematic `blocks/pa/pa.sch` with its symbol `blocks/p
 
 Every PA bench prints op_ok, which `tools/op_guard.py` sets to 1 where the operating point of each code is physical: the current into the VDD pin is positive and within 2% of the DC current out through the output bond wire, and VBIAS and OUT lie between the die rails. The bench still prints its figures when op_ok is 0. The rows op_ok_sp, op_ok_kick and op_ok_idle are the project's own. While the PA has no layout they are stretch rows, and a goal on each schematic figure holds it at 1, because the locked pending list has no row for them.
 
-`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-parts` prints the typical values of the PA parts as bare kit devices at tt and 27 C, with the isolbox junction, the follower's gate resistance and the follower current of pa_idle (`tools/pa_parts.py`, into `build/pa_parts/`). `make pa-plots` draws `doc/pa_sp.png` and `doc/pa_kick.png` with tables of S21, K and the damping ratios per corner and code from the last `signoff run signoff/pa.toml`, `make kick-case` writes the recorded kick response that the tests of `tools/decay.py` add tones to, `make op-case` writes the pa_sp circuit at 1.21 times the nominal reference that converges to a non-physical point at ff_85 (`tests/cases/pa_op_ff_85.sp`), and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
+`make pa-gate` runs pa_sp at ss_85 and ff_m40 with the follower's calculated gate resistance and with rfmode=1 as a bound (`tools/pa_gate.py`, into `build/pa_gate/`). `make pa-parts` prints the typical values of the PA parts as bare kit devices at tt and 27 C, with the isolbox junction, the follower's gate resistance and the follower current of pa_idle (`tools/pa_parts.py`, into `build/pa_parts/`). `make pa-study` measures the current window of the PA against S21, K and power, the ranges of the stopper and damping resistors, the nine corners at three codes and the bias reference study (`tools/pa_study.py` with `tools/pa_window.py` and `tools/pa_refs.py`, into `build/pa_study/`). `make pa-plots` draws `doc/pa_sp.png` and `doc/pa_kick.png` with tables of S21, K and the damping ratios per corner and code from the last `signoff run signoff/pa.toml`, `make kick-case` writes the recorded kick response that the tests of `tools/decay.py` add tones to, `make op-case` writes the pa_sp circuit at 1.21 times the nominal reference that converges to a non-physical point at ff_85 (`tests/cases/pa_op_ff_85.sp`), and `make pictures` writes the schematic picture `doc/pa_schematic.svg`. The design, the values and the figures are described in doc/pa_design.rst.
