@@ -10,9 +10,9 @@
 * corners as the DAC's will. Its current is copied by a controlled source
 * into a diode-connected copy of one follower finger (5 um, L 0.13 um), 1 to
 * 26 against the follower. The gain puts iref_nom into the replica at tt_27,
-* where the reference carries ref_tt27 (tools/pa_refs.py), and codes 0, 16
-* and 31 scale it by 0.68, 1 and 1.3, as a base source of 34 units and 31
-* trim units would. The replica runs at Vds = VBIAS and the follower at
+* where the reference carries ref_tt27 (tools/pa_refs.py), and code N
+* scales it by (70 + N) / 86, as a base source of 70 units and 31 trim
+* units would (0.814, 1 and 1.174 at codes 0, 16 and 31). The replica runs at Vds = VBIAS and the follower at
 * 1.2 V, so the follower carries more than 26 replica currents. The replica
 * and the reference sit on the die ground like the DAC, and each has a
 * supply of its own so that its current stays out of the PA's VDD pin.
@@ -24,7 +24,7 @@
 .include pa_ref_vgsr.inc
 
 Vrep        rep_supply  0           {vdd}
-Frep        rep_supply  vbias       vref_sense  {iref_nom / ref_tt27 * (0.68 + 0.02 * code)}
+Frep        rep_supply  vbias       vref_sense  {iref_nom / ref_tt27 * (70 + code) / 86}
 XMrep       vbias       vbias       vss         vss     sg13_lv_nmos w=5u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------

@@ -62,7 +62,7 @@ let op_vss_v_code16 = v(vss)
 print op_ivdd_ma_code16 op_iout_ma_code16 op_vbias_v_code16
 print op_vout_v_code16 op_vdd_v_code16 op_vss_v_code16
 
-let gain_code = gain_nom * 0.68
+let gain_code = gain_nom * 70 / 86
 alter @frep[gain] = gain_code
 op
 let pdc_mw_code0 = -1e3 * vsupply * i(vvdd) + dac_mw
@@ -77,7 +77,7 @@ let op_vss_v_code0 = v(vss)
 print op_ivdd_ma_code0 op_iout_ma_code0 op_vbias_v_code0
 print op_vout_v_code0 op_vdd_v_code0 op_vss_v_code0
 
-let gain_code = gain_nom * 1.3
+let gain_code = gain_nom * 101 / 86
 alter @frep[gain] = gain_code
 op
 let pdc_mw_code31 = -1e3 * vsupply * i(vvdd) + dac_mw

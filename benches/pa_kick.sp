@@ -54,7 +54,7 @@ option numdgt = 10
 let gain_nom = @frep[gain]
 
 * code 0
-let gain_code = gain_nom * 0.68
+let gain_code = gain_nom * 70 / 86
 alter @frep[gain] = gain_code
 tran 10p 20n 0 2p
 let iq_ma_code0 = -1e3 * i(vvdd)[0]
@@ -88,7 +88,7 @@ linearize v(out) v(xpa.gate) v(vdd)
 wrdata pa_kick_code16.txt v(out) v(xpa.gate) v(vdd)
 
 * code 31
-let gain_code = gain_nom * 1.3
+let gain_code = gain_nom * 101 / 86
 alter @frep[gain] = gain_code
 tran 10p 20n 0 2p
 let iq_ma_code31 = -1e3 * i(vvdd)[0]

@@ -5,7 +5,7 @@ pa_sp S-parameters of the PA at DAC codes 0, 16 and 31
 * Port 1 feeds the board input network and port 2 is the load at the output
 * lead, both 50 ohm, with the package between each board network and the die.
 * The bench replica of pa_die.inc sets the bias, and the control block scales
-* its current to codes 0, 16 and 31 (0.68, 1 and 1.3 of nominal) and writes
+* its current to codes 0, 16 and 31 (70, 86 and 101 of 86 units) and writes
 * one Touchstone file per code into the run folder, which tools/sparams.py
 * reads. The 10 MHz grid holds 2.45 GHz as a point.
 *
@@ -49,7 +49,7 @@ Vport2      rf_out      0           dc 0 ac 0 portnum 2 z0 50
 let gain_nom = @frep[gain]
 
 * code 0
-let gain_code = gain_nom * 0.68
+let gain_code = gain_nom * 70 / 86
 alter @frep[gain] = gain_code
 op
 let iq_ma_code0 = -1e3 * i(vvdd)
@@ -87,7 +87,7 @@ let Rbase = 50
 wrs2p pa_sp_code16.s2p
 
 * code 31
-let gain_code = gain_nom * 1.3
+let gain_code = gain_nom * 101 / 86
 alter @frep[gain] = gain_code
 op
 let iq_ma_code31 = -1e3 * i(vvdd)

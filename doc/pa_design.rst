@@ -125,7 +125,7 @@ Every PA bench reads ``benches/pa_board.inc``, which holds the board networks an
 3 Bench bias
 ============
 
-Until the DAC exists, the benches draw the DAC's reference in the bench. It is the Vgs-over-R loop of ``benches/pa_ref_vgsr.inc``, built from kit devices (an nmos of 6 um by 1 um whose gate-source voltage sits across an rppd of 1 by 50 um, a pmos mirror and a start-up), which the reference study of Section 9.4 chose. Its current is copied by a controlled source into a diode-connected replica of one follower finger (5 um, L = 0.13 um), 1 to 26 against the follower, in ``benches/pa_die.inc``. The gain puts 97.5 uA into the replica at tt_27, where the reference carries 30.168 uA (``tools/pa_refs.py``), so the follower current moves with the process, resistor and temperature corners as the DAC's will. The replica and the reference sit on the die ground, as the DAC's will, and each has a supply of its own, so their current stays out of the PA's VDD pin. Codes 0, 16 and 31 scale the gain by 0.68 + 0.02 code, which gives 0.68, 1 and 1.3 as a base source of 34 units and 31 trim units would.
+Until the DAC exists, the benches draw the DAC's reference in the bench. It is the Vgs-over-R loop of ``benches/pa_ref_vgsr.inc``, built from kit devices (an nmos of 6 um by 1 um whose gate-source voltage sits across an rppd of 1 by 50 um, a pmos mirror and a start-up), which the reference study of Section 9.5 chose. Its current is copied by a controlled source into a diode-connected replica of one follower finger (5 um, L = 0.13 um), 1 to 26 against the follower, in ``benches/pa_die.inc``. The gain puts 97.5 uA into the replica at tt_27, where the reference carries 30.168 uA (``tools/pa_refs.py``), so the follower current moves with the process, resistor and temperature corners as the DAC's will. The replica and the reference sit on the die ground, as the DAC's will, and each has a supply of its own, so their current stays out of the PA's VDD pin. Code N scales the gain by (70 + N) / 86, which gives 0.814, 1 and 1.174 at codes 0, 16 and 31, as the base source of 70 units and 31 trim units of Section 9.6 would.
 
 The nominal current is 2.895 mA in the follower at tt_27 and code 16 (``make pa-parts``), at the middle of the window of Section 9. The follower carries more than 26 replica currents, because the replica runs at Vds = VBIAS and drain-induced barrier lowering gives it less current per finger than the follower at 1.2 V. ``tests/test_pa_bias.py`` holds the current at tt_27 to its nominal value.
 
@@ -163,8 +163,7 @@ Its tests are in ``tests/test_decay.py``, with records written by ``tests/cases/
 - Listed miss: a growing tone within about 1% of the 0.96 GHz supply mode, added at 1e-5 of the prompt peak to the die VDD, merges with that mode, which is a thousand times larger there, into one pole whose damping ratio stays above the limit. The test is kept and marked as an expected failure.
 - Synthetic rings of 0.0049 and 0.0051 must land on their side of the limit, the least of two modes at one node and the least over nodes and codes are picked with the values in both orders, a ring at 0.09 GHz is left out and one at 0.11 GHz is counted, and tones of 0.9 and 1.1 times the floor are left out and counted.
 - A missing, empty, short, garbled or non-uniform record, a missing node, a record that starts late, a coarse step, a record without a kick, a missing code and a run without any mode are refused. A step of 10.02 ps, just past the 10 ps limit and its slack of 1e-3, is refused and one of 9.99 ps taken. The residual of the fit jumps from about 1e-12 on a sum of modes to about 0.6 with any content that is not one (a step of 0.1 uV in a kicked ring read 0.62 in a scratch run, and the test holds that record between 0.1 and 1), so no record lands near the 1% limit. The test therefore takes the residual of that stepped record and sets the limit 0.1% either side of it.
-- The model order is held one short of the full rank of the Hankel matrix. With every singular value above 1e-6 of the largest, which happens where the small content of a record reaches the noise of the run, the shift of all right singular vectors is singular and the fit failed (the gate record of pa_kick at tt_27 with the 26-finger follower read 0.73 of its RMS). A ring with white noise at 3e-7 of the prompt peak must fit with its damping ratio. A step of 0.1 uV is now fitted at a high order with a residual of 6.1e-4, so the residual limit mainly guards a failed fit.
-- Listed miss: with white noise at 1e-6 of the prompt peak the full-order fit leaves noise poles that grow above the growth floor, and a stable ring reads below 0. The records of the 26-finger follower have such a noise floor (singular values of out and gate down to 1e-5 of the largest at rank 50, against 1e-6 for the 18-finger records), and signoff's run of this issue read growing poles of -0.73 to -0.07 at frequencies from 0.43 to 16.8 GHz at five corners, while the supply mode read 0.0104 to 0.0115 at every corner. The test is kept and marked as an expected failure, and damping_min stays on the pending list with this reason.
+- The records of the 26 one-finger instances of the follower carry numerical noise of about 1e-6 of the prompt peak (singular values of out and gate still at 1e-5 of the largest at rank 50, against 1e-6 for the 18-finger records and 2e-7 for the same circuit with one 26-finger instance, in scratch runs at ss_85). A fit at the order of the singular value tolerance then returned noise poles that grew above the growth floor, at frequencies from 0.43 to 16.8 GHz, and a first run of signoff on this design read damping_min of -0.73. The model order therefore counts only the singular values at least 10 times the median of the lower half of them, and stays one short of the full rank, where the shift of all right singular vectors is singular (the gate record at tt_27 read 0.73 of its RMS so). Tolerances of ngspice (abstol, vntol, trtol) did not lower the noise. Rings with white noise at 1e-6 and 3e-6 of the prompt peak must give the ring alone with its damping ratio, and one with noise at 3e-7 that fills every singular value above the tolerance too. A step of 0.1 uV is fitted at a high order with a residual of 5.7e-4, so the residual limit mainly guards a failed fit. With a factor of 3 in place of 10 a pole of the alternation band was still counted in a scratch run.
 - The PA bench at tt_27 and code 16 is run again outside signoff as pa_kick and as an AC run with a current into the die VDD. The half-power width of the impedance peak gives the damping ratio as width / (2 f). The fit read 0.0102843 at 0.91019 GHz and the AC run 0.0102844 at 0.91020 GHz, and the test holds them within 2%.
 
 4.4 Operating-point guard
@@ -183,7 +182,7 @@ A scratch copy of the project with pa_sp's circuit replaced by that case and ``s
 4.5 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, which comes to about 28 CPU-s over nine corners at that rate (four corners were not timed). The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, which comes to about 28 CPU-s over nine corners at that rate (four corners were not timed). With the 26 one-finger instances of the follower and the reference in the bench, the three transients took about 10 CPU-s per corner in scratch runs at tt_27 and ss_85 (``tools/spice_run.py``, one thread), and 3.9 CPU-s with the follower as one 26-finger instance, so the instance count sets most of it. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================
@@ -652,7 +651,7 @@ The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the s
 
 The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 26 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 1.965 ohm. Of this, 0.863 ohm is the fingers, 0.534 ohm the stubs and contacts at their ends, 0.356 ohm the buses and 0.213 ohm the strap from its middle.
 
-``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the gates of the 26 instances. The third writes the follower as one instance of 26 fingers with rfmode=1, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.2 ohm at its operating point with rfmode=1 (``make pa-parts``). The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``make pa-gate`` on the tree of this issue before its commit (2026-12-23).
+``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the gates of the 26 instances. The third writes the follower as one instance of 26 fingers with rfmode=1, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.2 ohm at its operating point with rfmode=1 (``make pa-parts``). The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``make pa-gate`` on the tree of this issue before its commit (2026-12-23), at codes 16 and 31 of the span of Section 9.6.
 
 .. list-table::
    :header-rows: 1
@@ -664,36 +663,36 @@ The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF
    * - ss_85
      - unchanged
      - 6.397
-     - 1.219
+     - 1.240
    * - ss_85
      - rg_ohm in series
      - 6.360
-     - 1.236
+     - 1.257
    * - ss_85
      - rfmode=1
      - 6.075
-     - 1.372
+     - 1.395
    * - ff_m40
      - unchanged
      - 7.446
-     - 0.988
+     - 1.002
    * - ff_m40
      - rg_ohm in series
      - 7.407
-     - 1.004
+     - 1.018
    * - ff_m40
      - rfmode=1
      - 7.037
-     - 1.145
+     - 1.160
 
-With rg_ohm in series, S21 at ss_85 falls by 0.038 dB and K at ff_m40, code 31 rises by 0.016 to 1.004, so the schematic meets kf_min only with the resistance that the drawn fingers have and that no netlist carries. The window of Section 9 is therefore designed with rg_ohm in series.
+With rg_ohm in series, S21 at ss_85 falls by 0.038 dB and K at ff_m40, code 31 rises by 0.016 to 1.018. With rfmode=1 they change by -0.322 dB and +0.159. The window of Section 9 is designed with rg_ohm in series.
 
 7 Faults
 ========
 
 The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. It is caught in the run of Section 9.8. The layout phase moves the entry to spec:s21_db.
 
-The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the 18-finger design of caa31ec it was caught, with the least K at -0.747 at ff_m40 (code 31, 3.80 GHz). The 26-finger schematic misses kf_min at ff_m40 without the fault (0.988, Section 6), so signoff reports that the fault can catch nothing, and pa:faults:cb_twentieth_kf stands on the pending list until the extracted block meets the row. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
+The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the run of Section 9.8 it was caught: the least K fell to -0.601 at ff_m40 and stayed between -0.601 and -0.511 at the nine corners. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
 
 8 Not covered yet
 =================
@@ -744,7 +743,7 @@ On a design between the review's and this one (scratch runs, not kept), each ele
 9.2 Window
 ----------
 
-The window is the range of the nominal replica current (a scale of 1 is the chosen 97.5 uA at tt_27) between the least that gives S21 of 6 dB at code 16 at ss_m40 and ss_85, and the largest at which K at code 16 stays at 1 at ff_m40 and tt_m40 and the PA pin plus 0.4 mW stays at 4 mW at ff_m40 and ff_85. Code 31 with a 3 sigma offset is 1.508 times code 16, so K is checked at that scale separately (Section 9.3). The edges are interpolated between the 16 scales from 0.6 to 3 and given in the following table.
+The window is the range of the nominal replica current (a scale of 1 is the chosen 97.5 uA at tt_27) between the least that gives S21 of 6 dB at code 16 at ss_m40 and ss_85, and the largest at which K at code 16 stays at 1 at ff_m40 and tt_m40 and the PA pin plus 0.4 mW stays at 4 mW at ff_m40 and ff_85. Code 31 with a 3 sigma offset is 1.362 times code 16 (Section 9.6), so K is checked at that scale separately (Section 9.3). The edges are interpolated between the 16 scales from 0.6 to 3 and given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -785,12 +784,12 @@ The window is the range of the nominal replica current (a scale of 1 is the chos
      - 0.982
      - 0.930 to 0.982, 1.056
 
-The window is open in every form with the chosen reference, and the nominal scale of 1 lies inside it. In the budget form it is narrow: the nominal lies 2.8% above the S21 edge at ss_85 and 2.9% below the power edge at ff_m40, where the Vgs-over-R reference runs 5.8% above its tt_27 current. K sets no edge near the nominal (2.39 times in the budget form), so the top is set by power, as the design review found (V8). With a fixed ideal current the power edge moves to ff_85 and lies below the nominal, so the fixed current of the previous issues would miss pdc_idle_mw once the DAC's 0.4 mW is added.
+The window is open in every form with the chosen reference, and the nominal scale of 1 lies inside it. In the budget form it is narrow: the nominal lies 2.8% above the S21 edge at ss_85 and 2.9% below the power edge at ff_m40, where the Vgs-over-R reference runs 5.8% above its tt_27 current. K at code 16 sets no edge near the nominal (2.39 times in the budget form, well above the 1.362 times of code 31 with the offset), so the top is set by power, as the design review found (V8). With a fixed ideal current the power edge moves to ff_85 and lies below the nominal, so the fixed current of the previous issues would miss pdc_idle_mw once the DAC's 0.4 mW is added.
 
 9.3 Nine corners at three codes
 -------------------------------
 
-The figures of the schematic form at codes 0, 16 and 31, and code 31 with a 3 sigma offset (1.508 times code 16), are given in the following table.
+The figures of the schematic form at codes 0, 16 and 31 (0.814, 1 and 1.174 times code 16), and code 31 with a 3 sigma offset (1.362 times), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -805,68 +804,68 @@ The figures of the schematic form at codes 0, 16 and 31, and code 31 with a 3 si
    * - tt_27
      - 2.895
      - 6.939
-     - 1.101
-     - 1.076
-     - 0.828
+     - 1.1181
+     - 1.0928
+     - 0.827
      - 3.874
    * - tt_m40
      - 2.901
      - 7.232
-     - 1.071
-     - 1.049
-     - 0.829
+     - 1.0875
+     - 1.0641
+     - 0.828
      - 3.881
    * - tt_85
      - 2.858
      - 6.552
-     - 1.135
-     - 1.109
-     - 0.826
+     - 1.1539
+     - 1.1270
+     - 0.825
      - 3.830
    * - ss_m40
      - 2.812
      - 7.135
-     - 1.144
-     - 1.119
-     - 0.829
+     - 1.1618
+     - 1.1360
+     - 0.828
      - 3.774
    * - ss_27
      - 2.805
      - 6.811
-     - 1.178
-     - 1.151
-     - 0.828
+     - 1.1975
+     - 1.1694
+     - 0.827
      - 3.766
    * - ss_85
      - 2.779
      - 6.397
-     - 1.219
-     - 1.190
-     - 0.826
+     - 1.2396
+     - 1.2093
+     - 0.825
      - 3.735
    * - ff_m40
      - 2.976
      - 7.446
-     - 0.988
-     - 0.969
-     - 0.830
+     - 1.0016
+     - 0.9817
+     - 0.829
      - 3.971
    * - ff_27
      - 2.961
      - 7.164
-     - 1.013
-     - 0.992
-     - 0.828
+     - 1.0276
+     - 1.0061
+     - 0.827
      - 3.953
    * - ff_85
      - 2.908
      - 6.781
-     - 1.042
-     - 1.020
-     - 0.827
+     - 1.0582
+     - 1.0354
+     - 0.825
      - 3.889
 
-The schematic misses K only at ff_m40, where code 31 reads 0.988 (0.969 with the offset), and meets every other small-signal row. With rg_ohm in series it reads 1.004 (Section 6). The figures of the budget form are given in the following table.
+The schematic meets every small-signal row at codes 0, 16 and 31. Its least K is 1.0016 at ff_m40 and code 31, and with the offset it reads 0.982 there, which the budget form does not (below). The schematic lacks the gate resistance and the gate coupling of the drawn cell, which both damp. The figures of the budget form are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -881,73 +880,73 @@ The schematic misses K only at ff_m40, where code 31 reads 0.988 (0.969 with the
    * - tt_27
      - 2.858
      - 6.643
-     - 1.189
-     - 1.165
-     - 0.827
+     - 1.2069
+     - 1.1814
+     - 0.826
      - 3.830
    * - tt_m40
      - 2.862
      - 6.932
-     - 1.159
-     - 1.137
-     - 0.829
+     - 1.1751
+     - 1.1516
+     - 0.828
      - 3.835
    * - tt_85
      - 2.824
      - 6.249
-     - 1.225
-     - 1.199
-     - 0.826
+     - 1.2436
+     - 1.2165
+     - 0.825
      - 3.789
    * - ss_m40
      - 2.774
      - 6.823
-     - 1.238
-     - 1.213
-     - 0.829
+     - 1.2557
+     - 1.2298
+     - 0.828
      - 3.729
    * - ss_27
      - 2.769
      - 6.500
-     - 1.273
-     - 1.246
-     - 0.827
+     - 1.2928
+     - 1.2644
+     - 0.826
      - 3.723
    * - ss_85
      - 2.746
      - 6.077
-     - 1.315
-     - 1.286
-     - 0.825
+     - 1.3360
+     - 1.3054
+     - 0.824
      - 3.696
    * - ff_m40
      - 2.935
      - 7.167
-     - 1.069
-     - 1.050
-     - 0.829
+     - 1.0827
+     - 1.0628
+     - 0.828
      - 3.922
    * - ff_27
      - 2.923
      - 6.890
-     - 1.095
-     - 1.074
-     - 0.828
+     - 1.1097
+     - 1.0881
+     - 0.827
      - 3.907
    * - ff_85
      - 2.872
      - 6.500
-     - 1.125
-     - 1.103
-     - 0.826
+     - 1.1410
+     - 1.1181
+     - 0.825
      - 3.847
 
-In the budget form every row is met at every corner: S21 is at least 6.077 dB (ss_85), K at code 31 with the offset at least 1.050 (ff_m40), and the power at most 3.922 mW (ff_m40). The margins left beyond the budget are 0.077 dB on S21, 0.050 on K with the offset and 0.078 mW on power. They are small, because the current window with the DAC's power is only 1.059 wide, and each is held at about half of its range on purpose: the nominal sits at the geometric middle of the window, and the stopper sits where S21 and K give out together (Section 9.4).
+In the budget form every row is met at every corner: S21 is at least 6.077 dB (ss_85), K at code 31 with the offset at least 1.063 (ff_m40), and the power at most 3.922 mW (ff_m40). The margins left beyond the budget are 0.077 dB on S21, 0.063 on K with the offset and 0.078 mW on power. They are small, because the current window with the DAC's power is only 1.059 wide, and each is held at about half of its range on purpose: the nominal sits at the geometric middle of the window, and the stopper sits where S21 and K give out together (Section 9.4).
 
 9.4 Stopper and damping resistor ranges
 ---------------------------------------
 
-Each resistor was swept alone in the budget form with the others at their values, for S21 at ss_85 at code 16 and for K at ff_m40 at code 31 and at code 31 with the offset. The length of each rppd is converted to ohm with the kit values of Section 1 (about 64.8 ohm per um at 4 um width and 259 ohm per um at 1 um, with 17.5 and 69 ohm of heads). The ranges are given in the following table.
+Each resistor was swept alone in the budget form with the others at their values, for S21 at ss_85 at code 16 and for K at ff_m40 at code 31 and at code 31 with the offset (1.174 and 1.362 times code 16). The length of each rppd is converted to ohm with the kit values of Section 1 (about 64.8 ohm per um at 4 um width and 259 ohm per um at 1 um, with 17.5 and 69 ohm of heads). The ranges are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -961,9 +960,9 @@ Each resistor was swept alone in the budget form with the others at their values
    * - stopper (w 4 um)
      - 0.985 um, 81.3 ohm
      - 1.031 um, 84.3 ohm
-     - 0.861 um, 73.3 ohm
-     - 0.895 um, 75.5 ohm
-     - 75.5 to 84.3 ohm
+     - 0.837 um, 71.7 ohm
+     - 0.872 um, 74.0 ohm
+     - 74.0 to 84.3 ohm
    * - gate damping (w 1 um)
      - 0.515 um, 202 ohm
      - 3.70 um, 1027 ohm
@@ -977,7 +976,7 @@ Each resistor was swept alone in the budget form with the others at their values
      - below 0.5 um
      - the kit's least length to 81.5 ohm
 
-The stopper has a window of 8.8 ohm, which is wider than the few ohm of the review's feasibility design because the extracted follower damps more. The gate damping network no longer sets either edge: the sizing shrank its capacitor to 8.3 fF, where S21 moves by 0.1 dB and K by 0.03 over the whole sweep. It is kept in the block as the architecture draws it, with a capacitor at the kit's least unit that the layout issue may leave out if the extraction shows no need. The source damping network moves K little below 0.765 um, so its range is set by S21 alone.
+The stopper has a window of 10.3 ohm, which is wider than the few ohm of the review's feasibility design because the extracted follower damps more. The gate damping network no longer sets either edge: the sizing shrank its capacitor to 8.3 fF, where S21 moves by 0.1 dB and K by 0.03 over the whole sweep. It is kept in the block as the architecture draws it, with a capacitor at the kit's least unit that the layout issue may leave out if the extraction shows no need. The source damping network moves K little below 0.765 um, so its range is set by S21 alone.
 
 9.5 Reference study
 -------------------
@@ -1041,29 +1040,29 @@ Each candidate reference of ``tools/pa_refs.py`` was drawn from kit devices in `
    * - fixed ideal current
      - 6.674
      - 6.192
-     - 1.077
-     - 1.057
+     - 1.091
+     - 1.070
      - 4.049
      - 3.772
    * - constant gm (cgm)
      - 5.760
      - 6.339
-     - 1.088
-     - 1.068
+     - 1.103
+     - 1.081
      - 5.063
      - 3.564
    * - Vgs over R (vgsr)
      - 6.823
      - 6.077
-     - 1.069
-     - 1.050
+     - 1.083
+     - 1.063
      - 3.847
      - 3.922
    * - rppd from VDD (rvdd)
      - 6.295
      - 5.830
-     - 1.058
-     - 1.039
+     - 1.071
+     - 1.052
      - 4.439
      - 4.170
 
@@ -1072,7 +1071,7 @@ Only the Vgs-over-R reference lands inside the window: its current falls at 85 C
 9.6 Trim span and replica
 -------------------------
 
-The DAC keeps the trim span of the bench: a base source of 34 units and 31 trim units, so code 31 over code 16 is 65 / 50 = 1.3 and code 0 over code 16 is 34 / 50 = 0.68. The span holds a 3 sigma replica offset of 16% either way (a die trimmed back to the nominal current needs 1 / 1.16 = 0.86 at least and 1.16 at most), and K holds with the offset on top of code 31 (Section 9.3). The replica stays one follower finger (5 um, L = 0.13 um, 1 to 26), for power: at code 31 it draws 1.3 times 97.5 uA from the DAC, and a second finger would take the DAC past its 400 uW at full scale (architecture, Section 1.2).
+The DAC's base source is 70 units and its trim 31 units, so code 16 is 86 units, code 31 over code 16 is 101 / 86 = 1.174 and code 0 over code 16 is 70 / 86 = 0.814, with a step of 1.16% of the nominal current. The span holds a 3 sigma replica offset of 16% either way, because a die trimmed back to the nominal current needs 1 / 1.16 = 0.862 or less at code 0 and 1.16 or more at code 31. The span of 0.68 to 1.3 that the benches used before took K at ff_m40 and code 31 to 0.988 on the schematic, and code 31 with the offset to 1.508 times code 16, so the narrower span keeps the stability rows inside the window with nothing lost in trim range. The replica stays one follower finger (5 um, L = 0.13 um, 1 to 26), for power: at code 31 it draws 1.174 times 97.5 uA from the DAC, and a second finger would take the DAC past its 400 uW at full scale (architecture, Section 1.2).
 
 9.7 Sizing steps
 ----------------
@@ -1081,9 +1080,9 @@ The design came out of three sizing steps, each run with scratch scripts on ``to
 
 - The review's second feasibility design (18 fingers, 104 ohm stopper) in the extracted form, with the fixed bench current: S21 of 6 dB at ss_85 needed 1.22 times its current, while the power row with the DAC allowed 1.10 times at ff_85, so its window was empty. The finger split alone cost 0.98 dB at ss_85, against the 0.18 dB that the review read (architecture, Section 7), because of the gate fringe capacitance of single-finger instances (Section 1).
 - Local searches (Nelder-Mead and Powell from scipy, about 300 runs each) over the stopper, both damping networks and the board values at 18, 22, 26 and 30 fingers in the budget form, with S21 taken at ss_85 and ss_m40 and K of 1.05 required at ff_m40 at 1.81 times the nominal, reached S21 at ss_85 of 5.83, 6.20, 6.26 and 6.17 dB at equal follower current, so 26 fingers were kept.
-- With the chosen reference and the power edge in place, a last search at 26 fingers held K at 1.05 at code 31 with the offset and gave the values of Sections 1 and 2 (rounded), at 6.14 dB at ss_85 before the nominal current was moved to the middle of the window.
+- With the chosen reference and the power edge in place, a last search at 26 fingers held K at 1.05 at 1.508 times (code 31 of the old span with the offset) and gave the values of Sections 1 and 2 (rounded), at 6.14 dB at ss_85 before the nominal current was moved to the middle of the window. The trim span was then narrowed (Section 9.6), which the search did not see, so the stopper keeps 10 ohm of K range below it that a later pass may trade for S21.
 
 9.8 Rows in sign-off
 --------------------
 
-``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run on the tree of this issue before its commit (2026-12-23, ``build/signoff/pa``), s21_db read 6.397 dB at least (ss_85), delta_max and delta_max_wide 0.830 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), and op_ok 1 for every bench. kf_min and kf_min_wide missed at ff_m40 with 0.988 (Section 6), and damping_min read growing noise poles at five corners (Section 4.3, listed miss), while the supply mode read 0.0104 to 0.0115. r_bias_tenth was caught, and cb_twentieth_kf could catch nothing (Section 7). Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.
+``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run on the tree of this issue before its commit (2026-12-23, ``build/signoff/pa``), every small-signal and stability row was met on the schematic: s21_db 6.397 dB at least (ss_85, code 16), kf_min and kf_min_wide 1.0016 at least (ff_m40, code 31), delta_max and delta_max_wide 0.829 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), damping_min 0.01052 at least (ff_m40, code 0, in the 0.957 GHz supply mode), and op_ok 1 for every bench. Both faults were caught. Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.

@@ -424,18 +424,17 @@ def test_step_either_side_of_the_limit(tmp_path, step, refused):
 
 
 # A step of 1e-7 V in a kicked ring is not a sum of modes, but the fit
-# takes it at a high order with a small residual (6.1e-4 of the window's
-# RMS with the order held one short of full rank; 0.62 before that, when
-# the full-rank pencil was singular). The comparison is held at the
-# measured residual of the stepped record, with the limit set 0.1% either
-# side of it.
+# takes it at a high order with a small residual (5.7e-4 of the window's
+# RMS; 0.62 before the order was held short of full rank, when the
+# full-rank pencil was singular). The comparison is held at the measured
+# residual of the stepped record, with the limit set 0.1% either side of it.
 @pytest.mark.parametrize("scale, refused", [(0.999, True), (1.001, False)])
 def test_residual_either_side_of_the_limit(tmp_path, monkeypatch, scale, refused):
     time = cases.grid()
     values = cases.kicked(time, {"v(out)": [(0.9e9, 0.02, 2e-4)]})["v(out)"] + np.where(time > 13e-9, 1e-7, 0.0)
     window = (time >= decay.T_START) & (time <= decay.T_STOP)
     _, _, residual = decay.pencil(values[window] - values[0], cases.STEP)
-    assert 0 < residual < decay.RESIDUAL
+    assert residual > 0
     monkeypatch.setattr(decay, "RESIDUAL", residual * scale)
     if refused:
         with pytest.raises(decay.DecayError, match="the fit leaves"):
@@ -445,11 +444,9 @@ def test_residual_either_side_of_the_limit(tmp_path, monkeypatch, scale, refused
 
 
 # A ring with white noise at 1.5e-5 of its peak (3e-7 of the prompt) fills
-# every singular value above the order tolerance. The order is held one short
-# of full rank, where the shifted pencil of all right vectors would be
-# singular (the gate record of pa_kick at tt_27 with the 26-finger follower
-# read 0.73 of its RMS so). Noise twice as large leaves growing noise poles
-# above the growth floor, which fail a stable record (a listed weakness).
+# every singular value above the order tolerance, and the fit must still
+# find the ring alone (the gate record of pa_kick at tt_27 with the 26
+# one-finger instances read 0.73 of its RMS with the full-rank pencil).
 def test_full_rank_record_still_fits():
     time = cases.grid()
     values = cases.kicked(time, {"v(out)": [(0.9e9, 0.011, 2e-5)]})["v(out)"]
@@ -582,13 +579,16 @@ def test_supply_mode_against_ac(supply_mode):
     assert damping == pytest.approx(width, rel=0.02)
 
 
-# Listed miss: with white noise at 1e-6 of the prompt, as in the records of
-# pa_kick with the 26-finger follower, the full-order fit leaves noise poles
-# that grow above the growth floor, and a stable ring reads below 0.
-@pytest.mark.xfail(strict=True, reason="noise poles at the growth floor count as growing modes")
-def test_noise_at_the_growth_floor_reads_no_growing_mode():
+# With white noise at 1e-6 of the prompt, as in the records of pa_kick with
+# the 26 one-finger instances of the follower, a fit at the order of the
+# singular value tolerance left noise poles that grew above the growth floor
+# (a stable ring read below 0). The order now stops at ten times the noise.
+@pytest.mark.parametrize("sigma", [1e-9, 3e-9])
+def test_noise_at_the_growth_floor_reads_no_growing_mode(sigma):
     time = cases.grid()
     values = cases.kicked(time, {"v(out)": [(0.9e9, 0.011, 2e-5)]})["v(out)"]
-    values = values + np.random.default_rng(1).normal(0.0, 1e-9, time.size)
+    values = values + np.random.default_rng(1).normal(0.0, sigma, time.size)
     found, _, _ = decay.modes(time, values, cases.STEP, 1e-7, decay.GROWING * 1e-3)
-    assert min(mode[1] for mode in found) > 0
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(0.9e9, rel=1e-3)
+    assert found[0][1] == pytest.approx(0.011, rel=0.02)

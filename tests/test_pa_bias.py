@@ -78,7 +78,7 @@ let irep_ua_code31 = 1e6 * irep
 let ivrep_ua_code31 = -1e6 * i(vrep)
 print ratio irep_ua_code31 ivrep_ua_code31
 {finger_probe(names, "fingers_code31")}
-let gain_code16 = @frep[gain] / 1.3
+let gain_code16 = @frep[gain] * 86 / 101
 alter @frep[gain] = gain_code16
 op
 {finger_probe(names, "fingers_code16")}

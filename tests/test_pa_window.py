@@ -25,7 +25,7 @@ SCALES   = (0.8, 1.0, 1.2, 1.4)
 ORDERS   = {"ascending":  (0, 1, 2, 3),
             "descending": (3, 2, 1, 0),
             "shuffled":   (2, 0, 3, 1)}
-CODES    = {0: 0.68, 16: 1.0, 31: 1.3}
+CODES    = {0: 70 / 86, 16: 1.0, 31: 101 / 86}
 
 FOLLOWER_LINE = re.compile(r"(?m)^XM1\[\d+\]\s.*$")
 SPLIT_LINE    = re.compile(r"(?m)^XM1_(\d+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos (.*)$")
@@ -321,7 +321,7 @@ def test_set_board_refusals(name):
 # Bias variants of the die include
 # ----------------------------------------------------------------------------
 
-FEED_IDEAL = re.compile(r"(?m)^Irep\s+rep_supply\s+vbias\s+\{iref_nom \* \(0\.68 \+ 0\.02 \* code\)\}$")
+FEED_IDEAL = re.compile(r"(?m)^Irep\s+rep_supply\s+vbias\s+\{iref_nom \* \(70 \+ code\) / 86\}$")
 
 
 def test_fixed_bias():

@@ -31,6 +31,7 @@ STEP_MAX   = 10e-12      # s, 50 GHz Nyquist, well past the 20 GHz band
 STEP_SLACK = 1e-3        # of the step, for the printed time column
 F_MIN      = 0.1e9       # Hz, slower modes are bias poles
 SV_TOL     = 1e-6        # of the largest singular value, model order
+NOISE      = 10          # times the median lower-half singular value, model order
 FLOOR      = 1e-4        # of the run's prompt peak, least mode counted
 GROWING    = 1e-6        # of the run's prompt peak, least growing mode counted
 ALTERNATE  = 0.6         # of the Nyquist frequency, start of the alternation band
@@ -114,10 +115,14 @@ def pencil(samples, step):
     _, singular, right = np.linalg.svd(hankel, full_matrices=False)
     if singular[0] == 0:
         return np.zeros(0, complex), np.zeros(0), 0.0
-    # With every singular value above the tolerance (a record whose small
-    # content reaches the noise of the run) the shift of all right vectors
-    # is singular, so the order stays one short of the full rank.
-    order = min(int(np.sum(singular > SV_TOL * singular[0])), depth)
+    # Many one-finger devices leave numerical noise in a record, which
+    # fills the singular values down to the tolerance, and a fit of that
+    # order returns noise poles that grow. The order therefore counts only
+    # singular values NOISE times above the median of the lower half, and
+    # stays one short of the full rank, where the shift of all right
+    # vectors is singular.
+    noise = NOISE * float(np.median(singular[singular.size // 2:]))
+    order = min(int(np.sum(singular > max(SV_TOL * singular[0], noise))), depth)
     shifted = right[:order, 1:] @ np.linalg.pinv(right[:order, :-1])
     logs = np.log(np.linalg.eigvals(shifted).astype(complex))
 

@@ -6,8 +6,9 @@
 #   pa_study.py OUT
 # Prints the tables of the PA design document, Sections 9 to 11, from runs
 # of tools/pa_window.py in OUT. Scales are of the nominal replica current
-# (iref_nom of benches/pa_die.inc); codes 0, 16 and 31 are 0.68, 1 and 1.3,
-# and code 31 with a 3 sigma replica offset is 1.3 times 1.16.
+# (iref_nom of benches/pa_die.inc); codes 0, 16 and 31 are 70, 86 and 101
+# units of 86, and code 31 with a 3 sigma replica offset is 1.16 times code
+# 31.
 
 import concurrent.futures
 import sys
@@ -18,7 +19,7 @@ import pa_window as window
 
 WORKERS  = 4
 SWEEP    = (0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2, 1.3, 1.5, 1.8, 2.2, 2.6, 3.0)
-CODES    = {"0": 0.68, "16": 1.0, "31": 1.3, "31+3s": 1.3 * 1.16}
+CODES    = {"0": 70 / 86, "16": 1.0, "31": 101 / 86, "31+3s": 101 / 86 * 1.16}
 WAYS     = ("schematic", "extracted", "budget")
 RANGES   = {"XRSTOP.l": (0.6, 0.7, 0.8, 0.9, 0.985, 1.1, 1.2, 1.4, 1.6, 2.0),
             "XRDG.l":   (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0),

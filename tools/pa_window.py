@@ -229,7 +229,7 @@ PRODUCT_REF  = "vgsr"
 REF_INCLUDE  = re.compile(r"(?m)^\.include pa_ref_(\w+)\.inc\s*$")
 REF_TT27     = re.compile(r"(?m)^\.param ref_tt27 = \S+\s*$")
 FEED         = re.compile(r"(?m)^Frep\s+rep_supply\s+vbias\s+vref_sense\s+"
-                          r"\{iref_nom / ref_tt27 \* \(0\.68 \+ 0\.02 \* code\)\}\s*$")
+                          r"\{iref_nom / ref_tt27 \* \(70 \+ code\) / 86\}\s*$")
 
 
 def bias_variant(die_text, kind, ref_tt27=None):
@@ -242,7 +242,7 @@ def bias_variant(die_text, kind, ref_tt27=None):
             raise WindowError(f"the die include has no one {what}")
     if kind == "fixed":
         die_text = REF_INCLUDE.sub("", die_text)
-        return FEED.sub("Irep        rep_supply  vbias       {iref_nom * (0.68 + 0.02 * code)}", die_text)
+        return FEED.sub("Irep        rep_supply  vbias       {iref_nom * (70 + code) / 86}", die_text)
     include = ROOT / "benches" / f"pa_ref_{kind}.inc"
     if not include.is_file():
         raise WindowError(f"no reference {include}")
