@@ -155,7 +155,7 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - No design was stable at ff_m40 without a gate stopper. With Iq held at 2.5 mA, 6 dB of S21 at ss_85 needed about 145 ohm or less and K above 1 at ff_m40 about 148 ohm or more, which leaves a window of a few ohm.
      - critical
      - An on-die gate stopper and the damping networks of F7 give the margin, sized by the study, and the reference kind is chosen by the corner study of T1. The fault r_bias_tenth stays against s21_db, since the cut took S21 from 6.32 to 2.81 dB in the feasibility runs.
-     - The schematic holds the on-die stopper (104 ohm rppd) and the two damping networks. On it the least s21_db is 6.43 dB (ss_85, code 16) and the least kf_min 1.124 (ff_m40, code 31) in ``signoff run signoff/pa.toml`` on 6ce01f2, and r_bias_tenth is caught on s21_db/schematic. The stopper sweep, the current window and the reference study (T1) belong to the next issue and are not done.
+     - The window issue sized the stopper (81.3 ohm rppd) and both networks for the follower as extracted with a layout budget (PA design document, Section 9). The stopper holds S21 and K from 74.0 to 84.3 ohm in that form. On the schematic the least s21_db is 6.397 dB (ss_85, code 16) and the least kf_min 1.0016 (ff_m40, code 31), and r_bias_tenth is caught on s21_db/schematic (PA design document, Section 9.8).
    * - F4
      - Equation (1) of "Low-Energy CMOS Common-Drain Power Amplifier for Short-Range Applications" gives 3.35 GHz for the feasibility network, while the peak of abs(S21) with the package and the gate capacitance lies at 2.49 GHz.
      - major
@@ -175,17 +175,17 @@ Schematic feasibility runs of the PA tested the cases of Section 2 and found fur
      - Board values alone could not open the current window, because K lacks loss near 4 GHz. In the first feasibility design K fell only from 1.07 to 0.93 as the current rose from 1.6 to 6 mA, C_in and C_out left the top of the window where it was, and every lossy change that raised K cost gain.
      - critical
      - Series R-C damping networks of rppd and cap_cmim are placed on die from the gate pad and from the source to ground, sized by the study. In the feasibility runs they gave margins of 0.37 dB on S21 at ss_85 and 0.076 on K at ff_m40 at 1.38 times the current, without layout parasitics.
-     - The two networks are in ``blocks/pa/pa.sch`` (218 ohm rppd with 44 fF cap_cmim from the gate pad, 69 ohm with 394 fF from the source). The figures with them are those given under F3. The sizing by the study is not done yet.
+     - The two networks are in ``blocks/pa/pa.sch``, sized by the window study: 202 ohm with 8.3 fF from the gate pad, which no longer sets either edge, and 67.1 ohm with 356 fF from the source (PA design document, Sections 1 and 9.4).
    * - T1
      - A constant-gm reference moves gm toward both binding rows at the locked corners. An rppd resistor is 1.112 times its typical value at ss_85 and 0.891 times at ff_m40, so such a reference sets gm to 0.90 and 1.12 of its tt_27 value, where a fixed 2.5 mA gives 0.94 and 1.08. In the feasibility runs it took S21 at ss_85 to 5.73 dB, and a current raised until ss_85 passed put K at ff_m40 to 0.996.
      - critical
      - The reference kind is chosen by a corner study with the resistor corner and the replica ratio in place.
-     - The reference study is not done and stays open for the next issue. Until the DAC exists, the PA is biased by the bench replica, an ideal current that lives in the bench alone.
+     - The study ran the constant-gm, Vgs-over-R and resistor-from-VDD references drawn from kit devices in the bench (PA design document, Section 9.5). The constant-gm one spans 0.72 to 1.39 of its tt_27 current and misses S21 at ss_m40 and power at ff_85. Only the Vgs-over-R reference lands inside the window, and the benches now draw it.
    * - T2
      - With the 150 ohm stopper at ff_m40, K was 1.011 at 2.50 mA, 0.993 at 2.94 mA and 0.985 at 3.15 mA, so code 31 at 1.3 times fails kf_min. A one-finger replica adds about 5.3% of Iq per sigma of threshold offset on top.
      - critical
      - The trim span is set from the measured current window, and the replica is sized for a 3 sigma offset of 6% or less.
-     - kf_min at code 31 and ff_m40 reads 1.124 on the schematic (``signoff run signoff/pa.toml`` on 6ce01f2), with no 3 sigma replica offset in it yet. The replica sizing belongs to the DAC phase, and the row stays open. Finding U8 of the design review of the architecture (Section 6) replaces the 6% replica by a one-finger replica set by the DAC's power, with the window holding code 31 plus its 16% offset. This project has not acted on U8 yet.
+     - The trim span is 70 base and 31 trim units (0.814 to 1.174 of code 16), which holds a 16% offset either way, and the replica is one finger, set by the DAC's power as finding U8 asks. K at ff_m40 reads 1.0016 at code 31 on the schematic and 1.063 at code 31 with the 3 sigma offset in the budget form (PA design document, Sections 9.3 and 9.6).
    * - T3
      - A ratio of late to early envelope peaks passes a sustained oscillation. A constant tone at 40% of the early peak, added at 4.44 or 11 GHz to recorded kick responses of the stable design, read 0.40 to 0.48 against the 0.5 of the first plan.
      - major

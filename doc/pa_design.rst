@@ -36,7 +36,7 @@ IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC l
      - supply
      - NBL and NWell ring of the isolated p-well in the layout, no device here
 
-The values come from the current window study of Section 9. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on the tree of this issue before its commit (2026-12-23).
+The values come from the current window study of Section 9. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on the working tree that became 0d2f2bf (2026-12-23), whose PA netlist and bias fb79410 keep.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ Every PA bench reads ``benches/pa_board.inc``, which holds the board networks an
 
 ``tests/test_pa_board.py`` reads the include as a graph. Along the series path of each pin from its source node to its die net, no board element may follow a package element, and each pin needs at least one package element. Every other element hangs in a branch to ground, where a board branch may sit only at or before the package lead and a package branch only at or after it, and no board element may touch a die net. The test also checks the series R of every board inductor and the package values. Its wrong cases, built from the real include by ``tests/cases/pa_board_cases.py``, put the input package between the source and the board network, hang L and its DC block or the output tank on the die side of the bond wire, move the lead capacitance to the source side, take the bond wire off OUT or the ground inductance off VSS, give L_load a Q of 6, shorten the bond wire, and cut or garble a line. Each of them fails.
 
-``benches/pa_die.inc`` holds what the benches add on the die side. The kit's isolbox device stands for the p-well to nBuLay junction of the isolated follower, which the schematic device lacks. It sits between OUT and the die VDD, with the nBuLay size that the generator draws for a 26-finger isolated dict (23.76 by 23.80 um, read from the GDS of a dict built once outside the configuration), and gives 352 fF from OUT at 1.2 V of reverse bias in the AC run at 1 GHz, tt and 27 C of ``make pa-parts`` (``tools/pa_parts.py``) on the tree of this issue.
+``benches/pa_die.inc`` holds what the benches add on the die side. The kit's isolbox device stands for the p-well to nBuLay junction of the isolated follower, which the schematic device lacks. It sits between OUT and the die VDD, with the nBuLay size that the generator draws for a 26-finger isolated dict (23.76 by 23.80 um, read from the GDS of a dict built once outside the configuration), and gives 352 fF from OUT at 1.2 V of reverse bias in the AC run at 1 GHz, tt and 27 C of ``make pa-parts`` (``tools/pa_parts.py``) on the working tree that became 0d2f2bf.
 
 3 Bench bias
 ============
@@ -651,7 +651,7 @@ The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the s
 
 The schematic follower runs with rfmode=0 and no gate resistance. Drawn as an RF nmos of 26 fingers of 5 um (l = 0.13 um, ``gate_bus`` 0.8 um, ``bar`` 4.0 um, ``iso`` 1, the other keys of rfnmos_iso_w5_nf60), its gate resistance from the kit calculation of the kit design document (Section 2.5) is 1.965 ohm. Of this, 0.863 ohm is the fingers, 0.534 ohm the stubs and contacts at their ends, 0.356 ohm the buses and 0.213 ohm the strap from its middle.
 
-``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the gates of the 26 instances. The third writes the follower as one instance of 26 fingers with rfmode=1, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.2 ohm at its operating point with rfmode=1 (``make pa-parts``). The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``make pa-gate`` on the tree of this issue before its commit (2026-12-23), at codes 16 and 31 of the span of Section 9.6.
+``tools/pa_gate.py`` (``make pa-gate``) runs pa_sp at ss_85 and ff_m40 in three ways. It takes the deck that ``signoff sim signoff/pa.toml pa_sp --schematic --corner CORNER`` writes and runs it again itself in ``build/pa_gate/CORNER/WAY`` with a changed copy of its ``cells.spice``. The first way leaves the copy as it is. The second puts rg_ohm in series between net GATE and the gates of the 26 instances. The third writes the follower as one instance of 26 fingers with rfmode=1, which is the upper bound. The bare follower at tt, 27 C, Vgs 0.7 V and Vds 1.2 V read rg of 41.2 ohm at its operating point with rfmode=1 (``make pa-parts``). The product schematic is not changed. The unchanged runs gave the same figures as signoff's own. The figures are given in the following table, from ``make pa-gate`` on the working tree that became fb79410 (2026-12-23), at codes 16 and 31 of the span of Section 9.6.
 
 .. list-table::
    :header-rows: 1
@@ -690,7 +690,7 @@ With rg_ohm in series, S21 at ss_85 falls by 0.038 dB and K at ff_m40, code 31 r
 7 Faults
 ========
 
-The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. It is caught in the run of Section 9.8. The layout phase moves the entry to spec:s21_db.
+The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run of Section 9.8 it was caught, with S21 at 5.007 dB at ss_85. The layout phase moves the entry to spec:s21_db.
 
 The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the run of Section 9.8 it was caught: the least K fell to -0.601 at ff_m40 and stayed between -0.601 and -0.511 at the nine corners. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
 
@@ -706,7 +706,7 @@ The following items bear on these rows and are not in the figures above.
 9 Current window
 ================
 
-The window study sizes the follower, the stopper, the damping networks, R_Bias, C_b and the board values so that code 16 meets S21 at the slow corners, code 31 with a 3 sigma replica offset meets K at the cold corners, and the PA pin with the DAC's 0.4 mW stays under 4 mW at every corner. ``make pa-study`` (``tools/pa_study.py``) makes every figure of this section, from runs of ``tools/pa_window.py``, which runs the circuit of pa_sp at a list of scales of the nominal replica current with an operating point and an .sp analysis each. The figures below come from one run of it on the tree of this issue before its commit (2026-12-23, ``build/pa_study.txt``).
+The window study sizes the follower, the stopper, the damping networks, R_Bias, C_b and the board values so that code 16 meets S21 at the slow corners, code 31 with a 3 sigma replica offset meets K at the cold corners, and the PA pin with the DAC's 0.4 mW stays under 4 mW at every corner. ``make pa-study`` (``tools/pa_study.py``) makes every figure of this section, from runs of ``tools/pa_window.py``, which runs the circuit of pa_sp at a list of scales of the nominal replica current with an operating point and an .sp analysis each. The figures below come from one run of it on the working tree that became fb79410 (2026-12-23, ``build/pa_study.txt``).
 
 9.1 Netlists and layout budget
 ------------------------------
@@ -1085,4 +1085,4 @@ The design came out of three sizing steps, each run with scratch scripts on ``to
 9.8 Rows in sign-off
 --------------------
 
-``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run on the tree of this issue before its commit (2026-12-23, ``build/signoff/pa``), every small-signal and stability row was met on the schematic: s21_db 6.397 dB at least (ss_85, code 16), kf_min and kf_min_wide 1.0016 at least (ff_m40, code 31), delta_max and delta_max_wide 0.829 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), damping_min 0.01052 at least (ff_m40, code 0, in the 0.957 GHz supply mode), and op_ok 1 for every bench. Both faults were caught. Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.
+``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run in ``.ci/run`` on a fresh clone of fb79410 (2026-12-23, ``build/signoff/pa``), every small-signal and stability row was met on the schematic: s21_db 6.397 dB at least (ss_85, code 16), kf_min and kf_min_wide 1.0016 at least (ff_m40, code 31), delta_max and delta_max_wide 0.829 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), damping_min 0.01052 at least (ff_m40, code 0, in the 0.957 GHz supply mode), and op_ok 1 for every bench. Both faults were caught: r_bias_tenth took S21 to 5.007 dB at ss_85 (5.007 to 5.770 dB over the corners), and cb_twentieth_kf took K to -0.601 at ff_m40. A run of the same tree before its commit gave the same figures. Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.
