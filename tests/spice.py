@@ -29,12 +29,8 @@ def ngspice(folder, deck, name="deck", timeout=300):
     return spice_run.run(folder, deck, name, timeout)[0]
 
 
-# Process, resistor and capacitor sections and temperature of the locked
-# corners that the tests run at
-CORNERS = {
-    "tt_27": ("tt", "typ", "typ", 27),
-    "ff_85": ("ff", "bcs", "bcs", 85),
-}
+# Corners that the tests run at
+CORNERS = {name: spice_run.CORNERS[name] for name in ("tt_27", "ff_85")}
 
 
 def header(title, netlist, corner):

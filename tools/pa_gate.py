@@ -53,8 +53,10 @@ def follower(netlist_text):
 
 
 def follower_rg(fingers, wf, l):
-    result, overrides = pa_window.follower_rg(fingers, wf, l)
-    return result, overrides
+    try:
+        return pa_window.follower_rg(fingers, wf, l)
+    except pa_window.WindowError as error:
+        raise PaGateError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

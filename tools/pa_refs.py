@@ -23,17 +23,7 @@ OUT     = ROOT / "build" / "pa_refs"
 
 KINDS = ("cgm", "vgsr", "rvdd")
 
-CORNERS = {
-    "tt_27":  ("tt", "typ", "typ", 27),
-    "tt_m40": ("tt", "typ", "typ", -40),
-    "tt_85":  ("tt", "typ", "typ", 85),
-    "ss_m40": ("ss", "wcs", "wcs", -40),
-    "ss_27":  ("ss", "wcs", "wcs", 27),
-    "ss_85":  ("ss", "wcs", "wcs", 85),
-    "ff_m40": ("ff", "bcs", "bcs", -40),
-    "ff_27":  ("ff", "bcs", "bcs", 27),
-    "ff_85":  ("ff", "bcs", "bcs", 85),
-}
+CORNERS = spice_run.CORNERS
 
 VDD       = 1.2         # V, the including deck's vdd
 RAMP_STEP = 0.01        # V, supply sweep of the start-up check

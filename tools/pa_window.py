@@ -13,6 +13,7 @@
 # holds changed copies.
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -21,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 import gate_resistance as gate
+import op_guard
 import pa_refs
 import sparams
 import spice_run
@@ -31,17 +33,7 @@ BENCH   = ROOT / "benches" / "pa_sp.sp"
 BOARD   = ROOT / "benches" / "pa_board.inc"
 DIE     = ROOT / "benches" / "pa_die.inc"
 
-CORNERS = {
-    "tt_27":  ("tt", "typ", "typ", 27),
-    "tt_m40": ("tt", "typ", "typ", -40),
-    "tt_85":  ("tt", "typ", "typ", 85),
-    "ss_m40": ("ss", "wcs", "wcs", -40),
-    "ss_27":  ("ss", "wcs", "wcs", 27),
-    "ss_85":  ("ss", "wcs", "wcs", 85),
-    "ff_m40": ("ff", "bcs", "bcs", -40),
-    "ff_27":  ("ff", "bcs", "bcs", 27),
-    "ff_85":  ("ff", "bcs", "bcs", 85),
-}
+CORNERS = spice_run.CORNERS
 
 # Limits of the locked rows that bound the window
 S21_MIN_DB   = 6.0
@@ -84,8 +76,10 @@ class WindowError(Exception):
     pass
 
 
+@functools.lru_cache(maxsize=None)
 def follower_rg(fingers, wf, l):
-    """The kit's gate network of the follower drawn as an rfnmos dict."""
+    """The kit's gate network of the follower drawn as an rfnmos dict, each
+    size computed once a process."""
     overrides = f"wf {wf:.3f} nf {fingers} l {l:.3f} {FOLLOWER_KEYS}"
     try:
         return gate.kit_network(FOLLOWER_DICT, overrides=overrides), overrides
@@ -269,9 +263,10 @@ def control(scales, kind=PRODUCT_REF):
                   f"let win_vbias_v_{k} = v(vbias)",
                   f"let win_vout_v_{k} = v(out)",
                   f"let win_vdd_v_{k} = v(vdd)",
+                  f"let win_vss_v_{k} = v(vss)",
                   f"let win_iref_ua_{k} = {'1e6 * iref' if kind == 'fixed' else '1e6 * i(vref_sense)'}",
                   f"let win_irep_ua_{k} = -1e6 * i(vrep)",
-                  f"print win_ivdd_ma_{k} win_iout_ma_{k} win_vbias_v_{k} win_vout_v_{k} win_vdd_v_{k}",
+                  f"print win_ivdd_ma_{k} win_iout_ma_{k} win_vbias_v_{k} win_vout_v_{k} win_vdd_v_{k} win_vss_v_{k}",
                   f"print win_iref_ua_{k} win_irep_ua_{k}",
                   "sp lin 1991 100meg 20g",
                   "let Rbase = 50",
@@ -326,7 +321,7 @@ def run_corner(folder, corner, cells_text, board_text, die_text, scales, kind=PR
     records = []
     for k, scale in enumerate(scales):
         try:
-            op = {key: values[f"win_{key}_{k}"] for key in ("ivdd_ma", "iout_ma", "vbias_v", "vout_v", "vdd_v", "iref_ua", "irep_ua")}
+            op = {key: values[f"win_{key}_{k}"] for key in ("ivdd_ma", "iout_ma", "vbias_v", "vout_v", "vdd_v", "vss_v", "iref_ua", "irep_ua")}
         except KeyError as missing:
             raise WindowError(f"{folder}: {missing.args[0]} not printed") from None
         path = folder / f"window_{k}.s2p"
@@ -335,8 +330,9 @@ def run_corner(folder, corner, cells_text, board_text, die_text, scales, kind=PR
         except sparams.SparamError as error:
             raise WindowError(str(error)) from None
         record = {"corner": corner, "scale": scale, **op, "pdc_mw": VDD * op["ivdd_ma"]}
-        record["op_ok"] = int(op["ivdd_ma"] > 0 and abs(op["ivdd_ma"] - op["iout_ma"]) <= 0.02 * op["ivdd_ma"]
-                              and 0 <= op["vbias_v"] <= op["vdd_v"] and 0 <= op["vout_v"] <= op["vdd_v"])
+        # the benches' own operating-point guard
+        record["op_ok"] = int(not op_guard.faults({f"op_{key}": op[key] for key in
+                                                   ("ivdd_ma", "iout_ma", "vbias_v", "vout_v", "vdd_v", "vss_v")}))
         for name, value, where in found:
             record[name] = value
             if where is not None:

@@ -20,6 +20,21 @@ MODELS  = KIT / "models"
 TIMEOUT = 300           # s, a guard against a hung run, not a limit of any figure
 
 
+# Process, resistor and capacitor sections and temperature of the nine
+# locked corners
+CORNERS = {
+    "tt_27":  ("tt", "typ", "typ", 27),
+    "tt_m40": ("tt", "typ", "typ", -40),
+    "tt_85":  ("tt", "typ", "typ", 85),
+    "ss_m40": ("ss", "wcs", "wcs", -40),
+    "ss_27":  ("ss", "wcs", "wcs", 27),
+    "ss_85":  ("ss", "wcs", "wcs", 85),
+    "ff_m40": ("ff", "bcs", "bcs", -40),
+    "ff_27":  ("ff", "bcs", "bcs", 27),
+    "ff_85":  ("ff", "bcs", "bcs", 85),
+}
+
+
 class SpiceError(Exception):
     pass
 
