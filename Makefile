@@ -23,8 +23,8 @@ EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
 all: gds lef netlist
 
-gds: $(GDS)
-lef: $(LEF)
+gds: $(GDS) build/gds/pa.gds
+lef: $(LEF) build/lef/pa.lef
 netlist: $(NETLIST)
 pex: $(EXTRACT)
 
@@ -38,6 +38,17 @@ build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(KIT) tools/extblock.py tools/gd
 	@mkdir -p build/log
 	magic -dnull -noconsole -rcfile $(MAGICRC) kit/build.tcl $* > build/log/$*.magic.log
 	$(PYTHON) tools/extblock.py build/gds/$*.gds $* >> build/log/$*.magic.log
+
+# The PA block places kit cells, so it is built after them, in its own Magic
+# process in build/mag/pa (blocks/pa/pa.tcl). Its build log prints the
+# current paths of the block.
+
+PA_CELLS := rfnmos_iso_w5_nf26 rppd_81 rppd_14k5 rppd_202 cmim_8f rppd_67 cmim_0p36 cmim_27p5
+
+build/gds/pa.gds build/lef/pa.lef &: blocks/pa/pa.tcl $(PA_CELLS:%=build/gds/%.gds) $(KIT) tools/extblock.py tools/gds_stream.py
+	@mkdir -p build/log
+	magic -dnull -noconsole -rcfile $(MAGICRC) blocks/pa/pa.tcl > build/log/pa.magic.log
+	$(PYTHON) tools/extblock.py build/gds/pa.gds pa >> build/log/pa.magic.log
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -73,6 +84,9 @@ build/netlist/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym $(wildcard cells/*.
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/primitives.toml
 	signoff extract signoff/primitives.toml $*
+
+build/extracted/pa.spice: build/gds/pa.gds build/netlist/pa.spice signoff/pa.toml
+	signoff extract signoff/pa.toml pa
 
 # ----------------------------------------------------------------------------
 # Pictures of the layouts

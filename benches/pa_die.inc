@@ -30,9 +30,10 @@ XMrep       vbias       vbias       vss         vss     sg13_lv_nmos w=5u l=0.13
 * ----------------------------------------------------------------------------
 * Isolated p-well junction of the follower
 * ----------------------------------------------------------------------------
-* The schematic device has no p-well to nBuLay junction, so the kit's isolbox
-* adds it here on OUT (body tied to source), with VISO on the die VDD. w and
-* l are the nBuLay of a 26-finger rfnmos iso 1 dict as the generator draws
-* it (23.76 by 23.80 um).
+* Neither the schematic nor the extracted block holds the p-well to nBuLay
+* junction: Magic's extraction of the follower cell writes no device for it
+* (kit design document, Section 2.3). The kit's isolbox adds it here on OUT
+* (body tied to source), with VISO on the die VDD, once. w and l are the
+* nBuLay of rfnmos_iso_w5_nf26 as the generator draws it (23.76 by 23.80 um).
 
 Xisol       out         vdd         vss         isolbox w=23.76u l=23.8u

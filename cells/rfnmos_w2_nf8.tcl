@@ -12,3 +12,5 @@ ring_gap    1.0
 ring_pitch  0.36
 iso         0
 well_width  2.0
+stack       2
+imean       0.0

@@ -6,6 +6,7 @@ w           1.0
 l           18.69
 segments    2
 ps          0.18
+ring        1
 ring_width  0.6
 ring_gap    1.0
 ring_pitch  0.36

@@ -48,18 +48,43 @@ proc jasrf::cmimarray::enclosure {} {
 # ----------------------------------------------------------------------------
 # Unit
 # ----------------------------------------------------------------------------
-# Metal5 plate, MIM with its TopVia1 field (Magic's mimcc keeps MIM.d), and a
-# TopMetal1 plate over the whole pitch, so that neighbours join on both
-# plates. The bottom plate is the only Metal5 and the top plate the only
-# TopMetal1 in the cell.
+# Metal5 plate, MIM, and a TopMetal1 plate over the whole pitch, so that
+# neighbours join on both plates. The bottom plate is the only Metal5 and
+# the top plate the only TopMetal1 in the cell.
+#
+# The TopVia1 cuts over the MIM are a tile of one cut arrayed over it,
+# placed where Magic's output rule for the kit's mimcc (squares-grid 360
+# 420 840: a 0.36 um border, 0.42 um cuts 0.84 um apart) would put them in
+# one large box. The geometry is the same, but GDS stores the cuts as one
+# array reference in place of one shape a cut.
+
+proc jasrf::cmimarray::cut_border {} { return 0.36 }
+proc jasrf::cmimarray::cut_size {} { return 0.42 }
+proc jasrf::cmimarray::cut_pitch {} { return 1.26 }
+
+# Cuts along one side of a MIM of the given length, and the offset of the
+# first cut's lower edge from the MIM's edge
+proc jasrf::cmimarray::cuts {length} {
+    set count [expr {int(floor(($length - 2 * [cut_border] + [cut_pitch] - [cut_size]) / [cut_pitch] + 1e-9))}]
+    set span [expr {$count * [cut_pitch] - ([cut_pitch] - [cut_size])}]
+    return [list $count [jasrf::snap [expr {($length - $span) / 2.0}]]]
+}
 
 proc jasrf::cmimarray::unit {name w l} {
     set edge [enclosure]
     set pitch_x [expr {$w + 2 * $edge}]
     set pitch_y [expr {$l + 2 * $edge}]
+    set side [expr {2 * [cut_border] + [cut_size]}]
+    jasrf::unit ${name}_cut {
+        jasrf::rect mimcc 0 0 $side $side
+    }
+    lassign [cuts $w] nx ox
+    lassign [cuts $l] ny oy
     jasrf::unit $name {
         jasrf::rect m5 0 0 $pitch_x $pitch_y
-        jasrf::rect mimcc $edge $edge [expr {$edge + $w}] [expr {$edge + $l}]
+        jasrf::rect mimcap $edge $edge [expr {$edge + $w}] [expr {$edge + $l}]
+        jasrf::place ${name}_cut [expr {$edge + $ox - [cut_border]}] [expr {$edge + $oy - [cut_border]}] \
+            $nx $ny [cut_pitch] [cut_pitch]
         jasrf::rect m6 0 0 $pitch_x $pitch_y
     }
     return [list $pitch_x $pitch_y]

@@ -143,6 +143,35 @@ proc jasrf::guardring::ring {kind x0 y0 x1 y1 width pitch prefix} {
 }
 
 # ----------------------------------------------------------------------------
+# One side of a ring
+# ----------------------------------------------------------------------------
+# A substrate tap for a cell that a block's ring surrounds: one vertical
+# side of a ring from y0 to y1 with its left edge at x. Returns its box.
+
+proc jasrf::guardring::strip {kind x y0 y1 width pitch prefix} {
+    set x [jasrf::snap $x]
+    set y0 [jasrf::snap $y0]
+    set y1 [jasrf::snap $y1]
+    set diff [dict get [layers $kind] diff]
+    set length [expr {$y1 - $y0}]
+    set count [expr {int(floor($length / $pitch + 1e-6))}]
+    if {$count < 1} {
+        error "jasrf::guardring: a tap strip of [jasrf::fmt $length] um is shorter than its pitch of $pitch um"
+    }
+    tiles $kind $width $pitch $prefix
+    set start [jasrf::snap [expr {$y0 + ($length - $count * $pitch) / 2.0}]]
+    set stop [expr {$start + $count * $pitch}]
+    jasrf::place ${prefix}_v $x $start 1 $count $width $pitch
+    foreach {a b} [list $y0 $start $stop $y1] {
+        if {$b - $a > 1e-6} {
+            jasrf::rect $diff $x $a [expr {$x + $width}] $b
+            jasrf::rect m1 $x $a [expr {$x + $width}] $b
+        }
+    }
+    return [list $x $y0 [expr {$x + $width}] $y1]
+}
+
+# ----------------------------------------------------------------------------
 # Test device
 # ----------------------------------------------------------------------------
 # One finger of 1 um at the given lower left corner, body tied through the

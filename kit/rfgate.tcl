@@ -122,6 +122,7 @@ proc jasrf::rfnmos::rg_ohm {network} {
 proc jasrf::rfnmos::report {params} {
     set network [gate_network $params]
     set parts [lmap {name ohm} [rg_parts $network] {format "%s %.3f" $name $ohm}]
-    return [format "rg_ohm %.3f (%s; fed at %s)" [rg_ohm $network] [join $parts ", "] \
+    set line [format "rg_ohm %.3f (%s; fed at %s)" [rg_ohm $network] [join $parts ", "] \
         [dict get $network feed]]
+    return [join [concat [list $line] [path_lines $params]] "\n"]
 }

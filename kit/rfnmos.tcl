@@ -23,12 +23,14 @@ proc jasrf::rfnmos::spec {} {
         ring_pitch  {0.36 5.0 0.005 um}
         iso         {0 1 1 {}}
         well_width  {1.5 5.0 0.005 um}
+        stack       {2 5 1 {}}
+        imean       {0.0 100.0 0.1 mA}
     }
 }
 
 proc jasrf::rfnmos::defaults {} {
     return {wf 5.0 nf 20 l 0.13 gate_bus 0.5 bar 1.0 ring_width 0.6 ring_gap 1.0
-            ring_pitch 0.36 iso 0 well_width 2.0}
+            ring_pitch 0.36 iso 0 well_width 2.0 stack 2 imean 0.0}
 }
 
 proc jasrf::rfnmos::check {params} {
@@ -49,10 +51,13 @@ proc jasrf::rfnmos::pair {name p} {
     set gap [jasrf::rule Cnt.f]
     set half [finger_pitch $l]
 
+    if {$stack > 2} {
+        cut_tile ${name}_cut $stack
+    }
     jasrf::unit $name {
         jasrf::rect ndiff 0 0 [expr {2 * $half}] $wf
         foreach x [list 0 $half] {
-            column $x $wf
+            column $x $wf $stack ${name}_cut
         }
         foreach x [list [expr {$cut + $gap}] [expr {$half + $cut + $gap}]] {
             jasrf::rect poly $x [expr {-[poly_reach]}] [expr {$x + $l}] [expr {$wf + [poly_reach]}]
@@ -76,22 +81,69 @@ proc jasrf::rfnmos::pair {name p} {
             [expr {$cut / 2.0 + [jasrf::fingers::half]}] [expr {$wf - [jasrf::fingers::column_end]}]
         jasrf::rect m2 [expr {$half + $cut / 2.0 - [jasrf::fingers::half]}] [jasrf::fingers::column_end] \
             [expr {$half + $cut / 2.0 + [jasrf::fingers::half]}] $top
+        stack_column [expr {$cut / 2.0}] $bottom [expr {$wf - [jasrf::fingers::column_end]}] $wf $stack
+        stack_column [expr {$half + $cut / 2.0}] [jasrf::fingers::column_end] $top $wf $stack
     }
     return [expr {2 * $half}]
 }
 
+# Metal3 up to Metal(stack) over a column's Metal2 from y0 to y1, centred at
+# x. The cut tiles of the column join every level over the Activ, so the
+# current that the contacts collect along the finger climbs to every level
+# of the column, which carries it to the bar.
+proc jasrf::rfnmos::stack_column {x y0 y1 wf stack} {
+    set half [jasrf::fingers::half]
+    for {set level 3} {$level <= $stack} {incr level} {
+        jasrf::rect m$level [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    }
+}
+
 # One source or drain column: contacts, Metal1 and Via1, left edge at x.
-proc jasrf::rfnmos::column {x wf} {
+# With stack 2 the contacts and the Via1 are each one long box, in which
+# Magic writes every cut on its own. With a higher stack the column is an
+# array of cut tiles (cut_tile), which GDS stores as one reference.
+proc jasrf::rfnmos::column {x wf {stack 2} {tile ""}} {
     set cut [jasrf::rule Cnt.a]
     set enclose [jasrf::rule Cnt.c]
     set centre [expr {$x + $cut / 2.0}]
     set half [jasrf::fingers::half]
     set end [jasrf::fingers::column_end]
-    jasrf::rect ndc $x $enclose [expr {$x + $cut}] [expr {$wf - $enclose}]
     jasrf::rect m1 [expr {$centre - $half}] $end [expr {$centre + $half}] [expr {$wf - $end}]
+    if {$stack > 2} {
+        set count [tile_count $wf]
+        set y0 [expr {($wf - ($count - 1) * [tile_pitch] - $cut) / 2.0}]
+        jasrf::place $tile $centre $y0 1 $count 0 [tile_pitch]
+        return
+    }
+    jasrf::rect ndc $x $enclose [expr {$x + $cut}] [expr {$wf - $enclose}]
     set via [expr {[jasrf::rule V1.a] / 2.0 + [jasrf::via_border]}]
     jasrf::rect via1 [expr {$centre - $via}] [expr {$end + [jasrf::rule V1.c1]}] \
         [expr {$centre + $via}] [expr {$wf - $end - [jasrf::rule V1.c1]}]
+}
+
+# Cut tile of a stacked column: one contact and above it one cut of each of
+# Via1 to Via(stack - 1), origin at the column centre and the contact's
+# lower edge. Tiles repeat at the Via1 pitch (V1.a + V1.b), which also
+# keeps Cnt.b between contacts.
+proc jasrf::rfnmos::tile_pitch {} {
+    return [jasrf::snap [expr {[jasrf::rule V1.a] + [jasrf::rule V1.b]}]]
+}
+
+proc jasrf::rfnmos::tile_count {wf} {
+    set room [expr {$wf - 2 * [jasrf::rule Cnt.c] - [jasrf::rule Cnt.a]}]
+    return [expr {int(floor($room / [tile_pitch] + 1e-6)) + 1}]
+}
+
+proc jasrf::rfnmos::cut_tile {name stack} {
+    set cut [jasrf::rule Cnt.a]
+    set via [expr {[jasrf::rule V1.a] / 2.0 + [jasrf::via_border]}]
+    set middle [expr {$cut / 2.0}]
+    jasrf::unit $name {
+        jasrf::rect ndc [expr {-$cut / 2.0}] 0 [expr {$cut / 2.0}] $cut
+        for {set level 1} {$level < $stack} {incr level} {
+            jasrf::rect via$level [expr {-$via}] [expr {$middle - $via}] $via [expr {$middle + $via}]
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -150,10 +202,11 @@ proc jasrf::rfnmos::draw {params} {
     # last source column and the Activ ends
     jasrf::rect ndiff [expr {-$enclose}] 0 0 $wf
     jasrf::rect ndiff $right 0 [expr {$right + $cut + $enclose}] $wf
-    column $right $wf
+    column $right $wf $stack ${top}_fp_cut
     set centre [expr {$right + $cut / 2.0}]
     set bottom [expr {-[bar_gap $gate_bus]}]
     jasrf::rect m2 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$wf - [jasrf::fingers::column_end]}]
+    stack_column $centre $bottom [expr {$wf - [jasrf::fingers::column_end]}] $wf $stack
 
     # gate buses joined by side straps
     set edges [frame $params]
@@ -168,8 +221,10 @@ proc jasrf::rfnmos::draw {params} {
     set sy1 [expr {-[bar_gap $gate_bus]}]
     set bx0 [expr {$cut / 2.0 - $half}]
     set bx1 [expr {$centre + $half}]
-    jasrf::rect m2 $bx0 $dy0 $bx1 [expr {$dy0 + $bar}]
-    jasrf::rect m2 $bx0 [expr {$sy1 - $bar}] $bx1 $sy1
+    for {set level 2} {$level <= $stack} {incr level} {
+        jasrf::rect m$level $bx0 $dy0 $bx1 [expr {$dy0 + $bar}]
+        jasrf::rect m$level $bx0 [expr {$sy1 - $bar}] $bx1 $sy1
+    }
 
     set ports [dict create]
     dict set ports D [jasrf::port D 1 m2 $bx0 $dy0 $bx1 [expr {$dy0 + $bar}]]
@@ -240,3 +295,65 @@ proc jasrf::rfnmos::isolation {outline params top portsname} {
     set keep [expr {[jasrf::rule NBL.f] - $edge}]
     return [list [expr {$ox0 - $keep}] [expr {$oy0 - $keep}] [expr {$ox1 + $keep}] [expr {$oy1 + $keep}]]
 }
+
+# ----------------------------------------------------------------------------
+# Current paths
+# ----------------------------------------------------------------------------
+# Each path of the drain or source current with its drawn size and rating
+# at 85 C (kit/rules.tcl), and, where the dict gives the design's mean
+# current imean, the current that the path carries and its ratio. Each
+# column serves two fingers, so it carries imean 2 / nf. A bar carries the
+# whole of imean at the end where it is fed. Beyond the Activ only Metal2
+# to Metal(stack) reach the bar, so the column is rated on those.
+
+proc jasrf::rfnmos::paths {params} {
+    check $params
+    dict with params {}
+    set enclose [jasrf::rule Cnt.c]
+    set end [jasrf::fingers::column_end]
+    set width [expr {2 * [jasrf::fingers::half]}]
+    set column [expr {$imean * 2.0 / $nf}]
+
+    if {$stack > 2} {
+        set contacts [tile_count $wf]
+        set vias $contacts
+    } else {
+        set contacts [jasrf::cuts_along [expr {$wf - 2 * $enclose}] 0 [jasrf::rule Cnt.a] 0.34]
+        set vias [jasrf::cuts_along [expr {$wf - 2 * $end - 2 * [jasrf::rule V1.c1]}] \
+            [jasrf::via_border] [jasrf::rule V1.a] 0.41]
+    }
+    set rows [list [list "contacts of one column" "$contacts cuts" \
+        [expr {$contacts * [jasrf::cut_rating 0]}] $column]]
+    for {set level 1} {$level < $stack} {incr level} {
+        lappend rows [list "Via$level of one column" "$vias cuts" \
+            [expr {$vias * [jasrf::cut_rating $level]}] $column]
+    }
+    set rating 0.0
+    for {set level 2} {$level <= $stack} {incr level} {
+        set rating [expr {$rating + [jasrf::metal_rating $level $width]}]
+    }
+    lappend rows [list "column, Metal2 to Metal$stack" "[jasrf::fmt $width] um" $rating $column]
+    set rating 0.0
+    for {set level 2} {$level <= $stack} {incr level} {
+        set rating [expr {$rating + [jasrf::metal_rating $level $bar]}]
+    }
+    lappend rows [list "drain or source bar, Metal2 to Metal$stack" "[jasrf::fmt $bar] um" $rating $imean]
+    return $rows
+}
+
+# One line a path for the build log
+proc jasrf::rfnmos::path_lines {params} {
+    set lines {}
+    foreach row [paths $params] {
+        lassign $row path drawn rating current
+        if {[dict get $params imean] > 0} {
+            lappend lines [format "path %s: %s, rating %.2f mA, current %.2f mA, ratio %.2f" \
+                $path $drawn $rating $current [expr {$current / $rating}]]
+        } else {
+            lappend lines [format "path %s: %s, rating %.2f mA (no design current, imean 0)" \
+                $path $drawn $rating]
+        }
+    }
+    return $lines
+}
+

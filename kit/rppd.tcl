@@ -18,6 +18,7 @@ proc jasrf::rppd::spec {} {
         l           {0.5 200.0 0.005 um}
         segments    {1 20 1 {}}
         ps          {0.18 5.0 0.005 um}
+        ring        {0 1 1 {}}
         ring_width  {0.3 5.0 0.005 um}
         ring_gap    {0.6 10.0 0.005 um}
         ring_pitch  {0.36 5.0 0.005 um}
@@ -25,7 +26,7 @@ proc jasrf::rppd::spec {} {
 }
 
 proc jasrf::rppd::defaults {} {
-    return {w 1.0 l 10.0 segments 1 ps 0.18 ring_width 0.6 ring_gap 1.0 ring_pitch 0.36}
+    return {w 1.0 l 10.0 segments 1 ps 0.18 ring 1 ring_width 0.6 ring_gap 1.0 ring_pitch 0.36}
 }
 
 proc jasrf::rppd::check {params} {
@@ -86,7 +87,6 @@ proc jasrf::rppd::head_at {x y w dir {axis y}} {
     set c1 [expr {$c0 + $dir * $cut}]
     set shapes [list \
         poly [list $across [expr {min($along, $far)}] [expr {$across + $w}] [expr {max($along, $far)}]] \
-        pc   [list [expr {$across + $inset}] [expr {min($c0, $c1)}] [expr {$across + $w - $inset}] [expr {max($c0, $c1)}]] \
         m1   [list [expr {$across + $inset - $cover}] [expr {min($c0, $c1) - $cover}] \
                    [expr {$across + $w - $inset + $cover}] [expr {max($c0, $c1) + $cover}]]]
     foreach {layer box} $shapes {
@@ -96,7 +96,44 @@ proc jasrf::rppd::head_at {x y w dir {axis y}} {
         }
         jasrf::rect $layer {*}$box
     }
+
+    # contact row, as a tile of one contact arrayed across the head
+    lassign [contacts [expr {$w - 2 * $inset}]] count offset
+    set tile [head_tile]
+    set start [expr {$across + $inset + $offset}]
+    if {$axis eq "x"} {
+        jasrf::place $tile [expr {min($c0, $c1)}] $start 1 $count 0 [contact_pitch]
+    } else {
+        jasrf::place $tile $start [expr {min($c0, $c1)}] $count 1 [contact_pitch] 0
+    }
     return $box
+}
+
+# The contacts of a head sit where Magic's output rule for the kit's
+# contacts (squares-grid 0 160 180: 0.16 um cuts 0.18 um apart, no border)
+# would put them in one box across the head. They are drawn as one contact
+# tile arrayed across it, which GDS stores as one reference, with the same
+# geometry.
+proc jasrf::rppd::contact_pitch {} {
+    return [expr {[jasrf::rule Cnt.a] + [jasrf::rule Cnt.b]}]
+}
+
+proc jasrf::rppd::contacts {length} {
+    set count [expr {int(floor(($length + [jasrf::rule Cnt.b]) / [contact_pitch] + 1e-9))}]
+    set span [expr {$count * [contact_pitch] - [jasrf::rule Cnt.b]}]
+    return [list $count [jasrf::snap [expr {($length - $span) / 2.0}]]]
+}
+
+# One tile a cell, named after the cell that draws the heads
+proc jasrf::rppd::head_tile {} {
+    set name [magic::cellname list self]_pc
+    if {[lsearch -exact [magic::cellname list allcells] $name] < 0} {
+        set cut [jasrf::rule Cnt.a]
+        jasrf::unit $name {
+            jasrf::rect pc 0 0 $cut $cut
+        }
+    }
+    return $name
 }
 
 # ----------------------------------------------------------------------------
@@ -155,18 +192,26 @@ proc jasrf::rppd::draw {params} {
     dict set ports PLUS [jasrf::port PLUS 1 m1 {*}$plus]
     dict set ports MINUS [jasrf::port MINUS 2 m1 {*}$minus]
 
-    # substrate ring around the poly
+    # substrate ring around the poly, or with ring 0 one tap strip at
+    # ring_gap left of it, for a resistor that a block's ring surrounds
     set bottom [expr {-$push - [head]}]
     set upper [expr {$l + ($segments > 1 ? $w : 0)}]
     if {$last % 2 == 0} {
         set upper [expr {max($upper, $l + $push + [head])}]
     }
     set right [expr {$last * $pitch + $w}]
-    set box [jasrf::guardring::ring ptap [expr {-$ring_gap}] [expr {$bottom - $ring_gap}] \
-        [expr {$right + $ring_gap}] [expr {$upper + $ring_gap}] $ring_width $ring_pitch ${top}_ring]
-    lassign $box rx0 ry0 rx1 ry1
-    dict set ports VSS [jasrf::port VSS 3 m1 [expr {$rx0 + $ring_width}] $ry0 \
-        [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
+    if {$ring} {
+        set box [jasrf::guardring::ring ptap [expr {-$ring_gap}] [expr {$bottom - $ring_gap}] \
+            [expr {$right + $ring_gap}] [expr {$upper + $ring_gap}] $ring_width $ring_pitch ${top}_ring]
+        lassign $box rx0 ry0 rx1 ry1
+        dict set ports VSS [jasrf::port VSS 3 m1 [expr {$rx0 + $ring_width}] $ry0 \
+            [expr {$rx1 - $ring_width}] [expr {$ry0 + $ring_width}]]
+    } else {
+        set tap [jasrf::guardring::strip ptap [expr {-$ring_gap - $ring_width}] $bottom $upper \
+            $ring_width $ring_pitch ${top}_tap]
+        dict set ports VSS [jasrf::port VSS 3 m1 {*}$tap]
+        set box [list [lindex $tap 0] $bottom $right $upper]
+    }
 
     set size [drawn $params]
     set sizes [dict create w $w l [jasrf::fmt [dict get $size pcell_l]] b [dict get $size bends] ps $ps]

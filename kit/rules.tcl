@@ -120,3 +120,43 @@ proc jasrf::rule {name} {
     }
     return $rule($name)
 }
+
+# ----------------------------------------------------------------------------
+# Current ratings ("SG13G2 Process Specification", Section 2.15)
+# ----------------------------------------------------------------------------
+# Largest DC current for 11 years at 105 C, which the project takes as the
+# rating at 85 C: electromigration life only grows as the temperature falls.
+# A narrow line has a fixed rating up to its width limit, and a wider one a
+# rating per um. Cuts are rated each.
+
+proc jasrf::metal_rating {level width} {
+    # level 1 is Metal1, 2 to 5 Metal2 to Metal5, 6 TopMetal1, 7 TopMetal2
+    if {$level == 1} {
+        return [expr {$width <= 0.36 ? 0.36 : 1.0 * $width}]
+    }
+    if {$level <= 5} {
+        return [expr {$width <= 0.3 ? 0.6 : 2.0 * $width}]
+    }
+    if {$level == 6} {
+        return [expr {15.0 * $width}]
+    }
+    if {$level == 7} {
+        return [expr {16.0 * $width}]
+    }
+    error "jasrf: no metal level $level"
+}
+
+# Contact (level 0), Via1 to Via4, TopVia1 (5) and TopVia2 (6), in mA a cut
+proc jasrf::cut_rating {level} {
+    set ratings {0 0.3 1 0.4 2 0.4 3 0.4 4 0.4 5 1.4 6 10.0}
+    if {![dict exists $ratings $level]} {
+        error "jasrf: no cut level $level"
+    }
+    return [dict get $ratings $level]
+}
+
+# Cuts in one row along a drawn length, as Magic's squares-grid writes
+# them: border, cut size and pitch in um
+proc jasrf::cuts_along {length border size pitch} {
+    return [expr {int(floor(($length - 2 * $border + ($pitch - $size)) / $pitch + 1e-9))}]
+}

@@ -70,7 +70,16 @@ def into_pa(text, lines):
         raise PaGateError(str(error)) from None
 
 
+def flat(text):
+    """The netlist with the PA's kit cells written out as their devices."""
+    try:
+        return spice_run.flatten(text)
+    except spice_run.SpiceError as error:
+        raise PaGateError(str(error)) from None
+
+
 def variant(cells_text, way, rg_ohm):
+    cells_text = flat(cells_text)
     fingers, wf, l = follower(cells_text)
     if way == "plain":
         return cells_text
@@ -170,7 +179,7 @@ def main(arguments):
     try:
         if not NETLIST.is_file():
             raise PaGateError(f"no {NETLIST.relative_to(ROOT)}; run make build/netlist/pa.spice")
-        fingers, wf, l = follower(NETLIST.read_text())
+        fingers, wf, l = follower(flat(NETLIST.read_text()))
         result, overrides = follower_rg(fingers, wf, l)
         rg = result["rg_ohm"]
         print(f"follower: {fingers} fingers of {wf:g} um, l {l:g} um; drawn as rfnmos with {overrides}")

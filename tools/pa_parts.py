@@ -32,8 +32,7 @@ VDS       = 1.2         # V
 
 TYPICAL    = spice_run.models("tt", "typ", "typ", 27)
 RESISTORS  = ("XRSTOP", "XRBIAS", "XRDG", "XRDS")
-CAPACITORS = ("XCDG", "XCDS")
-CELL       = "XCB"
+CAPACITORS = ("XCDG", "XCDS", "XCB")
 FOLLOWER   = "XM1"
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -114,32 +113,38 @@ def instance(body, name, where):
     return found[0]
 
 
+# A capacitor cell of several units is written out by spice_run.flatten as
+# NAME_UNIT lines, and a one-unit cell as the line NAME.
+def units_of(body, name, where):
+    found = [line for line in body
+             if line.split()[0].upper() == name or line.split()[0].upper().startswith(name + "_")]
+    if not found:
+        raise PartError(f"{where}: no lines of part {name}")
+    return [element(line, "cap_cmim", ("w", "l"), where) for line in found]
+
+
 def read_parts(netlist):
     if not netlist.is_file():
         raise PartError(f"no {netlist}; run make build/netlist/pa.spice")
-    text = netlist.read_text()
     where = str(netlist)
+    try:
+        text = spice_run.flatten(netlist.read_text())
+    except spice_run.SpiceError as error:
+        raise PartError(f"{where}: {error}") from None
     body = subckt(text, "pa", where)
 
     parts = {}
     for name in RESISTORS:
         parts[name] = element(instance(body, name, where), "rppd", ("w", "l", "b"), where)
     for name in CAPACITORS:
-        parts[name] = element(instance(body, name, where), "cap_cmim", ("w", "l"), where)
+        parts[name] = units_of(body, name, where)
     # the follower's one-finger instances, run as one bare device of them all
     try:
         fingers, wf, l, _ = pa_window.follower_lines(text)
     except pa_window.WindowError as error:
         raise PartError(f"{where}: {error}") from None
     parts[FOLLOWER] = {"w": fingers * wf * 1e-6, "l": l * 1e-6, "ng": fingers}
-
-    cell = [word for word in instance(body, CELL, where).split() if "=" not in word][-1]
-    units = []
-    for line in subckt(text, cell, where):
-        units.append(element(line, "cap_cmim", ("w", "l"), f"{where}, {cell}"))
-    if not units:
-        raise PartError(f"{where}: {cell} holds no cap_cmim")
-    return parts, units
+    return parts
 
 
 def read_isolbox(die):
@@ -159,7 +164,7 @@ def um(value):
     return f"{value * 1e6:.6g}u"
 
 
-def parts_deck(parts, units, isolbox):
+def parts_deck(parts, isolbox):
     lines = ["pa_parts passives and isolbox at tt_27"] + TYPICAL
     measures = []
     for name in RESISTORS:
@@ -169,15 +174,11 @@ def parts_deck(parts, units, isolbox):
                   f"{name} {node} 0 0 rppd w={um(size['w'])} l={um(size['l'])} b={size['b']}"]
         measures.append(("op", f"r_{node}", f"{V_RES} / (-i(v{node}))"))
     for name in CAPACITORS:
-        size = parts[name]
         node = name.lower()
-        lines += [f"V{node} {node} 0 dc 0 ac 1",
-                  f"{name} {node} 0 cap_cmim w={um(size['w'])} l={um(size['l'])}"]
+        lines.append(f"V{node} {node} 0 dc 0 ac 1")
+        for k, size in enumerate(parts[name]):
+            lines.append(f"{name}_{k} {node} 0 cap_cmim w={um(size['w'])} l={um(size['l'])}")
         measures.append(("ac", f"c_{node}", f"imag(-i(v{node})) / (2 * pi * {F_PARTS:g})"))
-    lines.append("Vxcb xcb 0 dc 0 ac 1")
-    for k, size in enumerate(units):
-        lines.append(f"XCB_{k} xcb 0 cap_cmim w={um(size['w'])} l={um(size['l'])}")
-    measures.append(("ac", "c_xcb", f"imag(-i(vxcb)) / (2 * pi * {F_PARTS:g})"))
     lines += ["Visol isol 0 dc 0 ac 1",
               f"Visol_n isol_n 0 {V_REVERSE}",
               f"Xisol isol isol_n 0 isolbox w={um(isolbox['w'])} l={um(isolbox['l'])}"]
@@ -240,21 +241,21 @@ def run(folder, deck, names):
 
 
 def figures(netlist, out):
-    parts, units = read_parts(netlist)
+    parts = read_parts(netlist)
     isolbox = read_isolbox(DIE)
 
     names = [f"r_{name.lower()}" for name in RESISTORS] + [f"c_{name.lower()}" for name in CAPACITORS]
-    passive = run(out / "parts", parts_deck(parts, units, isolbox), names + ["c_xcb", "c_isol"])
+    passive = run(out / "parts", parts_deck(parts, isolbox), names + ["c_isol"])
     device = run(out / "follower", follower_deck(parts[FOLLOWER]), ["rg_rf1", "rg_rf0", "rin_rf1", "rin_rf0"])
     idle = run(out / "pa_idle", idle_deck(netlist), ["iq_ma"])
 
     rows = []
     for name in RESISTORS:
         rows.append((f"r_ohm_{name[1:].lower()}", passive[f"r_{name.lower()}"]))
-    for name in CAPACITORS:
+    for name in CAPACITORS[:-1]:
         rows.append((f"c_ff_{name[1:].lower()}", 1e15 * passive[f"c_{name.lower()}"]))
     rows += [("c_pf_cb", 1e12 * passive["c_xcb"]),
-             ("units_cb", len(units)),
+             ("units_cb", len(parts["XCB"])),
              ("c_ff_isolbox", 1e15 * passive["c_isol"]),
              ("rg_ohm_follower_rfmode1", device["rg_rf1"]),
              ("rg_ohm_follower_rfmode0", device["rg_rf0"]),

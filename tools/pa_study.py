@@ -36,7 +36,7 @@ class StudyError(Exception):
 # ----------------------------------------------------------------------------
 
 def texts(way, kind, ref_tt27=None, parts=None):
-    cells = window.NETLIST.read_text()
+    cells = window.flat_netlist(window.NETLIST)
     for name, value in (parts or {}).items():
         instance, key = name.split(".")
         cells = window.set_part(cells, instance, {key: value})

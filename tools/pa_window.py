@@ -68,12 +68,20 @@ FOLLOWER = re.compile(r"(?m)^XM1\[(\d+)\]\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13
 
 # Keys of the follower's drawn geometry beyond those of the netlist, and the
 # dict whose other keys it takes
-FOLLOWER_DICT = ROOT / "cells" / "rfnmos_iso_w5_nf60.tcl"
+FOLLOWER_DICT = ROOT / "cells" / "rfnmos_iso_w5_nf26.tcl"
 FOLLOWER_KEYS = "gate_bus 0.8 bar 4.0 iso 1"
 
 
 class WindowError(Exception):
     pass
+
+
+def flat_netlist(path):
+    """The PA netlist with its kit cells written out as their devices."""
+    try:
+        return spice_run.flatten(Path(path).read_text())
+    except spice_run.SpiceError as error:
+        raise WindowError(f"{path}: {error}") from None
 
 
 @functools.lru_cache(maxsize=None)
@@ -436,7 +444,7 @@ def main(arguments):
         parts, board_values = parse_sets(options.set)
         if not NETLIST.is_file():
             raise WindowError(f"no {NETLIST.relative_to(ROOT)}; run make build/netlist/pa.spice")
-        cells = NETLIST.read_text()
+        cells = flat_netlist(NETLIST)
         for instance, values in parts.items():
             cells = set_part(cells, instance, values)
         rg = options.rg

@@ -96,3 +96,105 @@ def run(folder, deck, name="run", timeout=TIMEOUT):
         raise SpiceError(f"{folder / name}.sp: {errors[0].strip()}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return done.stdout, cpu
+
+
+# ----------------------------------------------------------------------------
+# Flat form of a block netlist
+# ----------------------------------------------------------------------------
+# The PA schematic places kit cells (blocks/pa/pa.sch), while the study
+# tools read its parts as kit devices in subcircuit pa. flatten writes each
+# cell instance of the top subcircuit out as the cell's elements, with the
+# instance's nets on the cell's pins and the cell's own nets named
+# INSTANCE_NET. An element keeps the instance's name where the cell holds
+# one element, its own name where that begins with the instance's name (the
+# follower's XM1[k] in instance XM1), and INSTANCE_ELEMENT otherwise. The
+# definitions of the cells written out are dropped.
+
+def subckts(text):
+    """{name: (pins, element lines)} of every subcircuit in text."""
+    found = {}
+    lines = text.splitlines()
+    k = 0
+    while k < len(lines):
+        head = re.match(r"(?i)\s*\.subckt\s+(\S+)(.*)$", lines[k])
+        if head:
+            name = head[1]
+            pins = [word for word in head[2].split() if "=" not in word]
+            body = []
+            k += 1
+            while k < len(lines) and not re.match(r"(?i)\s*\.ends\b", lines[k]):
+                if lines[k].strip() and not lines[k].lstrip().startswith("*"):
+                    body.append(lines[k])
+                k += 1
+            if k == len(lines):
+                raise SpiceError(f"subcircuit {name} has no .ends")
+            if name.lower() in {key.lower() for key in found}:
+                raise SpiceError(f"two subcircuits named {name}")
+            found[name] = (pins, body)
+        k += 1
+    return found
+
+
+def element_nets(words):
+    """Index range of an element line's nets: after its name, up to the
+    model, which is the last word before the first key=value."""
+    end = next((k for k, word in enumerate(words) if "=" in word), len(words))
+    if end < 3:
+        raise SpiceError(f"unparsed element line '{' '.join(words)}'")
+    return 1, end - 1
+
+
+def flatten(text, top="pa"):
+    cells = subckts(text)
+    names = {name.lower(): name for name in cells}
+    if top.lower() not in names:
+        raise SpiceError(f"no subcircuit {top}")
+    _, body = cells[names[top.lower()]]
+    flat = []
+    written = set()
+    for line in body:
+        words = line.split()
+        first, last = element_nets(words)
+        model = words[last]
+        if not words[0][:1] in "xX" or model.lower() not in names or model.lower() == top.lower():
+            flat.append(line)
+            continue
+        pins, inner = cells[names[model.lower()]]
+        nets = words[first:last]
+        if len(nets) != len(pins):
+            raise SpiceError(f"{words[0]} gives {len(nets)} nets to {model}, which has {len(pins)} pins")
+        where = dict(zip([pin.lower() for pin in pins], nets))
+        written.add(model.lower())
+        for element in inner:
+            parts = element.split()
+            a, b = element_nets(parts)
+            if parts[b].lower() in names:
+                raise SpiceError(f"{model} holds the subcircuit {parts[b]}, which flatten does not write out")
+            if len(inner) == 1:
+                name = words[0]
+            elif parts[0].upper().startswith(words[0].upper()):
+                name = parts[0]
+            else:
+                name = f"{words[0]}_{parts[0]}"
+            mapped = [where.get(net.lower(), f"{words[0]}_{net}") for net in parts[a:b]]
+            flat.append(" ".join([name] + mapped + parts[b:]))
+
+    # the text again, the top written flat and the cells written out dropped
+    out = []
+    skip = None
+    for line in text.splitlines():
+        head = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
+        if skip is None and head and (head[1].lower() in written or head[1].lower() == top.lower()):
+            skip = head[1].lower()
+            if skip == top.lower():
+                out.append(line)
+                out.extend(flat)
+            continue
+        if skip is not None:
+            if re.match(r"(?i)\s*\.ends\b", line):
+                if skip == top.lower():
+                    out.append(line)
+                skip = None
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
