@@ -18,7 +18,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 NETLIST  := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef netlist pex pictures pa-plots mirror-plot kick-case op-case rg-table pa-gate pa-parts pa-study signoff test test-tcl test-py clean
+.PHONY: all gds lef netlist pex pictures pa-budget pa-plots mirror-plot kick-case op-case rg-table pa-gate pa-parts pa-study signoff test test-tcl test-py clean
 .DELETE_ON_ERROR:
 
 all: gds lef netlist
@@ -92,11 +92,22 @@ build/extracted/pa.spice: build/gds/pa.gds build/netlist/pa.spice signoff/pa.tom
 # Pictures of the layouts
 # ----------------------------------------------------------------------------
 
-pictures: $(CELLS:%=build/png/%.png) $(BLOCKS:%=doc/%_schematic.svg)
+pictures: $(CELLS:%=build/png/%.png) $(BLOCKS:%=doc/%_schematic.svg) doc/pa_layout.png
 
 build/png/%.png: build/gds/%.gds tools/layout_png.py
 	@mkdir -p build/png
 	$(PYTHON) tools/layout_png.py $< $@
+
+# The layout picture of the PA block is written here and committed.
+
+doc/pa_layout.png: build/gds/pa.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# pa-budget prints the parasitics of the extracted PA against the layout
+# budget of the PA design document, Section 9.1 (tools/pa_budget.py).
+
+pa-budget: build/extracted/pa.spice tools/pa_budget.py
+	$(PYTHON) tools/pa_budget.py $<
 
 # The schematic pictures in doc/ are written here and committed.
 

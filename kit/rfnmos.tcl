@@ -33,8 +33,26 @@ proc jasrf::rfnmos::defaults {} {
             ring_pitch 0.36 iso 0 well_width 2.0 stack 2 imean 0.0}
 }
 
+# With a design current imean, a dict whose current passes the rating of
+# any current path (paths) is refused in one line that names the path.
 proc jasrf::rfnmos::check {params} {
-    return [jasrf::check_dict rfnmos [spec] $params]
+    jasrf::check_dict rfnmos [spec] $params
+    if {[dict get $params imean] > 0} {
+        set worst ""
+        foreach row [paths $params] {
+            lassign $row path drawn rating current
+            set allowed [expr {[dict get $params imean] * $rating / $current}]
+            if {$worst eq "" || $allowed < [lindex $worst 1]} {
+                set worst [list $path $allowed]
+            }
+        }
+        lassign $worst path allowed
+        if {[dict get $params imean] > $allowed + 1e-9} {
+            error [format "jasrf::rfnmos: key imean is %s mA, past the rating of the %s (allowed up to %.2f mA with these sizes)" \
+                [dict get $params imean] $path $allowed]
+        }
+    }
+    return $params
 }
 
 # ----------------------------------------------------------------------------
@@ -301,13 +319,13 @@ proc jasrf::rfnmos::isolation {outline params top portsname} {
 # ----------------------------------------------------------------------------
 # Each path of the drain or source current with its drawn size and rating
 # at 85 C (kit/rules.tcl), and, where the dict gives the design's mean
-# current imean, the current that the path carries and its ratio. Each
-# column serves two fingers, so it carries imean 2 / nf. A bar carries the
-# whole of imean at the end where it is fed. Beyond the Activ only Metal2
-# to Metal(stack) reach the bar, so the column is rated on those.
+# current imean, the current that the path carries and its ratio. The dict
+# must have passed check_dict. Each column serves two fingers, so it
+# carries imean 2 / nf. A bar carries the whole of imean at the end where
+# it is fed. Beyond the Activ only Metal2 to Metal(stack) reach the bar, so
+# the column is rated on those.
 
 proc jasrf::rfnmos::paths {params} {
-    check $params
     dict with params {}
     set enclose [jasrf::rule Cnt.c]
     set end [jasrf::fingers::column_end]

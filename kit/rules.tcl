@@ -160,3 +160,21 @@ proc jasrf::cut_rating {level} {
 proc jasrf::cuts_along {length border size pitch} {
     return [expr {int(floor(($length - 2 * $border + ($pitch - $size)) / $pitch + 1e-9))}]
 }
+
+# Build log lines of a block's current paths, each a list of path, drawn
+# size and rating in mA, at the design current imean, which every path
+# carries whole. A path whose rating is below imean stops the build in one
+# line that names it.
+proc jasrf::path_table {prefix rows imean} {
+    set lines {}
+    foreach row $rows {
+        lassign $row path drawn rating
+        if {$imean > $rating + 1e-9} {
+            error [format "%s: the %s (%s) is rated %.2f mA, below the design current of %s mA" \
+                $prefix $path $drawn $rating $imean]
+        }
+        lappend lines [format "%s: path %s: %s, rating %.2f mA, current %.2f mA, ratio %.2f" \
+            $prefix $path $drawn $rating $imean [expr {$imean / $rating}]]
+    }
+    return $lines
+}

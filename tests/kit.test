@@ -155,6 +155,111 @@ test rg-not-dict {an odd list fails with the check's error} -body {
 } -returnCodes error -result {jasrf::rfnmos: the parameters are not a dict of key and value pairs}
 
 # ----------------------------------------------------------------------------
+# Current paths of the RF nmos
+# ----------------------------------------------------------------------------
+# Ratings of "SG13G2 Process Specification", Section 2.15: Metal1 0.36 mA up
+# to 0.36 um and 1 mA/um above, Metal2 to Metal5 0.6 mA up to 0.3 um and
+# 2 mA/um above, TopMetal1 15 and TopMetal2 16 mA/um, 0.3 mA a contact and
+# 0.4 mA a Via1 to Via4 cut. Hand calculation for the PA follower (wf 5,
+# nf 26, bar 4, stack 5) at 17 mA:
+#   cuts     (5 - 2 * 0.07 - 0.16) / 0.41 = 11.5, so 12 tiles: 12 contacts,
+#            3.6 mA, and 12 cuts of each via, 4.8 mA
+#   column   Metal2 to Metal5 of 0.26 um, 4 * 0.6 = 2.4 mA, carrying
+#            17 * 2 / 26 = 1.308 mA
+#   bar      Metal2 to Metal5 of 4 um, 4 * 8 = 32 mA, carrying 17 mA
+# The column binds: 2.4 * 26 / 2 = 31.2 mA. With 120 fingers the column
+# would allow 144 mA, and the bar binds at 32 mA.
+
+proc fol {args} {
+    return [dict merge [jasrf::rfnmos::defaults] {wf 5.0 nf 26 bar 4.0 stack 5 imean 17.0} $args]
+}
+
+test em-ratings {metal and cut ratings on both sides of the width steps} {
+    list [jasrf::metal_rating 1 0.26] [jasrf::metal_rating 1 0.5] [jasrf::metal_rating 2 0.26] \
+        [jasrf::metal_rating 3 4.0] [jasrf::metal_rating 6 4.0] [jasrf::metal_rating 7 4.0] \
+        [jasrf::cut_rating 0] [jasrf::cut_rating 4] [jasrf::cut_rating 5] [jasrf::cut_rating 6]
+} {0.36 0.5 0.6 8.0 60.0 64.0 0.3 0.4 1.4 10.0}
+
+test em-bad-level {a level with no rating is an error} -body {
+    jasrf::metal_rating 8 1.0
+} -returnCodes error -result {jasrf: no metal level 8}
+
+test em-paths {the follower's paths against the hand calculation} {
+    lmap row [jasrf::rfnmos::paths [fol]] {
+        lassign $row path drawn rating current
+        list $drawn [format %.2f $rating] [format %.3f $current]
+    }
+} {{{12 cuts} 3.60 1.308} {{12 cuts} 4.80 1.308} {{12 cuts} 4.80 1.308} {{12 cuts} 4.80 1.308} {{12 cuts} 4.80 1.308} {{0.26 um} 2.40 1.308} {{4 um} 32.00 17.000}}
+
+test em-stack-2 {without stacking the column is Metal2 alone and the contacts are one box} {
+    lmap row [jasrf::rfnmos::paths [fol stack 2 nf 60 imean 7.0]] {
+        lassign $row path drawn rating current
+        list $drawn [format %.2f $rating]
+    }
+} {{{14 cuts} 4.20} {{12 cuts} 4.80} {{0.26 um} 0.60} {{4 um} 8.00}}
+
+test em-edge {the column's limit itself passes} {
+    catch {jasrf::rfnmos::check [fol imean 31.2]}
+} 0
+
+test em-past-column {one step past the column's limit names the column} -body {
+    jasrf::rfnmos::check [fol imean 31.3]
+} -returnCodes error -result {jasrf::rfnmos: key imean is 31.3 mA, past the rating of the column, Metal2 to Metal5 (allowed up to 31.20 mA with these sizes)}
+
+test em-past-bar {with 120 fingers the bar binds, one step past it} -body {
+    jasrf::rfnmos::check [fol nf 120 imean 32.1]
+} -returnCodes error -result {jasrf::rfnmos: key imean is 32.1 mA, past the rating of the drain or source bar, Metal2 to Metal5 (allowed up to 32.00 mA with these sizes)}
+
+test em-bar-edge {with 120 fingers the bar's limit itself passes} {
+    catch {jasrf::rfnmos::check [fol nf 120 imean 32.0]}
+} 0
+
+test em-key-edges {stack and imean: each limit passes, one step past fails} {
+    set results {}
+    foreach {key value} {stack 2 stack 5 stack 1 stack 6 imean 0.0 imean -0.1 imean 100.1} {
+        lappend results [catch {jasrf::check_dict rfnmos [jasrf::rfnmos::spec] [fol $key $value]}]
+    }
+    set results
+} {0 0 1 1 0 1 1}
+
+test em-no-current {imean 0 checks no path} {
+    catch {jasrf::rfnmos::check [fol stack 2 imean 0.0]}
+} 0
+
+test em-garbled {a word where the current belongs} -body {
+    jasrf::rfnmos::check [fol imean lots]
+} -returnCodes error -result {jasrf::rfnmos: key imean is 'lots', not a number (allowed 0.0 to 100.0 mA on a 0.1 grid)}
+
+test em-table {a block's paths: the rating itself passes, just below it fails} {
+    set rows {{{OUT strap} {4 um} 60.0} {{TopVia2 field} {4 cuts} 40.0}}
+    list [llength [jasrf::path_table pa $rows 40.0]] [catch {jasrf::path_table pa $rows 40.1} message] $message
+} {2 1 {pa: the TopVia2 field (4 cuts) is rated 40.00 mA, below the design current of 40.1 mA}}
+
+test em-table-order {the first path past its rating is named, in either order} {
+    set a {{strap} {1 um} 15.0}
+    set b {{via} {1 cut} 10.0}
+    catch {jasrf::path_table pa [list $a $b] 12.0} one
+    catch {jasrf::path_table pa [list $b $a] 16.0} two
+    list $one $two
+} {{pa: the via (1 cut) is rated 10.00 mA, below the design current of 12.0 mA} {pa: the via (1 cut) is rated 10.00 mA, below the design current of 16.0 mA}}
+
+# Cut tiles of the MIM and of the rppd heads, against Magic's output rules
+# worked by hand: mimcc squares-grid 360 420 840 puts
+# floor((L - 0.72 + 0.84) / 1.26) cuts on a side of L, centred: 12 on 15 um
+# (14.28 um from first to last edge, 0.36 um in from each side), 1 on
+# 2.3 um, 6 on 7.655 um; contacts squares-grid 0 160 180 put
+# floor((L + 0.18) / 0.34) on a head of L = w - 0.14: 11 on w = 4 (3.56 um,
+# 0.15 um in), 3 on w = 1 (0.84 um, 0.01 um in).
+
+test tiles-mim {TopVia1 cuts over a MIM unit} {
+    list [jasrf::cmimarray::cuts 15.0] [lindex [jasrf::cmimarray::cuts 2.3] 0] [lindex [jasrf::cmimarray::cuts 7.655] 0]
+} {{12 0.360} 1 6}
+
+test tiles-head {contacts across an rppd head} {
+    list [jasrf::rppd::contacts 3.86] [jasrf::rppd::contacts 0.86]
+} {{11 0.150} {3 0.010}}
+
+# ----------------------------------------------------------------------------
 # Guard ring dict
 # ----------------------------------------------------------------------------
 

@@ -200,3 +200,31 @@ def test_netlist_without_ends_raises(tmp_path):
     (tmp_path / "cut.spice").write_text(text)
     with pytest.raises(ValueError):
         wire_resistors(tmp_path / "cut.spice", "case_rc")
+
+
+# ----------------------------------------------------------------------------
+# PA block and the cut tiles
+# ----------------------------------------------------------------------------
+# The block's GDS holds every subcell, and stays under the same limit.
+
+def test_pa_gds_under_50_kb():
+    size = gds_sizes(ROOT / "build/gds", ["pa"])["pa"]
+    assert size < LIMIT_BYTES, f"pa.gds is {size} bytes"
+
+
+def flat_count(gds, cell, layer):
+    klayout = pytest.importorskip("klayout.db")
+    layout = klayout.Layout()
+    layout.read(str(gds))
+    region = klayout.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*layer)))
+    return region.merged().count()
+
+
+# Hand count, as in tests/kit.test: 12 by 12 TopVia1 (129/0) on each of the
+# 81 units of C_b, and 11 contacts (6/0) on each of the two 4 um heads of the
+# stopper, drawn as arrayed tiles, with 5 more in its tap strip (one a ring
+# tile of 0.36 um over its 1.845 um).
+
+def test_tiled_cuts_in_the_gds():
+    assert flat_count(ROOT / "build/gds/cmim_27p5.gds", "cmim_27p5", (129, 0)) == 81 * 144
+    assert flat_count(ROOT / "build/gds/rppd_81.gds", "rppd_81", (6, 0)) == 2 * 11 + 5

@@ -151,18 +151,16 @@ def test_command_line_apart(tmp_path):
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
-# Each PA bench runs the guard first in its post step, and a stretch row
-# with a goal on its schematic figure holds op_ok at 1.
+# Each PA bench runs the guard first in its post step, and a plain row of
+# the project's own holds op_ok at 1 on the extracted block.
 
 def test_every_bench_is_guarded():
     config = tomllib.loads((ROOT / "signoff" / "pa.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
-    goals = {goal["figure"]: goal for goal in config["goal"]}
     for name in BENCHES:
         assert benches[name]["post"].startswith("${PYTHON_EXE:-python3} tools/op_guard.py")
         rows = [spec for spec in config["spec"] if spec["figure"] == f"{name}.op_ok"]
-        assert len(rows) == 1 and rows[0]["min"] == 1
-        assert goals[f"spec.{rows[0]['name']}.schematic"]["min"] == 1
+        assert len(rows) == 1 and rows[0]["min"] == 1 and not rows[0].get("stretch", False)
         deck = (ROOT / "benches" / f"{name}.sp").read_text()
         for code in op_guard.CODES:
             for quantity in op_guard.QUANTITIES:
@@ -278,12 +276,13 @@ def test_benches_at_tt_27_pass(netlist, tmp_path, bench):
 
 
 # ngspice reads the brackets of XM1[k] as a parameter index in an @ vector,
-# so show prints each finger's drain current, and the test sums them.
+# so show prints each finger's drain current, and the test sums them. The
+# fingers are those of the follower cell, which the PA places as XM1.
 def test_vdd_pin_against_the_device(netlist, tmp_path):
-    _, body = spice.subcircuit(netlist, "pa")
+    _, body = spice.subcircuit(netlist, "rfnmos_iso_w5_nf26")
     fingers = sorted(int(k) for k in re.findall(r"(?mi)^XM1\[(\d+)\]\s", "\n".join(body)))
     assert fingers == list(range(FINGERS))
-    names = [f"n.xpa.xm1[{k}].nsg13_lv_nmos" for k in fingers]
+    names = [f"n.xpa.xm1.xm1[{k}].nsg13_lv_nmos" for k in fingers]
     extra = "\n".join([".control", "op", "echo fingers_code31"]
                       + [f"show {name} : ids" for name in names] + [".endc", ""])
     deck = spice.typical("pa_idle at tt_27 for the tests", netlist) + spice.bench_body("pa_idle").replace("\n.end\n", "\n" + extra + ".end\n")

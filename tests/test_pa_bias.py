@@ -35,10 +35,13 @@ def figures(text):
 
 
 def finger_names(netlist):
-    """ngspice names of the follower fingers XM1[k] of the PA."""
+    """ngspice names of the follower fingers XM1[k] of the follower cell,
+    which the PA places as its instance XM1."""
     _, body = spice.subcircuit(netlist, "pa")
-    fingers = sorted(int(k) for k in re.findall(r"(?mi)^XM1\[(\d+)\]\s", "\n".join(body)))
-    return [f"n.xpa.xm1[{k}].nsg13_lv_nmos" for k in fingers]
+    assert any(re.match(r"(?i)XM1\s.*\srfnmos_iso_w5_nf26\s*$", line) for line in body)
+    _, cell = spice.subcircuit(netlist, "rfnmos_iso_w5_nf26")
+    fingers = sorted(int(k) for k in re.findall(r"(?mi)^XM1\[(\d+)\]\s", "\n".join(cell)))
+    return [f"n.xpa.xm1.xm1[{k}].nsg13_lv_nmos" for k in fingers]
 
 
 # ngspice reads the brackets of XM1[k] as a parameter index in an @ vector,

@@ -61,7 +61,7 @@ def test_follower_sizes():
 def test_netlist_follower_sizes():
     if not NETLIST.is_file():
         subprocess.run(["make", "build/netlist/pa.spice"], cwd=ROOT, check=True)
-    assert pa_gate.follower(NETLIST.read_text()) == (26, 5.0, 0.13)
+    assert pa_gate.follower(pa_gate.flat(NETLIST.read_text())) == (26, 5.0, 0.13)
 
 
 def test_follower_geometry_is_rg_of_26_fingers():
@@ -126,7 +126,8 @@ def test_rg_variant_puts_the_resistor_before_every_gate():
         assert f"XM1[{k}] VDD GATE_RG OUT OUT sg13_lv_nmos w=5u l=0.13u ng=1 m=1" in body
     assert len([line for line in lines if line.startswith("XM1")]) == FINGERS
     assert "XRSTOP IN GATE VSS rppd w=4.0u l=0.985u m=1 b=0" in body
-    assert UNIT in "\n".join(lines)
+    # the one-unit C_b cell of the case is written out as its unit
+    assert "XCB VDD VSS cap_cmim w=15u l=15u m=1" in body
 
 
 def test_rfmode_variant_is_one_instance():
@@ -135,7 +136,7 @@ def test_rfmode_variant_is_one_instance():
     followers = [line for line in lines if line.startswith("XM1")]
     assert followers == ["XM1 VDD GATE OUT OUT sg13_lv_nmos w=130u l=0.13u ng=26 m=1 rfmode=1"]
     assert followers[0] in body
-    assert UNIT in "\n".join(lines)
+    assert "XCB VDD VSS cap_cmim w=15u l=15u m=1" in body
 
 
 @pytest.mark.parametrize("way", ["plain", "rg", "rfmode1"])
@@ -146,7 +147,7 @@ def test_variant_without_follower_fails(way):
 
 @pytest.mark.parametrize("text, message", [
     (CELLS.replace(".ends pa\n", ""), "no .ends"),
-    (CELLS.replace(".subckt pa ", ".subckt pa_core "), "no .subckt pa"),
+    (CELLS.replace(".subckt pa ", ".subckt pa_core "), "no subcircuit pa"),
 ])
 @pytest.mark.parametrize("way", ["rg", "rfmode1"])
 def test_variant_outside_pa_fails(way, text, message):
@@ -195,3 +196,28 @@ def test_plain_rerun_without_signoff_figures_fails(tmp_path):
 
 def test_command_line_usage():
     assert pa_gate.main([]) == 2
+
+
+# ----------------------------------------------------------------------------
+# The extracted block with rg_ohm
+# ----------------------------------------------------------------------------
+
+EXTRACTED = """.subckt pa IN VBIAS OUT VDD VSS VISO
+X0 VDD__1 gate OUT__1 OUT__2 sg13_lv_nmos w=5u l=0.13u
+X1 OUT__3 gate VDD__2 OUT__4 sg13_lv_nmos w=5u l=0.13u
+X2 VDD net_1 VSS cap_cmim l=15u w=15u
+.ends
+"""
+
+
+def test_extracted_rg_moves_every_finger():
+    text = pa_gate.variant_extracted(EXTRACTED, "extracted_rg", 1.965)
+    assert len([line for line in text.splitlines() if " gate_rg " in line and "sg13_lv_nmos" in line]) == 2
+    assert " gate OUT__" not in text
+    assert "RG_FOLLOWER gate gate_rg 1.965\n.ends" in text
+    assert pa_gate.variant_extracted(EXTRACTED, "extracted", 1.965) == EXTRACTED
+
+
+def test_extracted_without_gate_node_fails():
+    with pytest.raises(pa_gate.PaGateError, match="no follower finger"):
+        pa_gate.variant_extracted(EXTRACTED.replace(" gate ", " g "), "extracted_rg", 1.965)

@@ -126,8 +126,8 @@ def test_missing_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("old, words", [
-    ("XRDS OUT DAMP_S VSS rppd w=4.0u l=0.765u m=1 b=0\n", "0 lines of part XRDS"),
-    ("XCB VDD VSS cmim_27p5\n", "0 lines of part XCB"),
+    ("XRDS OUT DAMP_S VSS rppd_67\n", "0 lines of part XRDS"),
+    ("XCB VDD VSS cmim_27p5\n", "no lines of part XCB"),
 ])
 def test_missing_part(tmp_path, old, words):
     fails(tmp_path, copy(tmp_path, old, ""), words)
@@ -137,26 +137,27 @@ def test_missing_part(tmp_path, old, words):
     ("l=0.765u", "l=0.765x", "unparsed size '0.765x'"),
     ("w=2.3u l=2.3u", "w=2,3u l=2.3u", "unparsed size '2,3u'"),
     ("l=0.515u m=1 b=0", "l=0.515u m=1 b=0 ps=0.2u", "'XRDG' sets ps"),
-    ("w=15.36u l=15.36u m=1", "w=15.36u l=15.36u m=2", "'XCDS' sets m=2"),
+    ("w=7.655u l=7.655u m=1", "w=7.655u l=7.655u m=2", "'XCDS_XC1[3]' sets m=2"),
 ])
 def test_garbled_size(tmp_path, old, new, words):
-    fails(tmp_path, copy(tmp_path, old, new), words)
+    fails(tmp_path, copy(tmp_path, old, new, 4 if "7.655u" in old else 1), words)
 
 
 # ----------------------------------------------------------------------------
 # Follower instances
 # ----------------------------------------------------------------------------
-# The follower is the 26 lines XM1[25] to XM1[0] of one finger each; a
-# change to all of them is made on the text they share.
+# The follower is the 26 lines XM1[25] to XM1[0] of one finger each in the
+# follower cell, which the PA places as XM1; a change to all of them is made
+# on the text they share. A net that is no pin of the cell is its own net.
 
-FINGER = "VDD GATE OUT OUT sg13_lv_nmos w=5u l=0.13u ng=1 m=1\n"
+FINGER = "D G S B sg13_lv_nmos w=5u l=0.13u ng=1 m=1\n"
 
 
 @pytest.mark.parametrize("old, new, times, words", [
     ("XM1[", "XM2[", 26, "no follower lines XM1[k]"),
     (f"XM1[0] {FINGER}", f"XM1[0] {FINGER}XM1[26] {FINGER.replace('w=5u', 'w=4u')}", 1,
      "the follower instances differ in nets or sizes"),
-    ("XM1[7] VDD GATE OUT OUT", "XM1[7] VDD GATE VSS OUT", 1, "the follower instances differ in nets or sizes"),
+    ("XM1[7] D G S B", "XM1[7] D G VSS B", 1, "the follower instances differ in nets or sizes"),
     (f"XM1[0] {FINGER}", f"XM1[0] {FINGER}XM1[3] {FINGER}", 1, "not numbered one-finger instances"),
     (f"XM1[7] {FINGER}", "", 1, "not numbered one-finger instances"),
     ("ng=1 m=1\n", "ng=2 m=1\n", 26, "not numbered one-finger instances"),

@@ -42,9 +42,10 @@ def ordered(sweep, order):
 
 @pytest.fixture(scope="module")
 def cells():
+    """The PA netlist with its kit cells written out, as the tool reads it."""
     if not NETLIST.is_file():
         subprocess.run(["make", "build/netlist/pa.spice"], cwd=ROOT, check=True)
-    return NETLIST.read_text()
+    return window.flat_netlist(NETLIST)
 
 
 # ----------------------------------------------------------------------------

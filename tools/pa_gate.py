@@ -8,8 +8,11 @@
 # and the deck is run again three ways in OUT/CORNER/WAY: as signoff wrote
 # it (plain), with rg_ohm of the drawn follower between net GATE and the
 # follower's gate (rg), and with the follower as one rfmode=1 instance
-# (rfmode1). The product schematic is not touched; only the copy of
-# cells.spice in each run folder is.
+# (rfmode1). The same corners are run on the extracted block as signoff
+# judges it (extracted), and with rg_ohm between its gate node and the
+# gates of all its fingers (extracted_rg), since the extraction holds no
+# finger gate resistance. The product schematic and layout are not
+# touched; only the copy of cells.spice in each run folder is.
 
 import re
 import subprocess
@@ -28,8 +31,13 @@ BENCH    = "pa_sp"
 SIM      = ROOT / "build" / "signoff" / "pa.sim.pa_sp" / "spec" / "pa_sp"
 CORNERS  = ("ss_85", "ff_m40")
 WAYS     = ("plain", "rg", "rfmode1")
+EXTRACTED_WAYS = ("extracted", "extracted_rg")
 
 FOLLOWER_LINE = re.compile(r"(?m)^(XM1\[\d+\]\s+\S+\s+)GATE(\s+\S+\s+\S+\s+sg13_lv_nmos\b.*)$")
+
+# A finger of the extracted block: signoff numbers the devices X0, X1, ...
+# and writes the follower's gate bus as the one node gate.
+EXTRACTED_LINE = re.compile(r"(?m)^(X\d+\s+\S+\s+)gate(\s+\S+\s+\S+\s+sg13_lv_nmos\b.*)$")
 
 
 class PaGateError(Exception):
@@ -79,10 +87,13 @@ def flat(text):
 
 
 def variant(cells_text, way, rg_ohm):
+    if way in EXTRACTED_WAYS:
+        return variant_extracted(cells_text, way, rg_ohm)
+    if way == "plain":
+        follower(flat(cells_text))
+        return cells_text
     cells_text = flat(cells_text)
     fingers, wf, l = follower(cells_text)
-    if way == "plain":
-        return cells_text
     if way == "rg":
         text = FOLLOWER_LINE.sub(lambda m: f"{m[1]}GATE_RG{m[2]}", cells_text)
         return into_pa(text, [f"RG_FOLLOWER GATE GATE_RG {rg_ohm:.6g}"])
@@ -97,12 +108,25 @@ def variant(cells_text, way, rg_ohm):
     raise PaGateError(f"unknown way {way}")
 
 
+# The extracted block as signoff simulates it, and the same with rg_ohm
+# between its gate node and the gates of all its fingers.
+def variant_extracted(cells_text, way, rg_ohm):
+    fingers = len(EXTRACTED_LINE.findall(cells_text))
+    if fingers == 0:
+        raise PaGateError("no follower finger of the extracted block has its gate on node gate")
+    if way == "extracted":
+        return cells_text
+    text = EXTRACTED_LINE.sub(lambda m: f"{m[1]}gate_rg{m[2]}", cells_text)
+    return into_pa(text, [f"RG_FOLLOWER gate gate_rg {rg_ohm:.6g}"])
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def signoff_deck(corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", corner],
+def signoff_deck(corner, schematic=True):
+    command = ["signoff", "sim", CONFIG, BENCH] + (["--schematic"] if schematic else []) + ["--corner", corner]
+    done = subprocess.run(command,
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
     folder = SIM / corner
     # signoff sim exits 1 where a row is missed, which the deck still serves;
@@ -198,10 +222,20 @@ def main(arguments):
                 print(f"{corner} {way:8s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
                       f"(code {least_kf_code(figures)})  s21_db_code16 {figures['s21_db_code16']:.4f}  "
                       f"kf_min_code31 {figures['kf_min_code31']:.4f}  cpu {cpu:.2f} s")
+            # the extracted block, as signoff judges it and with rg_ohm
+            source = signoff_deck(corner, schematic=False)
+            for way in EXTRACTED_WAYS:
+                figures, cpu = run_way(source, out / corner / way, way, rg)
+                if way == "extracted":
+                    check_plain(figures, source)
+                table[corner, way] = figures
+                print(f"{corner} {way:12s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
+                      f"(code {least_kf_code(figures)})  cpu {cpu:.2f} s")
 
-        for way in WAYS[1:]:
-            s21 = table["ss_85", way]["s21_db"] - table["ss_85", "plain"]["s21_db"]
-            kf = table["ff_m40", way]["kf_min"] - table["ff_m40", "plain"]["kf_min"]
+        for way in WAYS[1:] + EXTRACTED_WAYS[1:]:
+            base = "extracted" if way in EXTRACTED_WAYS else "plain"
+            s21 = table["ss_85", way]["s21_db"] - table["ss_85", base]["s21_db"]
+            kf = table["ff_m40", way]["kf_min"] - table["ff_m40", base]["kf_min"]
             print(f"delta_s21_db_ss_85_{way} = {s21:+.4f}")
             print(f"delta_kf_min_ff_m40_{way} = {kf:+.4f}")
     except (PaGateError, gate.GateError) as error:

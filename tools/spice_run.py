@@ -106,8 +106,8 @@ def run(folder, deck, name="run", timeout=TIMEOUT):
 # cell instance of the top subcircuit out as the cell's elements, with the
 # instance's nets on the cell's pins and the cell's own nets named
 # INSTANCE_NET. An element keeps the instance's name where the cell holds
-# one element, its own name where that begins with the instance's name (the
-# follower's XM1[k] in instance XM1), and INSTANCE_ELEMENT otherwise. The
+# one element, its own name where that is the instance's name with an index
+# (the follower's XM1[k] in instance XM1), and INSTANCE_ELEMENT otherwise. The
 # definitions of the cells written out are dropped.
 
 def subckts(text):
@@ -172,7 +172,7 @@ def flatten(text, top="pa"):
                 raise SpiceError(f"{model} holds the subcircuit {parts[b]}, which flatten does not write out")
             if len(inner) == 1:
                 name = words[0]
-            elif parts[0].upper().startswith(words[0].upper()):
+            elif parts[0].upper().startswith(words[0].upper() + "["):
                 name = parts[0]
             else:
                 name = f"{words[0]}_{parts[0]}"

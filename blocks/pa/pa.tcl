@@ -456,10 +456,9 @@ set rows [list \
     [list "OUT TopVia2 field" "$out_cuts cuts" [expr {$out_cuts * [jasrf::cut_rating 6]}]] \
     [list "OUT TopMetal2 pin" "[jasrf::fmt [expr {$sy1 - $sy0}]] um" \
         [jasrf::metal_rating 7 [expr {$sy1 - $sy0}]]]]
-foreach row $rows {
-    lassign $row path drawn rating
-    puts [format "pa: path %s: %s, rating %.2f mA, current %.2f mA, ratio %.2f" \
-        $path $drawn $rating $imean [expr {$imean / $rating}]]
+if {[catch {jasrf::path_table pa $rows $imean} lines]} {
+    pa_fail $lines
 }
+puts [join $lines \n]
 puts "pa: bbox [lmap value $outer {jasrf::snap $value}]"
 quit -noprompt
