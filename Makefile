@@ -187,7 +187,7 @@ RFCELLS := $(filter rfnmos_%,$(CELLS))
 rg-table: tools/gate_resistance.py $(KIT) $(RFCELLS:%=cells/%.tcl)
 	$(PYTHON) tools/gate_resistance.py --table build/rg_table.rst $(RFCELLS)
 
-pa-gate: build/netlist/pa.spice tools/pa_gate.py tools/gate_resistance.py tools/sparams.py
+pa-gate: build/netlist/pa.spice build/gds/pa.gds tools/pa_gate.py tools/gate_resistance.py tools/sparams.py
 	$(PYTHON) tools/pa_gate.py build/pa_gate
 
 # pa-study runs the current window, the part ranges, the nine corners at

@@ -25,6 +25,12 @@ pa_idle quiescent power of the PA with no RF input
 .option reltol=1e-5
 .option noopiter
 
+* A node that no resistor or diode ties to the rest, as the follower's
+* source is when the source-to-OUT strap is opened (fault strap_open_gain),
+* has no operating point that ngspice finds at every corner; 1 Tohm from
+* every node to ground gives it one. It carries 1.2 pA at 1.2 V.
+.option rshunt=1e12
+
 .include $ROOT/benches/pa_board.inc
 .include $ROOT/benches/pa_die.inc
 

@@ -47,28 +47,42 @@ The ports are listed in the following table.
 2.2 Current capacity
 --------------------
 
-The current limits below are those of "SG13G2 Process Specification", Section 2.15 (11 years at 105 C), applied to the PA follower rfnmos_w5_nf60.
+The ratings are those of "SG13G2 Process Specification", Section 2.15, which gives them for 11 years at 105 C; the kit takes them as the ratings at 85 C, since electromigration life grows as the temperature falls. Metal1 carries 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 to Metal5 0.6 mA up to 0.3 um and 2 mA/um above, TopMetal1 15 mA/um and TopMetal2 16 mA/um, a contact 0.3 mA, a Via1 to Via4 cut 0.4 mA, a TopVia1 1.4 mA and a TopVia2 10 mA (``kit/rules.tcl``).
+
+The key ``stack`` (2 to 5) stacks each source and drain column and both bars from Metal2 up to Metal``stack``. With a stack above 2 the contacts and vias of a column are drawn as one tile (a contact and one cut of each via level, one over the other) arrayed along the column at the Via1 pitch of 0.41 um, which GDS stores as one reference: 12 tiles on a 5 um finger. The key ``imean`` (mA) is the design's mean drain current. The build log prints every path with its drawn size, its rating and, with ``imean`` above 0, its current and ratio, and a dict whose ``imean`` passes the rating of any path is refused in one line that names the path (``jasrf::rfnmos::check``). Each column serves two fingers and carries ``imean`` times 2 / ``nf``; each bar is rated for the whole of ``imean``, as if fed at one end. Beyond the Activ only Metal2 to Metal``stack`` reach the bar, so the column is rated on those layers alone.
+
+The PA follower rfnmos_iso_w5_nf26 (26 fingers of 5 um, ``bar`` 4 um, ``stack`` 5) is sized for 17 mA, the mean current at P1dB of the architecture's second feasibility design (20.4 mW from 1.2 V), until pa_large measures it. Its build log gives the following table, which ``tests/kit.test`` (tests em-paths, em-edge, em-past-column, em-past-bar) holds against the hand calculation written in its comments.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
      - Drawn
-     - Limit
+     - Rating
+     - Current at 17 mA
+     - Ratio
    * - contacts of one column
-     - 14 cuts
-     - 4.2 mA
-   * - Via1 of one column
+     - 12 cuts
+     - 3.6 mA
+     - 1.31 mA
+     - 0.36
+   * - Via1 to Via4 of one column, each level
      - 12 cuts
      - 4.8 mA
-   * - Metal1 and Metal2 column
-     - 0.26 um
-     - 0.36 mA (Metal1), 0.6 mA (Metal2)
-   * - drain or source bar
-     - Metal2, 4 um
-     - 8 mA
+     - 1.31 mA
+     - 0.27
+   * - column, Metal2 to Metal5
+     - 0.26 um each
+     - 2.4 mA
+     - 1.31 mA
+     - 0.54
+   * - drain or source bar, Metal2 to Metal5
+     - 4 um each
+     - 32 mA
+     - 17 mA
+     - 0.53
 
-At 8 mA through a bar each of the 30 drain columns carries 0.27 mA, within its Metal1 limit. The bars are therefore the limit of the follower at 8 mA of mean current, against the class AB quiescent current of 2 to 3 mA. The mean current at P1dB must be shown below 8 mA by pa_large in phase 4, or the block wiring must take the current from the bar along its length.
+The column binds: the dict allows up to 31.2 mA. The other RF cells keep ``stack 2`` and ``imean 0``, so their layout is as before, each column a Metal1 and Metal2 column of 0.36 mA and 0.6 mA with 14 contacts (4.2 mA) and 12 Via1 cuts (4.8 mA), and each 4 um Metal2 bar 8 mA. The paths of the PA block beyond the follower (the TopVia1 fields over the bars, the straps to C_b and OUT and the pins) are rated in the PA design document, Section 10.3.
 
 2.3 Isolated variant
 --------------------
@@ -191,7 +205,7 @@ The sign-off LVS refuses a schematic without a device for an analog cell. A bare
 4.1 Structure
 -------------
 
-``kit/rppd.tcl`` draws an rppd of width ``w`` as ``segments`` vertical stripes of straight length ``l``, ``ps`` apart. Stripe k is joined to stripe k + 1 by a bend, a bar ``w`` high across both stripes and the space between them, above the stripes for even k and below them for odd k. The number of bends is therefore ``segments - 1``, the b of the kit's PCell, and ``l`` is the PCell's l. Each end of the resistor carries a poly head with one row of contacts 0.20 um from the body (Rppd.c asks for exactly 0.20 um to the salicide block) and a Metal1 pad over it. PLUS is the head below the first stripe and MINUS the head at the free end of the last stripe. A closed ptap ring (VSS) at ``ring_gap`` from the poly ties the body, which the rppd model takes as its third terminal.
+``kit/rppd.tcl`` draws an rppd of width ``w`` as ``segments`` vertical stripes of straight length ``l``, ``ps`` apart. Stripe k is joined to stripe k + 1 by a bend, a bar ``w`` high across both stripes and the space between them, above the stripes for even k and below them for odd k. The number of bends is therefore ``segments - 1``, the b of the kit's PCell, and ``l`` is the PCell's l. Each end of the resistor carries a poly head with one row of contacts 0.20 um from the body (Rppd.c asks for exactly 0.20 um to the salicide block) and a Metal1 pad over it. PLUS is the head below the first stripe and MINUS the head at the free end of the last stripe. A closed ptap ring (VSS) at ``ring_gap`` from the poly ties the body, which the rppd model takes as its third terminal. With ``ring 0`` the generator draws one ptap strip of the ring's width at ``ring_gap`` left of the poly in place of the ring, as the tie of a resistor that a block's ring surrounds; such a cell is not in the ring bench. The contacts of each head are one contact tile arrayed across it, at the positions that Magic's output rule for contacts (0.16 um cuts 0.18 um apart) gives one box, so the geometry is that of a single box and the GDS holds one reference a head.
 
 With three stripes or more a bend runs beside each head, and its salicide block would come within Sal.e of the head contacts. The two end stripes then reach 1.42 um (``w`` + 0.42 um at w = 1 um) past the bend rows. The PCell's l of such a resistor is its whole straight length over the stripe count, which the generator reports and the schematic carries (25.0117 um for rppd_20k, whose stripes are drawn 24.065 um long).
 
@@ -239,6 +253,8 @@ R_Bias is estimated at 10 kohm from the feasibility network of the architecture.
 
 All four cells are 1 um wide, so that the head resistance (70 ohm for both heads) and the width offset of the model stay small beside the body. Their GDS files are 5.7 to 6.4 KB.
 
+The parts of the PA are cells of their own with ``ring 0``, placed in the PA block's ring: rppd_81, the gate stopper (w 4 um, l 0.985 um, 81.3 ohm), rppd_202 and rppd_67, the gate and source damping resistors (w 1 um, l 0.515 um, 202 ohm, and w 4 um, l 0.765 um, 67.1 ohm), and rppd_14k5, R_Bias in two stripes of 27.465 um (b = 1), which the kit model at 27 C reads as 14.51 kohm against 14.51 kohm for the straight 56.2 um of the window study (a run of the bare devices on this tree). Their GDS files are 2.4 to 3.4 KB.
+
 4.3 Other dicts
 ---------------
 
@@ -252,7 +268,7 @@ Beyond the configured cells, five rppd dicts at the edges of the generator's ran
 
 ``kit/cmimarray.tcl`` draws one unit and places it ``nx`` by ``ny`` times as one array reference. A unit is a MIM of ``unit_w`` by ``unit_l`` with its TopVia1 field (Magic's ``mimcc``, 0.42 um cuts 0.36 um inside the MIM), a Metal5 plate 0.6 um larger on every side (MIM.c) and a TopMetal1 plate of the same size. Units sit 1.2 um apart, more than MIM.b, so that neighbouring Metal5 plates abut into one bottom plate and the TopMetal1 plates into one top plate. Outside the MIM both sheets are then 1.2 um strips, far from the 30 um at which the slit rules start. TOP is labelled on the TopMetal1 rim above the top row and BOT on the Metal5 rim below the bottom row. With ``ring 1`` a closed ptap ring (VSS) surrounds the array at ``ring_gap``.
 
-Magic writes each TopVia1 cut of the unit as its own boundary, so the GDS grows with the unit's area and not with the unit count. A 2 by 2 array of 30 um units with a ring, built once outside the configuration, wrote 39 KB, which is why ``unit_w`` and ``unit_l`` stop at 30 um. The extracted netlist holds one cap_cmim per unit with the top plate first, and LVS merges them against one schematic instance per unit (``C1[80:0]`` in xschem, not m=).
+The TopVia1 cuts over the MIM are one tile of a single cut arrayed over it, at the positions that Magic's output rule for ``mimcc`` (a 0.36 um border, 0.42 um cuts 0.84 um apart) gives one box of the MIM's size: 12 by 12 on a 15 um unit. Built with a single box and with the tile, cmim_27p5 and cmim_1p0 gave the same TopVia1, MIM, Metal5 and TopMetal1 shapes to the last database unit (an XOR of the flattened GDS on this tree), and cmim_27p5 fell from 9.9 KB to 1.1 KB. Before the tile, a 2 by 2 array of 30 um units with a ring wrote 39 KB, which is why ``unit_w`` and ``unit_l`` stop at 30 um. The extracted netlist holds one cap_cmim per unit with the top plate first, and LVS merges them against one schematic instance per unit (``C1[80:0]`` in xschem, not m=).
 
 5.2 Cells
 ---------
@@ -272,20 +288,22 @@ The cells are listed in the following table. C is the typical value of the kit m
      - 2 by 2
      - 12.9
      - 1.007
-     - 7.1 KB
+     - 1.1 KB
      - near 1 pF
    * - cmim_5p4_ring
      - 4 by 4
      - 15
      - 5.438
-     - 14.4 KB
+     - 5.7 KB
      - C_dec of the DAC, with a ring
    * - cmim_27p5
      - 9 by 9
      - 15
      - 27.53
-     - 9.9 KB
+     - 1.1 KB
      - C_b
+
+The two damping capacitors of the PA are cells of their own without a ring: cmim_8f, one unit of 2.3 um (8.3 fF), and cmim_0p36, 2 by 2 units of 7.655 um (0.359 pF in the kit model at 27 C, against 0.356 pF for the one 15.36 um device of the window study; a run of the bare devices on this tree).
 
 C_b is estimated at 27.5 pF, the value of the review's second feasibility design. It grounds the follower drain with 2.4 ohm at 2.45 GHz, and with the 1.1 nH of bond wire and ground return it resonates near 0.91 GHz, well below the band. At a twentieth (1.4 pF) that resonance moves to 4.1 GHz, near the minimum of K, which is the case that cb_twentieth_kf holds against kf_min. C_dec is a first value for the VBIAS node of the DAC and is fixed in phase 6.
 
@@ -720,7 +738,7 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
      - spec:ring_closed
      - caught, closed = 0 at tt_27 on each of the twenty ringed cells
    * - ring_spacing_rppd
-     - the left side of every rppd ring 0.1 um from the poly
+     - the left side of every rppd ring, or the tap strip of a cell with ring 0, 0.1 um from the poly
      - drc
      - caught: Sal.e and M1.b on each of the four rppd cells
    * - ring_spacing_fingers

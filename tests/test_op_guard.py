@@ -201,8 +201,8 @@ def irep_control():
     return "\n".join(lines + [".endc"]) + "\n"
 
 
-# The two option lines of every PA bench
-OPTIONS = [".option reltol=1e-5", ".option noopiter"]
+# The option lines of every PA bench
+OPTIONS = [".option reltol=1e-5", ".option noopiter", ".option rshunt=1e12"]
 
 
 def options_of(bench):
@@ -253,8 +253,8 @@ def test_bad_point_still_gives_its_figures(bad_case):
     assert float(figures["s21_db_code16"]) > 6
 
 
-# With the benches' tighter tolerance and gmin stepping at the start, the
-# same case converges to a good point at every code.
+# With the benches' tighter tolerance, gmin stepping at the start and the
+# 1 Tohm shunts, the same case converges to a good point at every code.
 def test_bench_options_mend_the_case(tmp_path):
     for bench in BENCHES:
         assert options_of(bench) == OPTIONS, bench
