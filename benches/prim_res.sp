@@ -29,6 +29,14 @@ Xrppd_10k       p_rppd_10k     0 0  rppd_10k
 
 Vp_rppd_20k     p_rppd_20k     0    {vr}
 Xrppd_20k       p_rppd_20k     0 0  rppd_20k
+Vp_rppd_81       p_rppd_81       0    {vr}
+Xrppd_81        p_rppd_81       0 0  rppd_81
+Vp_rppd_202      p_rppd_202      0    {vr}
+Xrppd_202       p_rppd_202      0 0  rppd_202
+Vp_rppd_67       p_rppd_67       0    {vr}
+Xrppd_67        p_rppd_67       0 0  rppd_67
+Vp_rppd_14k5     p_rppd_14k5     0    {vr}
+Xrppd_14k5      p_rppd_14k5     0 0  rppd_14k5
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -40,10 +48,18 @@ let r_ohm_rppd_500 = 0.1 / (-i(vp_rppd_500))
 let r_ohm_rppd_2k0 = 0.1 / (-i(vp_rppd_2k0))
 let r_ohm_rppd_10k = 0.1 / (-i(vp_rppd_10k))
 let r_ohm_rppd_20k = 0.1 / (-i(vp_rppd_20k))
+let r_ohm_rppd_81 = 0.1 / (-i(vp_rppd_81))
+let r_ohm_rppd_202 = 0.1 / (-i(vp_rppd_202))
+let r_ohm_rppd_67 = 0.1 / (-i(vp_rppd_67))
+let r_ohm_rppd_14k5 = 0.1 / (-i(vp_rppd_14k5))
 print r_ohm_rppd_500
 print r_ohm_rppd_2k0
 print r_ohm_rppd_10k
 print r_ohm_rppd_20k
+print r_ohm_rppd_81
+print r_ohm_rppd_202
+print r_ohm_rppd_67
+print r_ohm_rppd_14k5
 .endc
 
 .end

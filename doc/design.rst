@@ -253,7 +253,7 @@ R_Bias is estimated at 10 kohm from the feasibility network of the architecture.
 
 All four cells are 1 um wide, so that the head resistance (70 ohm for both heads) and the width offset of the model stay small beside the body. Their GDS files are 5.7 to 6.4 KB.
 
-The parts of the PA are cells of their own with ``ring 0``, placed in the PA block's ring: rppd_81, the gate stopper (w 4 um, l 0.985 um, 81.3 ohm), rppd_202 and rppd_67, the gate and source damping resistors (w 1 um, l 0.515 um, 202 ohm, and w 4 um, l 0.765 um, 67.1 ohm), and rppd_14k5, R_Bias in two stripes of 27.465 um (b = 1), which the kit model at 27 C reads as 14.51 kohm against 14.51 kohm for the straight 56.2 um of the window study (a run of the bare devices on this tree). Their GDS files are 2.4 to 3.4 KB.
+The parts of the PA are cells of their own with ``ring 0``, placed in the PA block's ring: rppd_81, the gate stopper (w 4 um, l 0.985 um, 81.3 ohm), rppd_202 and rppd_67, the gate and source damping resistors (w 1 um, l 0.515 um, 202 ohm, and w 4 um, l 0.765 um, 67.1 ohm), and rppd_14k5, R_Bias in two stripes of 27.465 um (b = 1), which the kit model at 27 C reads as 14.508 kohm (``make pa-parts`` on 9ac0c9c) against 14.51 kohm for the straight 56.2 um of the window study. Their GDS files are 2.4 to 3.4 KB.
 
 4.3 Other dicts
 ---------------
@@ -303,7 +303,7 @@ The cells are listed in the following table. C is the typical value of the kit m
      - 1.1 KB
      - C_b
 
-The two damping capacitors of the PA are cells of their own without a ring: cmim_8f, one unit of 2.3 um (8.3 fF), and cmim_0p36, 2 by 2 units of 7.655 um (0.359 pF in the kit model at 27 C, against 0.356 pF for the one 15.36 um device of the window study; a run of the bare devices on this tree).
+The two damping capacitors of the PA are cells of their own without a ring: cmim_8f, one unit of 2.3 um (8.3 fF), and cmim_0p36, 2 by 2 units of 7.655 um (356.5 fF in the kit model at 27 C, against 356.4 fF for the one 15.36 um device of the window study; ``make pa-parts`` on 9ac0c9c).
 
 C_b is estimated at 27.5 pF, the value of the review's second feasibility design. It grounds the follower drain with 2.4 ohm at 2.45 GHz, and with the 1.1 nH of bond wire and ground return it resonates near 0.91 GHz, well below the band. At a twentieth (1.4 pF) that resonance moves to 4.1 GHz, near the minimum of K, which is the case that cb_twentieth_kf holds against kf_min. C_dec is a first value for the VBIAS node of the DAC and is fixed in phase 6.
 
@@ -573,6 +573,8 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``bu
 
 Both rows are met at all nine corners, res_error_pct at 11.18% and cap_error_pct at 10.49% against 15%. The spread is that of the kit's corners: res_wcs raises the sheet resistance by 10% and 85 C adds 1.1% more, while the heads, whose temperature coefficient is negative, pull the short rppd_500 back to 9.2%. cap_wcs raises the area capacitance by 10%. At tt_27 each resistor reads 1.06 ohm above its drawn value (0.21% of rppd_500, 0.005% of rppd_20k): with ``postsim=1`` the model leaves out 4.5 ohm of contact resistance at each head, and the extracted wiring puts back 5.03 ohm. With capacitance only the resistors matched their drawn value to 0.0003%. The arrays read 0.47 to 0.55% above, which is the TopMetal1 to Metal5 coupling of the extracted wiring (26 fF in cmim_5p4_ring).
 
+The PA's parts rppd_81, rppd_202, rppd_67, rppd_14k5, cmim_8f and cmim_0p36 are in the same benches. At tt_27 (``signoff sim signoff/primitives.toml prim_res --corner tt_27``, and the same for prim_cap, on the tree that became the commit after 9ac0c9c) they read 82.08, 203.38, 67.82 and 14509 ohm against 81.33, 202.31, 67.08 and 14508 ohm drawn (0.91, 0.53, 1.11 and 0.007%), and 8.60 and 359.9 fF against 8.30 and 356.5 fF (3.58 and 0.95%). The wide short resistors read about 0.75 ohm over their drawn value, the extracted wiring at their heads, and the 2.3 um unit of cmim_8f 0.3 fF over, its plates' own coupling, which is 3.6% of so small a capacitor. The nine-corner figures of every cell are those of the ``signoff run signoff/primitives.toml`` in ``.ci/run``.
+
 The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (9999.22 ohm) and rppd_500 (500.34 ohm) and C_drawn of cmim_5p4_ring (5.4384 pF) are worked from the model values in the test and must match what the post step prints within 1%. A copy of ``tools/passives.py`` with the sheet term, the head term or the area term doubled must fail that match, and so must a doubled edge term on a 2 um unit, where the edge is 5% of C (on a 15 um unit it is 0.7%, under the 1% of the match). As a second simulation, the same file runs bare kit devices in ngspice at tt and 27 C (a straight rppd, one with two bends, a 0.5 um one with one bend and ps = 0.5 um, and one cap_cmim of 15 um), which agree with R_drawn and C_drawn within 0.01%.
 
 8.4 prim_mirror
@@ -720,7 +722,7 @@ S of units_4x8 sits at vdd, G 0.675 V below it and every group output at 0.6 V, 
 9 Faults
 ========
 
-The faults are listed in the following table. Each patch in ``tests/faults/`` starts with lines that say it is a deliberate test bug, and each is built with ``make gds netlist``.
+The faults are listed in the following table. Each patch in ``tests/faults/`` starts with lines that say it is a deliberate test bug, and each is built with ``make gds netlist``. The results are those of ``signoff run signoff/primitives.toml`` on the working tree that became 4a4431b (2026-12-23), with the 31 cells of this landing; signoff's report names the first failing item of each catch.
 
 .. list-table::
    :header-rows: 1
@@ -728,23 +730,23 @@ The faults are listed in the following table. Each patch in ``tests/faults/`` st
    * - Entry
      - Change
      - Must fail
-     - Result in the run above
+     - Result
    * - ring_spacing
      - the left side of the RF nmos substrate ring 0.1 um from the gate strap
      - drc
-     - caught: M1.b on the three plain RF nmos cells, NBL.f on rfnmos_iso_w5_nf60
+     - caught, first by NBL.f on rfnmos_iso_w5_nf26 (an earlier run with 23 cells read M1.b on the three plain RF nmos cells and NBL.f on rfnmos_iso_w5_nf60)
    * - ring_broken
      - the right side of every ring left out
      - spec:ring_closed
-     - caught, closed = 0 at tt_27 on each of the twenty ringed cells
+     - caught, closed = 0 at tt_27
    * - ring_spacing_rppd
      - the left side of every rppd ring, or the tap strip of a cell with ring 0, 0.1 um from the poly
      - drc
-     - caught: Sal.e and M1.b on each of the four rppd cells
+     - caught: Sal.e and M1.b on each of the eight rppd cells, the four with ring 0 included (the fault run's drc report)
    * - ring_spacing_fingers
      - the left side of every finger-row ring 0.1 um from the row
      - drc
-     - caught: M1.b on each of the five mirrors, the two pairs and the two unit-source arrays, with Act.b, pSD.d or pSD.e and M1.e on the pairs and M1.e on the arrays
+     - caught, first by pSD.d on ccpair_n_l3 (an earlier run read M1.b on each of the five mirrors, the two pairs and the two unit-source arrays)
 
 The ring of a MIM array has no spacing fault. No rule of the kit's deck relates the ring's Activ and Metal1 to the Metal5 and TopMetal1 of the array, so a ring cut close to the array is still legal and no such entry could be caught. The broken ring is caught on cmim_5p4_ring, where the fault run's ring bench prints ``closed = 0`` with each MIM unit that lies in no closed ring.
 

@@ -219,7 +219,7 @@ A review of the PA schematic, its stability bench and the repairs landed at e97a
    * - V1, V2
      - pa_sp at 1.21 times the nominal reference at ff_85 converged without a warning at code 16 to a point with the die VDD at 1.200262 V, above the supply, 2.618 mA flowing back out of the VDD pin and OUT at -14.3 mV, and read S21 of 8.33 dB against about 7.65 dB at the neighbouring scales. A guard that stopped the bench would turn the open-strap fault of the layout phase into a crash, which signoff counts as no catch.
      - critical
-     - Every PA bench prints the VDD pin current, the DC current out through the output bond wire, VBIAS, OUT and the die rails at each code, and ``tools/op_guard.py`` prints op_ok as 1 where the VDD current is positive and within 2% of the bond-wire current and VBIAS and OUT lie between the rails, and 0 otherwise, while the bench still prints its figures. The project's rows op_ok_sp, op_ok_kick and op_ok_idle hold op_ok at 1. While the PA has no layout they are stretch rows, and a goal on each schematic figure gates it, because a plain row would fail for want of the layout and the locked pending list has no row to hold it (PA design document, Section 4.4).
+     - Every PA bench prints the VDD pin current, the DC current out through the output bond wire, VBIAS, OUT and the die rails at each code, and ``tools/op_guard.py`` prints op_ok as 1 where the VDD current is positive and within 2% of the bond-wire current and VBIAS and OUT lie between the rails, and 0 otherwise, while the bench still prints its figures. The project's rows op_ok_sp, op_ok_kick and op_ok_idle hold op_ok at 1. Before the layout they were stretch rows with a goal on each schematic figure; with the layout they are plain rows on the extracted block (PA design document, Section 4.4).
      - ``tests/test_op_guard.py`` holds each limit 0.01% or 1 uV either side, the least over codes in both orders and the refused logs, and runs the committed case ``tests/cases/pa_op_ff_85.sp`` with pa_sp's own control block, which must give op_ok_code16 = 0 and good points at codes 0 and 31. A scratch copy with that case as pa_sp's circuit failed the goal at ff_85 alone and ended SIGNOFF FAIL. op_ok is 1 for every bench, code and corner of the run in the PA design document, Section 5.1.
    * - Growing mode
      - ``tools/decay.py`` dropped every pole under 1e-4 of the prompt peak, growing ones included. A tone at 4.44 GHz with a damping ratio of -0.001, added to v(out) of the committed record at 5e-5 of the prompt peak (8.7e-5 in the window), read damping_min 0.00987 and passed.
@@ -231,3 +231,45 @@ A review of the PA schematic, its stability bench and the repairs landed at e97a
      - major
      - pa_kick runs codes 0, 16 and 31, and damping_min is the least over the three, as the locked row now states.
      - The run of the PA design document, Section 5.1, gives 0.00965 at ff_m40 and code 0 as the least over nine corners and three codes, and 0.01013 at tt_27, code 0. ``tests/test_decay.py`` picks the least over nodes and the three codes with the values in both orders.
+
+6 Findings of the review of the PA layout phase
+===============================================
+
+The design review of the architecture, Section 7, read the plan of the PA layout phase and the operating-point guard. Its rows V1 to V6 and V8 are listed in the following table with the test or run that covers each, or the issue that will. V7 belongs to the KLayout LVS issue. The runs named here are given with their figures in the PA design document, Section 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Finding
+     - Fix
+     - Covered by
+   * - V1
+     - The guard compared the VDD current with the follower's drain current, which cannot be probed once signoff renumbers the extracted devices.
+     - ``tools/op_guard.py`` compares bench-level currents: the current into the VDD pin against the DC current out through the output bond wire, with VBIAS and OUT inside the die rails.
+     - The rows op_ok_sp, op_ok_kick and op_ok_idle are plain rows of ``signoff/pa.toml`` judged on the extracted block at nine corners; all read 1 in the run of 9ac0c9c. ``tests/test_op_guard.py`` holds each limit and runs the committed bad point of the review (Section 5 of this document).
+   * - V2
+     - A guard that stopped the bench would turn the open-strap fault into a crash, which signoff counts as no catch.
+     - The benches print op_ok and every figure. With the strap open the follower's source is a node that only the transistors reach, and at ss_27 ngspice found no operating point for it; the PA benches therefore shunt every node to ground with 1 Tohm (``.option rshunt=1e12``, 1.2 pA at 1.2 V).
+     - strap_open_gain is caught on spec:s21_db in the run of 9ac0c9c, with op_ok 0 and S21 about -52 dB at every corner, and strap_open_lvs on lvs.
+   * - V3
+     - Rows met with an ideal fixed bench current leave the pending list, and pa_top can then miss them when the real reference moves.
+     - The bench replica is fed from the Vgs-over-R reference drawn from kit devices in the bench (``benches/pa_ref_vgsr.inc``), with the DAC's ratio as an ideal controlled source, and pa_idle adds the DAC's 400 uW.
+     - The rows met on the extracted block with that reference have left the pending list (``signoff/pending``). The band of dac_dc on iq_nom_ma waits for the DAC issue; pa_top judges the rows again (unbuilt:cell:pa_top).
+   * - V4
+     - The extraction alone takes about 0.41 dB of the 0.43 dB S21 margin at ss_85.
+     - The window was designed with the follower as one-finger instances and a budget per node. The layout takes 0.349 dB at ss_85 against the schematic's 6.398 dB; its node capacitances and source resistance are read from the extracted netlist by ``tools/pa_budget.py`` (``make pa-budget``).
+     - The run of 9ac0c9c: S21 6.048 dB at ss_85 on the extracted block, 6.026 dB with rg_ohm in series (``make pa-gate``). Gate to OUT (15.8 fF), gate to VDD (4.9 fF), OUT to VSS (64 fF) and the source-to-OUT resistance (0.80 ohm) are over the budget of Section 9.1 of the PA design document, and the rows are met all the same; ``tests/test_pa_budget.py`` holds the reader against a hand-built netlist.
+   * - V5
+     - The follower's mean current at P1dB is about 17 mA, against 8 mA for one 4 um bar and 0.96 mA for one column, and em_ratio judges only the narrowest bar.
+     - The follower's columns and bars are stacked from Metal2 to Metal5 with a cut tile of one contact and one cut of each via level, and every path of the follower and of the block is rated at 17 mA in the build log; a path past its rating stops the build.
+     - ``tests/kit.test`` (em-paths to em-table-order) holds the ratings against a hand calculation, with a case just past each limit. The least margin is the column, at 0.54 of its rating (kit design document, Section 2.2, and PA design document, Section 10.3). The check against the mean current that pa_large prints waits for the large-signal issue.
+   * - V6
+     - r_bias_tenth and cb_twentieth_kf patched only the schematic, so with a layout they fail LVS instead of their rows.
+     - Both patches edit the drawn cell's dict and its schematic alike (rppd_14k5 and cmim_27p5).
+     - Both are caught on their rows (spec:s21_db and spec:kf_min) in the run of 9ac0c9c, with LVS clean.
+   * - V8
+     - The window's top is set by power at ff_85 long before K.
+     - The reference study of the window issue chose the Vgs-over-R reference, whose current holds at the fast and hot corner.
+     - pdc_idle_mw reads 3.890 mW at most (ff_m40) on the extracted block in the run of 9ac0c9c. The DAC's band on iq_nom_ma waits for the DAC issue.

@@ -9,7 +9,7 @@ The PA core is a common-drain stage after "Low-Energy CMOS Common-Drain Power Am
 
 .. image:: pa_schematic.svg
 
-IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC level through R_Bias. The follower drain is VDD, grounded at RF by C_b, and its source drives OUT. One R-C network runs from IN and one from OUT to VSS. The follower is the thin-oxide sg13_lv_nmos of 26 fingers of 5 um at L = 0.13 um, with its body on OUT, as it will be drawn in an isolated p-well. The schematic writes it as 26 one-finger instances (``M1[25:0]``), the form in which the extraction writes a drawn follower, because the kit model gives one multi-finger instance (``ng`` = 26) only a 26th of the gate fringe capacitance of the same fingers as single devices (``cfrw`` = 2e-16 / ``ng``). At ss_85 with the follower as extracted that capacitance cost 0.98 dB of S21 in the design of the previous issue (Section 9). VISO connects to no device in the schematic. The pins are listed in the following table.
+IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC level through R_Bias. The follower drain is VDD, grounded at RF by C_b, and its source drives OUT. One R-C network runs from IN and one from OUT to VSS. The follower is the thin-oxide sg13_lv_nmos of 26 fingers of 5 um at L = 0.13 um, with its body on OUT, drawn in an isolated p-well. Its cell schematic writes it as 26 one-finger instances (``M1[25:0]``), the form in which the extraction writes a drawn follower, because the kit model gives one multi-finger instance (``ng`` = 26) only a 26th of the gate fringe capacitance of the same fingers as single devices (``cfrw`` = 2e-16 / ``ng``). At ss_85 with the follower as extracted that capacitance cost 0.98 dB of S21 in the design of the previous issue (Section 9). VISO connects to no device in the schematic; in the layout it is the NWell ring and nBuLay of the follower's isolated p-well. The pins are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -36,48 +36,41 @@ IN reaches the follower gate through the stopper, and VBIAS sets the gate's DC l
      - supply
      - NBL and NWell ring of the isolated p-well in the layout, no device here
 
-The values come from the current window study of Section 9. C_b is the kit cell cmim_27p5, which is 81 cap_cmim units of 15 um. No other cell of the passives issue has a value that the core needs, so the stopper, R_Bias and the damping parts are kit devices placed directly. Their sizes are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on the working tree that became 0d2f2bf (2026-12-23), whose PA netlist and bias fb79410 keep.
+The values come from the current window study of Section 9. Each part is a kit cell with its own dict, schematic and symbol in ``cells/``, signed off in the primitives configuration, and the schematic places the cells' symbols, as the layout of Section 10 places the cells. The follower cell's schematic writes the follower as 26 one-finger instances (``M1[25:0]``); the study tools read the PA netlist with the cells written out as their devices (``flatten`` in ``tools/spice_run.py``). The parts are given in the following table, with the typical value of the kit model at 27 C from an operating point and an AC run at 1 GHz of each bare device, and the follower current of pa_idle at tt_27, all printed by ``make pa-parts`` (``tools/pa_parts.py``) on 9ac0c9c (2026-12-23).
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Instance
-     - Kind
+     - Instance, cell
      - Drawn size
      - Typical value
    * - follower
-     - M1
-     - sg13_lv_nmos
-     - 26 instances of w 5 um, ng 1, l 0.13 um
+     - XM1, rfnmos_iso_w5_nf26
+     - 26 fingers of w 5 um, l 0.13 um, isolated p-well
      - 2.895 mA at tt_27, code 16
    * - gate stopper
-     - RSTOP
-     - rppd
+     - XRSTOP, rppd_81
      - w 4 um, l 0.985 um
      - 81.33 ohm
    * - R_Bias
-     - RBIAS
-     - rppd
-     - w 1 um, l 56.2 um
+     - XRBIAS, rppd_14k5
+     - w 1 um, two stripes of 27.465 um, b = 1
      - 14.51 kohm
    * - gate damping
-     - RDG, CDG
-     - rppd, cap_cmim
-     - w 1 um, l 0.515 um, and 2.3 by 2.3 um
+     - XRDG, rppd_202, and XCDG, cmim_8f
+     - w 1 um, l 0.515 um, and one unit of 2.3 um
      - 202.3 ohm, 8.30 fF
    * - source damping
-     - RDS, CDS
-     - rppd, cap_cmim
-     - w 4 um, l 0.765 um, and 15.36 by 15.36 um
-     - 67.08 ohm, 356.4 fF
+     - XRDS, rppd_67, and XCDS, cmim_0p36
+     - w 4 um, l 0.765 um, and 2 by 2 units of 7.655 um
+     - 67.08 ohm, 356.5 fF
    * - C_b
-     - XCB
-     - cell cmim_27p5
+     - XCB, cmim_27p5
      - 9 by 9 units of 15 um
      - 27.53 pF
 
-R_Bias keeps its 14.5 kohm, which puts the bias pole of R_Bias into the DC block C at 0.48 us. At 10 kohm S21 at ss_85 fell by 0.08 dB in a scratch run of ``tools/pa_window.py`` with the layout budget. The resistors are straight (b = 0). The layout issue chooses their stripes and sets b and l to the drawn shape.
+R_Bias keeps its 14.5 kohm, which puts the bias pole of R_Bias into the DC block C at 0.48 us. At 10 kohm S21 at ss_85 fell by 0.08 dB in a scratch run of ``tools/pa_window.py`` with the layout budget. It is drawn in two stripes, whose length the kit's bend formula sets so that the value stays 14.51 kohm; the window study's straight 56.2 um read the same. The source damping capacitor is 2 by 2 units of 7.655 um in place of one 15.36 um device, which read 356.4 fF, because one large unit writes every TopVia1 cut into the GDS (kit design document, Section 5.1).
 
 2 Board and package
 ===================
@@ -173,21 +166,21 @@ An operating point of ngspice can converge to a point that is not physical witho
 
 ``tools/op_guard.py`` runs first in the post step of each bench. It reads these lines from the run log and prints op_ok_codeN as 1 where the VDD pin current is positive and agrees within 2% of it with the bond-wire current, and VBIAS and OUT lie between the die VSS and the die VDD, and 0 otherwise, with op_ok as the least over the codes. The reasons for a 0 go to the post step's log. The bench's other figures are printed whatever op_ok reads, so that a dead follower still fails the rows that its bench measures (design review of the architecture, V2). A missing, garbled, repeated or unknown line, or a code other than 0, 16 and 31, stops the post step with an error and no figures.
 
-The rows op_ok_sp, op_ok_kick and op_ok_idle of ``signoff/pa.toml`` are the project's own and hold op_ok at 1. While pa has no layout, a plain row fails for want of one, and the locked pending list has no row to hold it. Each row is therefore written as a stretch row, and a goal holds its schematic figure (``spec.op_ok_sp.schematic``), which is the least over the nine corners, at 1. The layout issue turns them into plain rows.
+The rows op_ok_sp, op_ok_kick and op_ok_idle of ``signoff/pa.toml`` are the project's own and hold op_ok at 1 as plain rows on the extracted block at every corner. Before the layout they were stretch rows with a goal on their schematic figure, since a plain row failed for want of a layout and the locked pending list has no row to hold it.
 
-``tests/test_op_guard.py`` holds the limits of the guard. A bond-wire current of 0.9799 and 1.0201 times the VDD current fails and 0.9801 and 1.0199 times passes, a VDD current of +1 nA passes where zero and -1 nA fail, and VBIAS and OUT fail 1 uV outside either rail and pass 1 uV inside. op_ok is the least over the codes with the bad code first or last. Logs that are missing, lack a quantity or a code, or hold a garbled, NaN, repeated, unknown or unparsed op_ line are refused. Every bench must run the guard first, print all six quantities at each code, and have its stretch row and goal. ``tests/cases/pa_op_ff_85.sp`` (``make op-case``) holds the circuit of pa_sp with the reference at 1.21 times its nominal value and the PA netlist of e97a7fa, so that it keeps the bad point when the PA changes. Run at ff_85 with pa_sp's own control block, it must give op_ok_code16 = 0 with the VDD current reversed, OUT below VSS and the die VDD above 1.2 V, op_ok_code0 = op_ok_code31 = 1 as good points, and still an S21 of more than 6 dB at code 16 from ``tools/sparams.py``. At tt_27, pa_idle and pa_sp must give op_ok = 1, and the VDD pin current and the bond-wire current of pa_idle at code 31 must agree within 0.1% with the follower's drain current read from the device.
+``tests/test_op_guard.py`` holds the limits of the guard. A bond-wire current of 0.9799 and 1.0201 times the VDD current fails and 0.9801 and 1.0199 times passes, a VDD current of +1 nA passes where zero and -1 nA fail, and VBIAS and OUT fail 1 uV outside either rail and pass 1 uV inside. op_ok is the least over the codes with the bad code first or last. Logs that are missing, lack a quantity or a code, or hold a garbled, NaN, repeated, unknown or unparsed op_ line are refused. Every bench must run the guard first, print all six quantities at each code, and have its plain row with min 1. ``tests/cases/pa_op_ff_85.sp`` (``make op-case``) holds the circuit of pa_sp with the reference at 1.21 times its nominal value and the PA netlist of e97a7fa, so that it keeps the bad point when the PA changes. Run at ff_85 with pa_sp's own control block, it must give op_ok_code16 = 0 with the VDD current reversed, OUT below VSS and the die VDD above 1.2 V, op_ok_code0 = op_ok_code31 = 1 as good points, and still an S21 of more than 6 dB at code 16 from ``tools/sparams.py``. At tt_27, pa_idle and pa_sp must give op_ok = 1, and the VDD pin current and the bond-wire current of pa_idle at code 31 must agree within 0.1% with the follower's drain current read from the device.
 
 A scratch copy of the project with pa_sp's circuit replaced by that case and ``signoff run signoff/pa.toml --only spec,goals`` (2026-12-23, on the tree that became caa31ec) printed op_ok_sp as 0 at ff_85 and 1 at the eight other corners, failed the goal ``spec.op_ok_sp.schematic: 0 (at least 1)`` and ended SIGNOFF FAIL, with s21_db_code16 still printed as 8.33 dB. Its guard log at ff_85 gave the VDD current of -2.61779 mA and OUT at -0.0142703 V against rails of 0 and 1.20026 V. In the run of Section 5, op_ok is 1 for every bench, code and corner.
 
 4.5 CPU time
 ------------
 
-The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, which comes to about 28 CPU-s over nine corners at that rate (four corners were not timed). With the 26 one-finger instances of the follower and the reference in the bench, the three transients took about 10 CPU-s per corner in scratch runs at tt_27 and ss_85 (``tools/spice_run.py``, one thread), and 3.9 CPU-s with the follower as one 26-finger instance, so the instance count sets most of it. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
+The decks of one run of ``signoff run signoff/pa.toml`` on 6ce01f2 were run again one by one on one core (``taskset -c 0``, one ngspice thread). pa_sp took 0.26 to 0.31 CPU-s of ngspice per corner (user and system) and its post step about 1.0 CPU-s (mostly loading scikit-rf), about 11 CPU-s over nine corners. pa_idle took 0.14 to 0.16 CPU-s per corner, 1.3 CPU-s in all. The pa_kick decks of the run of the tree of caa31ec before its commit (Section 5.1), with three codes, were run again in folders of their own through ``tools/spice_run.py`` (the kit's start-up file, one thread) on one idle core (``taskset -c 5``) at tt_27, ss_m40, ss_85, ff_m40 and ff_85, each followed by ``tools/op_guard.py`` and ``tools/decay.py``, and each gave the damping_min of the signoff run. The three transients took 1.97 to 2.03 CPU-s of ngspice per corner and the two post steps 1.05 to 1.10 CPU-s, which comes to about 28 CPU-s over nine corners at that rate (four corners were not timed). With the 26 one-finger instances of the follower and the reference in the bench, the three transients took about 10 CPU-s per corner in scratch runs at tt_27 and ss_85 (``tools/spice_run.py``, one thread), and 3.9 CPU-s with the follower as one 26-finger instance, so the instance count sets most of it. The operating-point guard alone took 0.01 to 0.02 CPU-s a run (``/usr/bin/time``, three runs at ff_m40). The fit keeps OpenBLAS to one thread, because a scratch run of the post step with the default threads took 5.5 CPU-s for 0.74 s of wall time. These are schematic figures; Section 10.7 gives the times on the extracted block under two cores. Section 6 of the architecture asks for every PA bench to be timed on the extracted pa_top under two cores before it enters CI, which waits for pa_top.
 
 5 Results on the schematic
 ==========================
 
-The tables of Sections 5 and 5.1 are those of the 18-finger design of the previous issues, on which the benches and the fit were built. The figures of the 26-finger design at nine corners and three codes are in Section 9.3, and the rows of ``signoff run signoff/pa.toml`` on it in Section 9.8.
+The tables of Sections 5 and 5.1 are those of the 18-finger design of the previous issues, on which the benches and the fit were built. The figures of the 26-finger design at nine corners and three codes are in Section 9.3, the rows of ``signoff run signoff/pa.toml`` on its schematic in Section 9.8, and the rows on the extracted block beside the schematic in Section 10.5.
 
 The figures below come from ``signoff run signoff/pa.toml`` in ``.ci/run`` on a fresh clone of commit 6ce01f2 (``build/signoff/pa/spec/pa_sp`` and ``pa_idle``). The table is written by ``make pa-plots`` (``tools/pa_plots.py``) from the Touchstone files and run logs of that run. They are schematic figures with the bench replica and count as no row met (architecture, Section 1.3). The rows themselves stay on ``signoff/pending`` until the layout and pa_top exist.
 
@@ -461,7 +454,7 @@ The least K lies between 3.69 and 4.08 GHz at every corner and code, so the band
      - 3.37
      - 0.851 (9.24 GHz)
 
-The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the same run. It shows abs(S21) and K against frequency at ss_85, tt_27 and ff_m40 for the three codes.
+The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``. The committed picture is from the run of 9ac0c9c on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows abs(S21) and K against frequency at ss_85, tt_27 and ff_m40 for the three codes.
 
 .. image:: pa_sp.png
 
@@ -642,7 +635,7 @@ The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/
      - 0.01017 (0.959)
      - 0.01017 (0.959)
 
-The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the same run. It shows the die VDD response of the least damped run with the fitted envelope over the window, and the least damping ratio of each corner and code against the limit.
+The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``; the committed picture is from the run of 9ac0c9c on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows the die VDD response of the least damped run with the fitted envelope over the window, and the least damping ratio of each corner and code against the limit.
 
 .. image:: pa_kick.png
 
@@ -690,18 +683,17 @@ With rg_ohm in series, S21 at ss_85 falls by 0.038 dB and K at ff_m40, code 31 r
 7 Faults
 ========
 
-The fault r_bias_tenth (``tests/faults/r_bias_tenth.patch``) cuts R_Bias from 14.5 to 1.45 kohm in the schematic and rebuilds its netlist. It is written ``fails = "spec:s21_db/schematic"`` while the PA has no layout, since the row itself fails for want of one. In the run of Section 9.8 it was caught, with S21 at 5.007 dB at ss_85. The layout phase moves the entry to spec:s21_db.
-
-The fault cb_twentieth_kf (``tests/faults/cb_twentieth_kf.patch``) replaces C_b, the cell cmim_27p5 of 27.5 pF, with one cap_cmim of 30.24 um, whose 1.38 pF is a twentieth of it in the kit model at 27 C. It is written ``fails = "spec:kf_min/schematic"``. In the run of Section 9.8 it was caught: the least K fell to -0.601 at ff_m40 and stayed between -0.601 and -0.511 at the nine corners. The same cut against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
+While the PA had no layout, r_bias_tenth and cb_twentieth_kf patched the schematic alone and were held against the schematic items of their rows (``spec:s21_db/schematic`` and ``spec:kf_min/schematic``); in the run of Section 9.8 they took S21 to 5.007 dB at ss_85 and the least K to -0.601 at ff_m40. With the layout, both patch the drawn cell's dict and its schematic, and both and the four layout faults are held against the extracted block (Section 10.6). The same cut of C_b against ripple_rej_db (cb_twentieth) waits for pa_ripple and stands on the pending list.
 
 8 Not covered yet
 =================
 
-The following items bear on these rows and are not in the figures above.
+The following items bear on these rows and are not in the figures of the extracted block (Section 10).
 
-- The follower's gate resistance in the figures of Section 5. The schematic device runs with rfmode=0, and Section 6 gives the change with the calculated resistance and with the rfmode=1 bound.
-- Every layout parasitic beyond the budget of Section 9.1, and the DAC's supply current beyond its 0.4 mW limit.
+- The follower's finger gate resistance, which no extraction holds: Section 10.4 gives S21 and K with rg_ohm in series, and the rfmode=1 bound was run on the schematic only (Section 6).
+- The DAC's supply current beyond its 0.4 mW limit, and the DAC's own reference in place of the bench's (pa_top).
 - A growing mode within about 1% of the frequency of the supply mode merges with it in the fit and is not caught on its own (Section 4.3, listed miss).
+- The large-signal and ripple rows, and the mean current at P1dB against which the current paths are sized (17 mA from the feasibility design).
 
 9 Current window
 ================
@@ -1085,4 +1077,358 @@ The design came out of three sizing steps, each run with scratch scripts on ``to
 9.8 Rows in sign-off
 --------------------
 
-``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run in ``.ci/run`` on a fresh clone of fb79410 (2026-12-23, ``build/signoff/pa``), every small-signal and stability row was met on the schematic: s21_db 6.397 dB at least (ss_85, code 16), kf_min and kf_min_wide 1.0016 at least (ff_m40, code 31), delta_max and delta_max_wide 0.829 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), damping_min 0.01052 at least (ff_m40, code 0, in the 0.957 GHz supply mode), and op_ok 1 for every bench. Both faults were caught: r_bias_tenth took S21 to 5.007 dB at ss_85 (5.007 to 5.770 dB over the corners), and cb_twentieth_kf took K to -0.601 at ff_m40. A run of the same tree before its commit gave the same figures. Every row stays on the pending list until the layout and pa_top exist, and each reason gives these figures.
+``signoff run signoff/pa.toml`` judges the rows on the schematic form at nine corners, with the vgsr reference in the bench. In its run in ``.ci/run`` on a fresh clone of fb79410 (2026-12-23, ``build/signoff/pa``), every small-signal and stability row was met on the schematic: s21_db 6.397 dB at least (ss_85, code 16), kf_min and kf_min_wide 1.0016 at least (ff_m40, code 31), delta_max and delta_max_wide 0.829 at most (ff_m40), pdc_idle_mw 3.971 mW at most (ff_m40), damping_min 0.01052 at least (ff_m40, code 0, in the 0.957 GHz supply mode), and op_ok 1 for every bench. Both faults were caught: r_bias_tenth took S21 to 5.007 dB at ss_85 (5.007 to 5.770 dB over the corners), and cb_twentieth_kf took K to -0.601 at ff_m40. A run of the same tree before its commit gave the same figures. At that commit every row stayed on the pending list until the layout existed. Section 10 gives the rows on the extracted block, which have left the list.
+
+10 Layout
+=========
+
+The block is laid out from the kit cells of Section 1 by ``blocks/pa/pa.tcl`` in Magic, which ``make`` runs after the cells into ``build/gds/pa.gds`` and ``build/lef/pa.lef``. Every figure of this section comes from the tree of 9ac0c9c (2026-12-23): ``signoff run signoff/pa.toml`` (``build/signoff/pa``), ``signoff sim signoff/pa.toml BENCH --schematic`` and ``signoff sim signoff/pa.toml BENCH`` for pa_sp, pa_kick and pa_idle, ``make pa-budget``, ``make pa-gate`` and the build logs, unless a paragraph names another run.
+
+10.1 Floorplan
+--------------
+
+The picture below is ``doc/pa_layout.png``, which ``make doc/pa_layout.png`` writes from the GDS. The block is 168.5 by 186.5 um (31454 um2 in signoff's lvs figure), and its GDS with every subcell is 48.0 KB (48022 bytes), under the 50 KB of the architecture, Section 6. Nearly all of the area is C_b.
+
+.. image:: pa_layout.png
+
+The follower sits at the bottom, 27.4 um square with its body ring, NWell ring and nBuLay (VISO) and its own substrate ring. C_b sits directly above its drain bar; a TopMetal1 strap of the bar's 13.5 um width runs from the bar, through a field of 60 TopVia1, into C_b's top plate, which is VDD, and a TopMetal1 rim and a row of 72 TopVia2 above C_b lift it to the VDD pin on TopMetal2 along the top edge. C_b's bottom plate (Metal5) returns to the VSS pin along the bottom edge through Metal5 strips 20 um wide (under the 30 um at which Metal5 needs slits) right of the follower and a row of stacks from Metal1 to TopMetal2 every 4 um, so that the loop from VDD through C_b to VSS has no narrow piece. The source bar reaches OUT through 60 TopVia1 and a TopMetal1 strap 4 um wide, which right of the follower widens to 9.2 um and gains a TopMetal2 strap over it, to the OUT pin on the right edge. The body ring is tied to the source bar by two Metal2 straps.
+
+On the left, the stopper sits at the gate strap's height: one Metal2 wire 1.2 um high, with a row of Via1 along the stopper's MINUS head and a column of Via1 along the follower's gate strap, joins the stopper, R_Bias's MINUS head and the gate; it crosses the follower's rings on Metal2. IN is a TopMetal2 pad over TopMetal1 at the left edge, with four TopVia2, a TopMetal1 wire 2 um wide to a field of Via2 to TopVia1 below the stopper's PLUS head, and a row of Via1 along the head. The gate damping network sits at the IN pad, the source damping network right of the follower above the OUT strap. VBIAS and VISO are TopMetal2 pads on the left edge above and below IN. Every resistor's tap strip and the follower's substrate ring are tied to the block ring on Metal1. The block ring is a ptap ring 2 um wide whose sides are whole numbers of ring tiles, so that it needs no filler pieces.
+
+The first drawing of the block, with IN and the gate on single Metal2 wires 0.3 um wide and single-cut stacks, read 5.68 dB at ss_85; with C_b's return on Metal5 as now but those wires unchanged it read 4.98 dB. Shorting the resistors of one net at a time in a copy of the extracted netlist (scratch runs of the deck of ``signoff sim``, not kept) gave +0.88 dB for IN, +0.31 dB for the gate and +0.26 dB for OUT, while removing every capacitor of the gate gave only +0.20 dB, so the wiring resistance, not the capacitance, had taken the margin. The via fields and wide wires above mend it.
+
+10.2 Cells and schematic
+------------------------
+
+The schematic ``blocks/pa/pa.sch`` places the symbols of the cells of Section 1, and signoff's lvs matches the flattened layout against it: 14 devices and 9 nets after parallel fingers and units are merged, pins and sizes included. The cells themselves are signed off in the primitives configuration with drc, lvs, pex and lef, and rfnmos_iso_w5_nf26 is in its ring bench. The resistors carry one tap strip in place of a ring (``ring 0``) and the two damping capacitors no ring, since the block's ring surrounds them.
+
+Neither the schematic nor the extracted block holds the follower's p-well to nBuLay junction: Magic writes no device for it (kit design document, Section 2.3). ``benches/pa_die.inc`` therefore keeps the kit's isolbox on OUT, with the nBuLay's drawn 23.76 by 23.80 um, once.
+
+10.3 Current paths
+------------------
+
+Each path is sized for 17 mA, the mean current at P1dB of the architecture's second feasibility design, until pa_large measures it, with the ratings of "SG13G2 Process Specification", Section 2.15 (kit design document, Section 2.2). The follower's own paths are printed by its build and given in that section: the column (Metal2 to Metal5, 2.4 mA for 1.31 mA) binds at 0.54 of its rating. The block's paths are printed in ``build/log/pa.magic.log``, where each path is charged with the whole current, and a path whose rating lies below it stops the build. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Drawn
+     - Rating
+     - Ratio at 17 mA
+   * - TopVia1 over the drain bar
+     - 60 cuts
+     - 84 mA
+     - 0.20
+   * - TopVia1 over the source bar
+     - 60 cuts
+     - 84 mA
+     - 0.20
+   * - drain TopMetal1 to C_b's plate
+     - 13.52 um
+     - 202.8 mA
+     - 0.08
+   * - VDD TopVia2 row
+     - 72 cuts
+     - 720 mA
+     - 0.02
+   * - VDD TopMetal2 pin
+     - 6.22 um
+     - 99.5 mA
+     - 0.17
+   * - source-to-OUT TopMetal1 strap
+     - 4 um
+     - 60 mA
+     - 0.28
+   * - OUT TopVia2 field at the pin
+     - 4 cuts
+     - 40 mA
+     - 0.42
+   * - OUT TopMetal2 pin
+     - 4 um
+     - 64 mA
+     - 0.27
+
+The OUT path is rated on its narrowest pieces; right of the follower the TopMetal1 strap is 9.2 um wide with TopMetal2 over it. The VSS pin carries no DC current of the follower, whose current leaves through OUT.
+
+10.4 Parasitics against the budget
+----------------------------------
+
+``make pa-budget`` reads the extracted netlist and gives the following figures against the budget of Section 9.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted
+     - Budget
+   * - gate to OUT
+     - 15.83 fF
+     - 8 fF, over
+   * - gate to VDD
+     - 4.93 fF
+     - 3 fF, over
+   * - gate to VSS
+     - 2.06 fF
+     - 5 fF
+   * - IN to VSS
+     - 4.91 fF
+     - 10 fF
+   * - OUT to VSS
+     - 64.2 fF
+     - 50 fF, over
+   * - OUT to VDD
+     - 122.1 fF
+     - no budget
+   * - source to OUT
+     - 0.80 ohm
+     - 0.5 ohm, over
+
+Four nodes are over their budget. The budget of gate to OUT and gate to VDD was the 60-finger cell's coupling scaled to 18 fingers (design review, V4), and the 26-finger follower's own cell gives most of the 15.8 and 4.9 fF; its stacked source and drain columns give most of the 122 fF between OUT and VDD. OUT to VSS holds the TopMetal1 OUT strap over C_b's Metal5 return. The budget form of Section 9 read 6.077 dB at ss_85 and code 16; the extracted block reads 6.048 dB, so the rows are met with less margin than the budget left. Nothing was eased for it.
+
+The follower's gate is one node behind 0.76 ohm in the extraction, and rg_ohm of the drawn follower is 1.9655 ohm (``kit/rfgate.tcl``). With it in series between that node and the gates of all 26 fingers (``make pa-gate``, ways extracted and extracted_rg), S21 at ss_85 reads 6.0485 dB without and 6.0263 dB with it (-0.022 dB), and K at ff_m40, code 31 reads 1.1297 without and 1.1416 with it (+0.012). The rows therefore hold with the drawn gate resistance as well.
+
+10.5 Rows on the extracted block
+--------------------------------
+
+The following table gives each figure at nine corners and three codes as schematic / extracted, from ``signoff sim`` of each bench on the schematic and on the extracted block. K and abs(Delta) are the least and largest from 0.1 to 20 GHz, the damping ratio the least over the three nodes of pa_kick, and pdc the power of pa_idle with the DAC's 0.4 mW added. The rows judge S21 and pdc at code 16 and the others at all three codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - S21, dB
+     - K least
+     - abs(Delta) largest
+     - Damping least
+     - pdc, mW
+   * - tt_27
+     - 0
+     - 6.424 / 6.045
+     - 1.1882 / 1.3134
+     - 0.823 / 0.822
+     - 0.01101 / 0.04196
+     - 3.365 / 3.308
+   * - tt_27
+     - 16
+     - 6.939 / 6.557
+     - 1.1476 / 1.2672
+     - 0.825 / 0.824
+     - 0.01112 / 0.04209
+     - 3.874 / 3.800
+   * - tt_27
+     - 31
+     - 7.318 / 6.934
+     - 1.1182 / 1.2337
+     - 0.827 / 0.826
+     - 0.01120 / 0.04218
+     - 4.333 / 4.243
+   * - tt_m40
+     - 0
+     - 6.717 / 6.359
+     - 1.1531 / 1.2731
+     - 0.824 / 0.823
+     - 0.01084 / 0.04181
+     - 3.359 / 3.299
+   * - tt_m40
+     - 16
+     - 7.232 / 6.868
+     - 1.1149 / 1.2292
+     - 0.826 / 0.825
+     - 0.01094 / 0.04193
+     - 3.881 / 3.803
+   * - tt_m40
+     - 31
+     - 7.606 / 7.239
+     - 1.0875 / 1.1978
+     - 0.828 / 0.827
+     - 0.01102 / 0.04202
+     - 4.354 / 4.259
+   * - tt_85
+     - 0
+     - 6.039 / 5.648
+     - 1.2272 / 1.3585
+     - 0.822 / 0.821
+     - 0.01110 / 0.04204
+     - 3.335 / 3.282
+   * - tt_85
+     - 16
+     - 6.552 / 6.160
+     - 1.1849 / 1.3105
+     - 0.823 / 0.823
+     - 0.01122 / 0.04218
+     - 3.830 / 3.761
+   * - tt_85
+     - 31
+     - 6.936 / 6.543
+     - 1.1539 / 1.2755
+     - 0.825 / 0.824
+     - 0.01130 / 0.04228
+     - 4.275 / 4.192
+   * - ss_m40
+     - 0
+     - 6.621 / 6.303
+     - 1.2340 / 1.3270
+     - 0.824 / 0.823
+     - 0.01108 / 0.04353
+     - 3.257 / 3.199
+   * - ss_m40
+     - 16
+     - 7.135 / 6.808
+     - 1.1918 / 1.2817
+     - 0.826 / 0.825
+     - 0.01119 / 0.04366
+     - 3.774 / 3.699
+   * - ss_m40
+     - 31
+     - 7.508 / 7.175
+     - 1.1617 / 1.2495
+     - 0.828 / 0.827
+     - 0.01128 / 0.04376
+     - 4.243 / 4.151
+   * - ss_27
+     - 0
+     - 6.288 / 5.952
+     - 1.2760 / 1.3726
+     - 0.823 / 0.822
+     - 0.01122 / 0.04365
+     - 3.261 / 3.206
+   * - ss_27
+     - 16
+     - 6.811 / 6.469
+     - 1.2303 / 1.3239
+     - 0.825 / 0.824
+     - 0.01134 / 0.04379
+     - 3.766 / 3.694
+   * - ss_27
+     - 31
+     - 7.194 / 6.847
+     - 1.1974 / 1.2889
+     - 0.827 / 0.826
+     - 0.01143 / 0.04389
+     - 4.223 / 4.136
+   * - ss_85
+     - 0
+     - 5.869 / 5.525
+     - 1.3231 / 1.4237
+     - 0.821 / 0.821
+     - 0.01131 / 0.04372
+     - 3.243 / 3.192
+   * - ss_85
+     - 16
+     - 6.398 / 6.048
+     - 1.2746 / 1.3722
+     - 0.823 / 0.823
+     - 0.01143 / 0.04387
+     - 3.735 / 3.669
+   * - ss_85
+     - 31
+     - 6.790 / 6.437
+     - 1.2394 / 1.3349
+     - 0.825 / 0.824
+     - 0.01152 / 0.04398
+     - 4.180 / 4.100
+   * - ff_m40
+     - 0
+     - 6.953 / 6.575
+     - 1.0576 / 1.1979
+     - 0.825 / 0.824
+     - 0.01052 / 0.03994
+     - 3.443 / 3.380
+   * - ff_m40
+     - 16
+     - 7.446 / 7.065
+     - 1.0251 / 1.1582
+     - 0.827 / 0.826
+     - 0.01061 / 0.04005
+     - 3.971 / 3.890
+   * - ff_m40
+     - 31
+     - 7.804 / 7.422
+     - 1.0019 / 1.1297
+     - 0.829 / 0.828
+     - 0.01068 / 0.04012
+     - 4.449 / 4.349
+   * - ff_27
+     - 0
+     - 6.672 / 6.271
+     - 1.0871 / 1.2342
+     - 0.823 / 0.823
+     - 0.01070 / 0.04010
+     - 3.441 / 3.380
+   * - ff_27
+     - 16
+     - 7.164 / 6.763
+     - 1.0528 / 1.1925
+     - 0.825 / 0.825
+     - 0.01079 / 0.04022
+     - 3.953 / 3.876
+   * - ff_27
+     - 31
+     - 7.526 / 7.126
+     - 1.0278 / 1.1622
+     - 0.827 / 0.826
+     - 0.01086 / 0.04030
+     - 4.416 / 4.322
+   * - ff_85
+     - 0
+     - 6.289 / 5.873
+     - 1.1203 / 1.2755
+     - 0.822 / 0.821
+     - 0.01079 / 0.04018
+     - 3.393 / 3.338
+   * - ff_85
+     - 16
+     - 6.781 / 6.367
+     - 1.0846 / 1.2322
+     - 0.824 / 0.823
+     - 0.01090 / 0.04031
+     - 3.889 / 3.818
+   * - ff_85
+     - 31
+     - 7.149 / 6.736
+     - 1.0585 / 1.2005
+     - 0.825 / 0.825
+     - 0.01097 / 0.04040
+     - 4.335 / 4.250
+
+
+Over the nine corners, the extracted block gives S21 of 6.048 dB at least at code 16 (ss_85; schematic 6.398 dB), K of 1.1297 at least (ff_m40, code 31; schematic 1.0019), abs(Delta) of 0.8277 at most (ff_m40; schematic 0.8287), a damping ratio of 0.0399 at least (ff_m40, code 0; schematic 0.0105) and pdc of 3.890 mW at most at code 16 (ff_m40; schematic 3.971 mW). ``signoff run signoff/pa.toml`` judged the same rows on the extracted block and met each: s21_db, kf_min, kf_min_wide, delta_max, delta_max_wide, pdc_idle_mw, damping_min, ring_closed (closed = 1) and op_ok_sp, op_ok_kick and op_ok_idle (1 at every corner). These rows have left the pending list; pa_top judges them again. The layout costs 0.35 dB of S21 at ss_85 and raises K and the damping ratio: the wiring resistance in series with C_b, the gate and the source damps the modes that limit K and damping on the schematic. The supply mode of the bond wire with C_b stays near 0.9 GHz, with a damping ratio four times the schematic's.
+
+10.6 Faults
+-----------
+
+The six faults of ``signoff/pa.toml`` were caught in the run of 9ac0c9c, each in a copy of the project built with ``make gds netlist``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - r_bias_tenth
+     - rppd_14k5 cut to 2.05 um a stripe (about 1.45 kohm), dict and schematic
+     - spec:s21_db, 4.651 dB at ss_85 (4.651 to 5.387 dB over the corners)
+   * - cb_twentieth_kf
+     - cmim_27p5 cut to 2 by 2 units (1.36 pF), dict and schematic
+     - spec:kf_min, 0.350 at ff_m40 (0.350 to 0.700)
+   * - strap_open_lvs
+     - the source-to-OUT TopMetal1 strap cut 3 um wide beside the follower, OUT pin kept
+     - lvs: port OUT lacks the follower's source and body, one net more in the layout
+   * - strap_open_gain
+     - the same cut
+     - spec:s21_db, -52.26 dB at ff_m40 (-52.26 to -51.62 dB), op_ok 0
+   * - ring_spacing
+     - the block ring's bottom side 0.1 um from the follower's substrate ring
+     - drc, Act.b
+   * - ring_broken
+     - the block ring's right side deleted
+     - spec:ring_closed, closed = 0
+
+With the strap open, the follower's source is a node that only the transistors reach, and in a first run ngspice found no operating point for it at ss_27, which voided the row there and left the fault uncaught. The PA benches now shunt every node to ground with 1 Tohm (``.option rshunt=1e12``); with it the fault reads about -52 dB at every corner. Every row value of the intact block at every corner moved by 4.6e-6 of itself at most between a run without the shunts on the same layout (the working tree that became 4a4431b, kept as ``build/pa_run_ext1``) and the run of 9ac0c9c. The fault cb_twentieth, C_b against ripple_rej_db, waits for pa_ripple.
+
+10.7 CPU time
+-------------
+
+``signoff sim signoff/pa.toml BENCH`` on the extracted block under ``taskset -c 0,1`` (``/usr/bin/time``, user and system time of signoff and its children, nine corners, while other jobs ran on other cores) took 24.3 CPU-s for pa_sp (18.1 s of wall time), 176.8 CPU-s for pa_kick (117.8 s) and 12.1 CPU-s for pa_idle (12.9 s). pa_kick is about 20 CPU-s a corner for its three codes, twice the schematic's 10 CPU-s (Section 4.5), and the extracted follower is simulated finger by finger as on the schematic. The architecture asks for these times on the extracted pa_top with the DAC, which waits for pa_top.

@@ -213,24 +213,18 @@ def main(arguments):
 
         table = {}
         for corner in CORNERS:
-            source = signoff_deck(corner)
-            for way in WAYS:
-                figures, cpu = run_way(source, out / corner / way, way, rg)
-                if way == "plain":
-                    check_plain(figures, source)
-                table[corner, way] = figures
-                print(f"{corner} {way:8s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
-                      f"(code {least_kf_code(figures)})  s21_db_code16 {figures['s21_db_code16']:.4f}  "
-                      f"kf_min_code31 {figures['kf_min_code31']:.4f}  cpu {cpu:.2f} s")
-            # the extracted block, as signoff judges it and with rg_ohm
-            source = signoff_deck(corner, schematic=False)
-            for way in EXTRACTED_WAYS:
-                figures, cpu = run_way(source, out / corner / way, way, rg)
-                if way == "extracted":
-                    check_plain(figures, source)
-                table[corner, way] = figures
-                print(f"{corner} {way:12s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
-                      f"(code {least_kf_code(figures)})  cpu {cpu:.2f} s")
+            # the schematic, then the extracted block as signoff judges it;
+            # the first way of each reruns signoff's own deck unchanged
+            for schematic, ways in ((True, WAYS), (False, EXTRACTED_WAYS)):
+                source = signoff_deck(corner, schematic)
+                for way in ways:
+                    figures, cpu = run_way(source, out / corner / way, way, rg)
+                    if way == ways[0]:
+                        check_plain(figures, source)
+                    table[corner, way] = figures
+                    print(f"{corner} {way:12s} s21_db {figures['s21_db']:.4f}  kf_min {figures['kf_min']:.4f} "
+                          f"(code {least_kf_code(figures)})  s21_db_code16 {figures['s21_db_code16']:.4f}  "
+                          f"kf_min_code31 {figures['kf_min_code31']:.4f}  cpu {cpu:.2f} s")
 
         for way in WAYS[1:] + EXTRACTED_WAYS[1:]:
             base = "extracted" if way in EXTRACTED_WAYS else "plain"
