@@ -129,6 +129,21 @@ proc field {name low high x y nx ny pitch} {
     return [expr {$nx * $ny}]
 }
 
+# Metal low to high over the box and a field of Via(low) to Via(high - 1)
+# tiles at the Via1 array pitch (0.48 um) centred in it, for a contact
+# between wiring levels in a signal path, where single cuts would add ohms.
+proc multi_stack {name low high x0 y0 x1 y1} {
+    for {set level $low} {$level <= $high} {incr level} {
+        jasrf::rect m$level $x0 $y0 $x1 $y1
+    }
+    set pitch 0.48
+    set nx [expr {max(1, int(floor(($x1 - $x0 - 0.1) / $pitch + 1e-6)))}]
+    set ny [expr {max(1, int(floor(($y1 - $y0 - 0.1) / $pitch + 1e-6)))}]
+    set fx [expr {($x0 + $x1 - $nx * $pitch) / 2.0}]
+    set fy [expr {($y0 + $y1 - $ny * $pitch) / 2.0}]
+    return [field $name $low $high $fx $fy $nx $ny $pitch]
+}
+
 # A row of such tiles centred on the line y from x0 to x1, and a column of
 # them centred on the line x from y0 to y1; each returns its cut count.
 proc cut_row {name low high x0 x1 y pitch} {
@@ -208,8 +223,8 @@ set edge_x [expr {$rx0 - $ring_width}]
 set pins [dict create]
 
 # IN: a TopMetal2 pad over TopMetal1 with four TopVia2, a TopMetal1 wire to
-# the stopper, a field of Via2 to TopVia1 down to Metal2 below the stopper's
-# PLUS head and a row of Via1 along the head. A stack from the pad down to
+# the stopper, fields of 21 Via2 to Via4 and 4 TopVia1 down to Metal2 below
+# the stopper's PLUS head and a row of Via1 along the head. A stack from the pad down to
 # the gate damping resistor's MINUS head.
 set in_box [list $edge_x 12.0 7.6 16.0]
 jasrf::rect m7 {*}$in_box
@@ -222,13 +237,15 @@ jasrf::rect m6 7.6 12.8 $hx1 14.8
 foreach level {2 3 4 5} {
     jasrf::rect m$level [expr {$hx0 + 0.2}] 12.9 [expr {$hx1 - 0.2}] 14.7
 }
-field pa_tv_in 2 6 [expr {$hx0 + 0.28}] [expr {13.8 - 0.42}] 4 1 0.84
+set hx [expr {($hx0 + $hx1) / 2.0}]
+field pa_v24 2 5 [expr {$hx - 3.5 * 0.48}] [expr {13.8 - 1.5 * 0.48}] 7 3 0.48
+field pa_tv1_in 5 6 [expr {$hx - 2.0 * 0.84}] [expr {13.8 - 0.42}] 4 1 0.84
 jasrf::rect m2 [expr {$hx0 + 0.2}] 12.9 [expr {$hx1 - 0.2}] $hy1
 cut_row pa_v1 1 2 [expr {$hx0 + 0.2}] [expr {$hx1 - 0.2}] $iy 0.48
 set mx [expr {([edge $RG MINUS x0] + [edge $RG MINUS x1]) / 2.0}]
 set my [expr {([edge $RG MINUS y0] + [edge $RG MINUS y1]) / 2.0}]
-jasrf::rect via1 {*}[cut_box 1 $mx $my]
-stack 2 5 [expr {$mx - 0.65}] 12.0 [expr {$mx + 0.65}] 13.3
+cut_row pa_v1 1 2 [edge $RG MINUS x0] [edge $RG MINUS x1] $my 0.48
+multi_stack pa_v24 2 5 [expr {$mx - 0.65}] 12.0 [expr {$mx + 0.65}] 13.3
 jasrf::rect via5 {*}[cut_box 5 $mx 12.65]
 
 # VBIAS: Metal2 from R_Bias's PLUS head to the pad above IN
@@ -262,7 +279,7 @@ jasrf::rect via1 {*}[cut_box 1 $wx $wy]
 set px0 [edge $RG PLUS x0]
 set px1 [edge $RG PLUS x1]
 jasrf::rect m1 $px0 8.3 $px1 [edge $RG PLUS y1]
-stack 1 5 [expr {$px0 - 0.17}] 8.3 [expr {$px1 + 0.17}] 9.6
+multi_stack pa_v14 1 5 [expr {$px0 - 0.17}] 8.3 [expr {$px1 + 0.17}] 9.6
 jasrf::rect via5 {*}[cut_box 5 [expr {($px0 + $px1) / 2.0}] 8.95]
 jasrf::rect m6 [expr {$px0 - 0.17}] 8.0 [edge $CG TOP x0] 10.0
 
@@ -274,7 +291,7 @@ jasrf::rect m6 [expr {$px0 - 0.17}] 8.0 [edge $CG TOP x0] 10.0
 set dy0 [edge $RD MINUS y0]
 set dy1 [edge $RD MINUS y1]
 jasrf::rect m1 [edge $RD MINUS x1] $dy0 62.3 $dy1
-stack 1 5 62.0 14.5 63.3 15.8
+multi_stack pa_v14 1 5 62.0 14.5 63.3 15.8
 jasrf::rect via5 {*}[cut_box 5 62.65 15.3]
 jasrf::rect m6 61.6 14.6 [expr {[edge $CD TOP x0] + 1.0}] 16.6
 
@@ -324,9 +341,9 @@ dict set pins OUT $out_pad
 # RDS's PLUS head down on Metal2 to a stack in the OUT strap
 set px [expr {[edge $RD PLUS x0] + 0.6}]
 set py [expr {([edge $RD PLUS y0] + [edge $RD PLUS y1]) / 2.0}]
-jasrf::rect via1 {*}[cut_box 1 $px $py]
-jasrf::rect m2 [expr {$px - 0.15}] 10.2 [expr {$px + 0.15}] [expr {$py + 0.15}]
-stack 2 5 [expr {$px - 0.65}] 10.2 [expr {$px + 0.65}] 11.5
+cut_row pa_v1 1 2 [expr {$px - 0.5}] [expr {$px + 0.5}] $py 0.48
+jasrf::rect m2 [expr {$px - 0.65}] 10.2 [expr {$px + 0.65}] [expr {$py + 0.15}]
+multi_stack pa_v24 2 5 [expr {$px - 0.65}] 10.2 [expr {$px + 0.65}] 11.5
 jasrf::rect via5 {*}[cut_box 5 $px 10.85]
 
 # Body ring to the source bar: two Metal2 straps with Via1 on the ring
@@ -402,8 +419,8 @@ jasrf::rect m1 $rx0 [expr {$ty0 + 0.4}] $tx0 [expr {$ty0 + 0.9}]
 foreach cap [list $CG $CD] {
     lassign [dict get $cap BOT] bx0 by0 bx1 by1
     set x [expr {$bx0 + 1.0}]
-    jasrf::rect m5 $x [expr {$ry0 - 1.5}] [expr {$x + 1.0}] $by1
-    stack 1 5 $x [expr {$ry0 - 1.5}] [expr {$x + 1.0}] [expr {$ry0 - 0.5}]
+    jasrf::rect m5 $x [expr {$ry0 - 1.8}] [expr {$x + 2.0}] $by1
+    multi_stack pa_v14 1 5 $x [expr {$ry0 - 1.8}] [expr {$x + 2.0}] [expr {$ry0 - 0.2}]
 }
 
 # C_b's bottom plate: Metal5 to stacks on the ring's left and right sides
