@@ -573,7 +573,7 @@ The figures below come from ``.ci/run`` on a fresh clone of commit 87482b6 (``bu
 
 Both rows are met at all nine corners, res_error_pct at 11.18% and cap_error_pct at 10.49% against 15%. The spread is that of the kit's corners: res_wcs raises the sheet resistance by 10% and 85 C adds 1.1% more, while the heads, whose temperature coefficient is negative, pull the short rppd_500 back to 9.2%. cap_wcs raises the area capacitance by 10%. At tt_27 each resistor reads 1.06 ohm above its drawn value (0.21% of rppd_500, 0.005% of rppd_20k): with ``postsim=1`` the model leaves out 4.5 ohm of contact resistance at each head, and the extracted wiring puts back 5.03 ohm. With capacitance only the resistors matched their drawn value to 0.0003%. The arrays read 0.47 to 0.55% above, which is the TopMetal1 to Metal5 coupling of the extracted wiring (26 fF in cmim_5p4_ring).
 
-The PA's parts rppd_81, rppd_202, rppd_67, rppd_14k5, cmim_8f and cmim_0p36 are in the same benches. At tt_27 (``signoff sim signoff/primitives.toml prim_res --corner tt_27``, and the same for prim_cap, on the tree that became the commit after 9ac0c9c) they read 82.08, 203.38, 67.82 and 14509 ohm against 81.33, 202.31, 67.08 and 14508 ohm drawn (0.91, 0.53, 1.11 and 0.007%), and 8.60 and 359.9 fF against 8.30 and 356.5 fF (3.58 and 0.95%). The wide short resistors read about 0.75 ohm over their drawn value, the extracted wiring at their heads, and the 2.3 um unit of cmim_8f 0.3 fF over, its plates' own coupling, which is 3.6% of so small a capacitor. The nine-corner figures of every cell are those of the ``signoff run signoff/primitives.toml`` in ``.ci/run``.
+The PA's parts rppd_81, rppd_202, rppd_67, rppd_14k5, cmim_8f and cmim_0p36 are in the same benches. At tt_27 (``signoff sim signoff/primitives.toml prim_res --corner tt_27``, and the same for prim_cap, on the tree that became 7329d94) they read 82.08, 203.38, 67.82 and 14509 ohm against 81.33, 202.31, 67.08 and 14508 ohm drawn (0.91, 0.53, 1.11 and 0.007%), and 8.60 and 359.9 fF against 8.30 and 356.5 fF (3.58 and 0.95%). The wide short resistors read about 0.75 ohm over their drawn value, the extracted wiring at their heads, and the 2.3 um unit of cmim_8f 0.3 fF over, its plates' own coupling, which is 3.6% of so small a capacitor. The nine-corner figures of every cell are those of the ``signoff run signoff/primitives.toml`` in ``.ci/run``.
 
 The hand calculations are in ``tests/test_passives.py``. R_drawn of rppd_10k (9999.22 ohm) and rppd_500 (500.34 ohm) and C_drawn of cmim_5p4_ring (5.4384 pF) are worked from the model values in the test and must match what the post step prints within 1%. A copy of ``tools/passives.py`` with the sheet term, the head term or the area term doubled must fail that match, and so must a doubled edge term on a 2 um unit, where the edge is 5% of C (on a 15 um unit it is 0.7%, under the 1% of the match). As a second simulation, the same file runs bare kit devices in ngspice at tt and 27 C (a straight rppd, one with two bends, a 0.5 um one with one bend and ps = 0.5 um, and one cap_cmim of 15 um), which agree with R_drawn and C_drawn within 0.01%.
 

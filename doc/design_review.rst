@@ -248,19 +248,19 @@ The design review of the architecture, Section 7, read the plan of the PA layout
    * - V1
      - The guard compared the VDD current with the follower's drain current, which cannot be probed once signoff renumbers the extracted devices.
      - ``tools/op_guard.py`` compares bench-level currents: the current into the VDD pin against the DC current out through the output bond wire, with VBIAS and OUT inside the die rails.
-     - The rows op_ok_sp, op_ok_kick and op_ok_idle are plain rows of ``signoff/pa.toml`` judged on the extracted block at nine corners; all read 1 in the run of 9ac0c9c. ``tests/test_op_guard.py`` holds each limit and runs the committed bad point of the review (Section 5 of this document).
+     - The rows op_ok_sp, op_ok_kick and op_ok_idle are plain rows of ``signoff/pa.toml`` judged on the extracted block at nine corners; all read 1 in the run of 72aa1f8. ``tests/test_op_guard.py`` holds each limit and runs the committed bad point of the review (Section 5 of this document).
    * - V2
      - A guard that stopped the bench would turn the open-strap fault into a crash, which signoff counts as no catch.
      - The benches print op_ok and every figure. With the strap open the follower's source is a node that only the transistors reach, and at ss_27 ngspice found no operating point for it; the PA benches therefore shunt every node to ground with 1 Tohm (``.option rshunt=1e12``, 1.2 pA at 1.2 V).
-     - strap_open_gain is caught on spec:s21_db in the run of 9ac0c9c, with op_ok 0 and S21 about -52 dB at every corner, and strap_open_lvs on lvs.
+     - strap_open_gain is caught on spec:s21_db in the run of 72aa1f8, with op_ok 0 and S21 about -51 dB at every corner, and strap_open_lvs on lvs.
    * - V3
      - Rows met with an ideal fixed bench current leave the pending list, and pa_top can then miss them when the real reference moves.
      - The bench replica is fed from the Vgs-over-R reference drawn from kit devices in the bench (``benches/pa_ref_vgsr.inc``), with the DAC's ratio as an ideal controlled source, and pa_idle adds the DAC's 400 uW.
      - The rows met on the extracted block with that reference have left the pending list (``signoff/pending``). The band of dac_dc on iq_nom_ma waits for the DAC issue; pa_top judges the rows again (unbuilt:cell:pa_top).
    * - V4
      - The extraction alone takes about 0.41 dB of the 0.43 dB S21 margin at ss_85.
-     - The window was designed with the follower as one-finger instances and a budget per node. The layout takes 0.349 dB at ss_85 against the schematic's 6.398 dB; its node capacitances and source resistance are read from the extracted netlist by ``tools/pa_budget.py`` (``make pa-budget``).
-     - The run of 9ac0c9c: S21 6.048 dB at ss_85 on the extracted block, 6.026 dB with rg_ohm in series (``make pa-gate``). Gate to OUT (15.8 fF), gate to VDD (4.9 fF), OUT to VSS (64 fF) and the source-to-OUT resistance (0.80 ohm) are over the budget of Section 9.1 of the PA design document, and the rows are met all the same; ``tests/test_pa_budget.py`` holds the reader against a hand-built netlist.
+     - The window was designed with the follower as one-finger instances and a budget per node. The layout takes 0.143 dB at ss_85 against the schematic's 6.398 dB; its node capacitances and source resistance are read from the extracted netlist by ``tools/pa_budget.py`` (``make pa-budget``).
+     - The run of 72aa1f8: S21 6.255 dB at ss_85 on the extracted block, 6.232 dB with rg_ohm in series (``make pa-gate``). Gate to OUT (15.8 fF), gate to VDD (4.9 fF), OUT to VSS (65 fF) and the source-to-OUT resistance (0.80 ohm) are over the budget of Section 9.1 of the PA design document, and the rows are met all the same; ``tests/test_pa_budget.py`` holds the reader against a hand-built netlist.
    * - V5
      - The follower's mean current at P1dB is about 17 mA, against 8 mA for one 4 um bar and 0.96 mA for one column, and em_ratio judges only the narrowest bar.
      - The follower's columns and bars are stacked from Metal2 to Metal5 with a cut tile of one contact and one cut of each via level, and every path of the follower and of the block is rated at 17 mA in the build log; a path past its rating stops the build.
@@ -268,8 +268,8 @@ The design review of the architecture, Section 7, read the plan of the PA layout
    * - V6
      - r_bias_tenth and cb_twentieth_kf patched only the schematic, so with a layout they fail LVS instead of their rows.
      - Both patches edit the drawn cell's dict and its schematic alike (rppd_14k5 and cmim_27p5).
-     - Both are caught on their rows (spec:s21_db and spec:kf_min) in the run of 9ac0c9c, with LVS clean.
+     - Both are caught on their rows (spec:s21_db and spec:kf_min) in the run of 72aa1f8, with LVS clean.
    * - V8
      - The window's top is set by power at ff_85 long before K.
      - The reference study of the window issue chose the Vgs-over-R reference, whose current holds at the fast and hot corner.
-     - pdc_idle_mw reads 3.890 mW at most (ff_m40) on the extracted block in the run of 9ac0c9c. The DAC's band on iq_nom_ma waits for the DAC issue.
+     - pdc_idle_mw reads 3.890 mW at most (ff_m40) on the extracted block in the run of 72aa1f8. The DAC's band on iq_nom_ma waits for the DAC issue.

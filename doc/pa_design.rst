@@ -454,7 +454,7 @@ The least K lies between 3.69 and 4.08 GHz at every corner and code, so the band
      - 3.37
      - 0.851 (9.24 GHz)
 
-The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``. The committed picture is from the run of 9ac0c9c on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows abs(S21) and K against frequency at ss_85, tt_27 and ff_m40 for the three codes.
+The plot below is ``doc/pa_sp.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``. The committed picture is from the run of 72aa1f8 on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows abs(S21) and K against frequency at ss_85, tt_27 and ff_m40 for the three codes.
 
 .. image:: pa_sp.png
 
@@ -635,7 +635,7 @@ The figures of pa_kick below come from ``signoff run signoff/pa.toml`` in ``.ci/
      - 0.01017 (0.959)
      - 0.01017 (0.959)
 
-The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``; the committed picture is from the run of 9ac0c9c on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows the die VDD response of the least damped run with the fitted envelope over the window, and the least damping ratio of each corner and code against the limit.
+The plot below is ``doc/pa_kick.png``, which ``make pa-plots`` writes from the last ``signoff run signoff/pa.toml``; the committed picture is from the run of 72aa1f8 on the extracted block of Section 10, not from the 18-finger run of the tables above. It shows the die VDD response of the least damped run with the fitted envelope over the window, and the least damping ratio of each corner and code against the limit.
 
 .. image:: pa_kick.png
 
@@ -1082,20 +1082,20 @@ The design came out of three sizing steps, each run with scratch scripts on ``to
 10 Layout
 =========
 
-The block is laid out from the kit cells of Section 1 by ``blocks/pa/pa.tcl`` in Magic, which ``make`` runs after the cells into ``build/gds/pa.gds`` and ``build/lef/pa.lef``. Every figure of this section comes from the tree of 9ac0c9c (2026-12-23): ``signoff run signoff/pa.toml`` (``build/signoff/pa``), ``signoff sim signoff/pa.toml BENCH --schematic`` and ``signoff sim signoff/pa.toml BENCH`` for pa_sp, pa_kick and pa_idle, ``make pa-budget``, ``make pa-gate`` and the build logs, unless a paragraph names another run.
+The block is laid out from the kit cells of Section 1 by ``blocks/pa/pa.tcl`` in Magic, which ``make`` runs after the cells into ``build/gds/pa.gds`` and ``build/lef/pa.lef``. Every figure of this section comes from the tree of 72aa1f8 (2026-12-23): ``signoff run signoff/pa.toml`` (``build/signoff/pa``), ``signoff sim signoff/pa.toml BENCH --schematic`` and ``signoff sim signoff/pa.toml BENCH`` for pa_sp, pa_kick and pa_idle, ``make pa-budget``, ``make pa-gate`` and the build logs, unless a paragraph names another run.
 
 10.1 Floorplan
 --------------
 
-The picture below is ``doc/pa_layout.png``, which ``make doc/pa_layout.png`` writes from the GDS. The block is 168.5 by 186.5 um (31454 um2 in signoff's lvs figure), and its GDS with every subcell is 48.0 KB (48022 bytes), under the 50 KB of the architecture, Section 6. Nearly all of the area is C_b.
+The picture below is ``doc/pa_layout.png``, which ``make doc/pa_layout.png`` writes from the GDS. The block is 168.5 by 186.5 um (31454 um2 in signoff's lvs figure), and its GDS with every subcell is 47.7 KB (47672 bytes), under the 50 KB of the architecture, Section 6. Nearly all of the area is C_b.
 
 .. image:: pa_layout.png
 
 The follower sits at the bottom, 27.4 um square with its body ring, NWell ring and nBuLay (VISO) and its own substrate ring. C_b sits directly above its drain bar; a TopMetal1 strap of the bar's 13.5 um width runs from the bar, through a field of 60 TopVia1, into C_b's top plate, which is VDD, and a TopMetal1 rim and a row of 72 TopVia2 above C_b lift it to the VDD pin on TopMetal2 along the top edge. C_b's bottom plate (Metal5) returns to the VSS pin along the bottom edge through Metal5 strips 20 um wide (under the 30 um at which Metal5 needs slits) right of the follower and a row of stacks from Metal1 to TopMetal2 every 4 um, so that the loop from VDD through C_b to VSS has no narrow piece. The source bar reaches OUT through 60 TopVia1 and a TopMetal1 strap 4 um wide, which right of the follower widens to 9.2 um and gains a TopMetal2 strap over it, to the OUT pin on the right edge. The body ring is tied to the source bar by two Metal2 straps.
 
-On the left, the stopper sits at the gate strap's height: one Metal2 wire 1.2 um high, with a row of Via1 along the stopper's MINUS head and a column of Via1 along the follower's gate strap, joins the stopper, R_Bias's MINUS head and the gate; it crosses the follower's rings on Metal2. IN is a TopMetal2 pad over TopMetal1 at the left edge, with four TopVia2, a TopMetal1 wire 2 um wide to a field of Via2 to TopVia1 below the stopper's PLUS head, and a row of Via1 along the head. The gate damping network sits at the IN pad, the source damping network right of the follower above the OUT strap. VBIAS and VISO are TopMetal2 pads on the left edge above and below IN. Every resistor's tap strip and the follower's substrate ring are tied to the block ring on Metal1. The block ring is a ptap ring 2 um wide whose sides are whole numbers of ring tiles, so that it needs no filler pieces.
+On the left, the stopper sits at the gate strap's height: one Metal2 wire 1.2 um high, with a row of Via1 along the stopper's MINUS head and a column of Via1 along the follower's gate strap, joins the stopper, R_Bias's MINUS head and the gate; it crosses the follower's rings on Metal2. IN is a TopMetal2 pad over TopMetal1 at the left edge, with four TopVia2, a TopMetal1 wire 2 um wide to fields of 21 cuts of each of Via2 to Via4 and 4 TopVia1 below the stopper's PLUS head, and a row of Via1 along the head. The gate damping network sits at the IN pad, the source damping network right of the follower above the OUT strap; their resistors reach the pins and their capacitors' bottom plates reach the ring through fields of cuts as well. VBIAS and VISO are TopMetal2 pads on the left edge above and below IN. Every resistor's tap strip and the follower's substrate ring are tied to the block ring on Metal1. The block ring is a ptap ring 2 um wide whose sides are whole numbers of ring tiles, so that it needs no filler pieces.
 
-The first drawing of the block, with IN and the gate on single Metal2 wires 0.3 um wide and single-cut stacks, read 5.68 dB at ss_85; with C_b's return on Metal5 as now but those wires unchanged it read 4.98 dB. Shorting the resistors of one net at a time in a copy of the extracted netlist (scratch runs of the deck of ``signoff sim``, not kept) gave +0.88 dB for IN, +0.31 dB for the gate and +0.26 dB for OUT, while removing every capacitor of the gate gave only +0.20 dB, so the wiring resistance, not the capacitance, had taken the margin. The via fields and wide wires above mend it.
+The first drawing of the block, with IN and the gate on single Metal2 wires 0.3 um wide and single-cut stacks, read 5.68 dB at ss_85; with C_b's return on Metal5 as now but those wires unchanged it read 4.98 dB. Shorting the resistors of one net at a time in a copy of the extracted netlist (scratch runs of the deck of ``signoff sim``, not kept) gave +0.88 dB for IN, +0.31 dB for the gate and +0.26 dB for OUT, while removing every capacitor of the gate gave only +0.20 dB, so the wiring resistance, not the capacitance, had taken the margin. Wide wires and Via1 rows at IN and the gate brought 6.05 dB (the block of 9ac0c9c), and fields of cuts in place of the single cuts at IN, at the damping resistors and at the damping capacitors' return brought 6.25 dB (72aa1f8); a single cut of Via1 to Via4 had put tens of ohm in series with the gate damping resistor.
 
 10.2 Cells and schematic
 ------------------------
@@ -1175,7 +1175,7 @@ The OUT path is rated on its narrowest pieces; right of the follower the TopMeta
      - 4.91 fF
      - 10 fF
    * - OUT to VSS
-     - 64.2 fF
+     - 64.7 fF
      - 50 fF, over
    * - OUT to VDD
      - 122.1 fF
@@ -1184,9 +1184,9 @@ The OUT path is rated on its narrowest pieces; right of the follower the TopMeta
      - 0.80 ohm
      - 0.5 ohm, over
 
-Four nodes are over their budget. The budget of gate to OUT and gate to VDD was the 60-finger cell's coupling scaled to 18 fingers (design review, V4), and the 26-finger follower's own cell gives most of the 15.8 and 4.9 fF; its stacked source and drain columns give most of the 122 fF between OUT and VDD. OUT to VSS holds the TopMetal1 OUT strap over C_b's Metal5 return. The budget form of Section 9 read 6.077 dB at ss_85 and code 16; the extracted block reads 6.048 dB, so the rows are met with less margin than the budget left. Nothing was eased for it.
+Four nodes are over their budget. The budget of gate to OUT and gate to VDD was the 60-finger cell's coupling scaled to 18 fingers (design review, V4), and the 26-finger follower's own cell gives most of the 15.8 and 4.9 fF; its stacked source and drain columns give most of the 122 fF between OUT and VDD. OUT to VSS holds the TopMetal1 OUT strap over C_b's Metal5 return. The budget form of Section 9 read 6.077 dB at ss_85 and code 16; the extracted block reads 6.255 dB, because the layout's wiring resistance in the damping networks and its extra K allowed less loss than the budget form's, as Section 10.5 shows. Nothing was eased for it.
 
-The follower's gate is one node behind 0.76 ohm in the extraction, and rg_ohm of the drawn follower is 1.9655 ohm (``kit/rfgate.tcl``). With it in series between that node and the gates of all 26 fingers (``make pa-gate``, ways extracted and extracted_rg), S21 at ss_85 reads 6.0485 dB without and 6.0263 dB with it (-0.022 dB), and K at ff_m40, code 31 reads 1.1297 without and 1.1416 with it (+0.012). The rows therefore hold with the drawn gate resistance as well.
+The follower's gate is one node behind 0.76 ohm in the extraction, and rg_ohm of the drawn follower is 1.9655 ohm (``kit/rfgate.tcl``). With it in series between that node and the gates of all 26 fingers (``make pa-gate``, ways extracted and extracted_rg), S21 at ss_85 reads 6.2547 dB without and 6.2323 dB with it (-0.022 dB), and K at ff_m40, code 31 reads 1.0847 without and 1.0965 with it (+0.012). The rows therefore hold with the drawn gate resistance as well.
 
 10.5 Rows on the extracted block
 --------------------------------
@@ -1205,201 +1205,200 @@ The following table gives each figure at nine corners and three codes as schemat
      - pdc, mW
    * - tt_27
      - 0
-     - 6.424 / 6.045
-     - 1.1882 / 1.3134
+     - 6.424 / 6.288
+     - 1.1882 / 1.2848
      - 0.823 / 0.822
-     - 0.01101 / 0.04196
+     - 0.01101 / 0.04189
      - 3.365 / 3.308
    * - tt_27
      - 16
-     - 6.939 / 6.557
-     - 1.1476 / 1.2672
+     - 6.939 / 6.802
+     - 1.1476 / 1.2385
      - 0.825 / 0.824
-     - 0.01112 / 0.04209
+     - 0.01112 / 0.04201
      - 3.874 / 3.800
    * - tt_27
      - 31
-     - 7.318 / 6.934
-     - 1.1182 / 1.2337
+     - 7.318 / 7.180
+     - 1.1182 / 1.2049
      - 0.827 / 0.826
-     - 0.01120 / 0.04218
+     - 0.01120 / 0.04210
      - 4.333 / 4.243
    * - tt_m40
      - 0
-     - 6.717 / 6.359
-     - 1.1531 / 1.2731
+     - 6.717 / 6.608
+     - 1.1531 / 1.2444
      - 0.824 / 0.823
-     - 0.01084 / 0.04181
+     - 0.01084 / 0.04173
      - 3.359 / 3.299
    * - tt_m40
      - 16
-     - 7.232 / 6.868
-     - 1.1149 / 1.2292
+     - 7.232 / 7.119
+     - 1.1149 / 1.2005
      - 0.826 / 0.825
-     - 0.01094 / 0.04193
+     - 0.01094 / 0.04185
      - 3.881 / 3.803
    * - tt_m40
      - 31
-     - 7.606 / 7.239
-     - 1.0875 / 1.1978
+     - 7.606 / 7.490
+     - 1.0875 / 1.1689
      - 0.828 / 0.827
-     - 0.01102 / 0.04202
+     - 0.01102 / 0.04193
      - 4.354 / 4.259
    * - tt_85
      - 0
-     - 6.039 / 5.648
-     - 1.2272 / 1.3585
+     - 6.039 / 5.885
+     - 1.2272 / 1.3299
      - 0.822 / 0.821
-     - 0.01110 / 0.04204
+     - 0.01110 / 0.04197
      - 3.335 / 3.282
    * - tt_85
      - 16
-     - 6.552 / 6.160
-     - 1.1849 / 1.3105
+     - 6.552 / 6.400
+     - 1.1849 / 1.2819
      - 0.823 / 0.823
-     - 0.01122 / 0.04218
+     - 0.01122 / 0.04210
      - 3.830 / 3.761
    * - tt_85
      - 31
-     - 6.936 / 6.543
-     - 1.1539 / 1.2755
+     - 6.936 / 6.785
+     - 1.1539 / 1.2467
      - 0.825 / 0.824
-     - 0.01130 / 0.04228
+     - 0.01130 / 0.04220
      - 4.275 / 4.192
    * - ss_m40
      - 0
-     - 6.621 / 6.303
-     - 1.2340 / 1.3270
+     - 6.621 / 6.518
+     - 1.2340 / 1.3187
      - 0.824 / 0.823
-     - 0.01108 / 0.04353
+     - 0.01108 / 0.04345
      - 3.257 / 3.199
    * - ss_m40
      - 16
-     - 7.135 / 6.808
-     - 1.1918 / 1.2817
+     - 7.135 / 7.028
+     - 1.1918 / 1.2713
      - 0.826 / 0.825
-     - 0.01119 / 0.04366
+     - 0.01119 / 0.04358
      - 3.774 / 3.699
    * - ss_m40
      - 31
-     - 7.508 / 7.175
-     - 1.1617 / 1.2495
+     - 7.508 / 7.397
+     - 1.1617 / 1.2375
      - 0.828 / 0.827
-     - 0.01128 / 0.04376
+     - 0.01128 / 0.04367
      - 4.243 / 4.151
    * - ss_27
      - 0
-     - 6.288 / 5.952
-     - 1.2760 / 1.3726
+     - 6.288 / 6.160
+     - 1.2760 / 1.3659
      - 0.823 / 0.822
-     - 0.01122 / 0.04365
+     - 0.01122 / 0.04358
      - 3.261 / 3.206
    * - ss_27
      - 16
-     - 6.811 / 6.469
-     - 1.2303 / 1.3239
+     - 6.811 / 6.682
+     - 1.2303 / 1.3149
      - 0.825 / 0.824
-     - 0.01134 / 0.04379
+     - 0.01134 / 0.04372
      - 3.766 / 3.694
    * - ss_27
      - 31
-     - 7.194 / 6.847
-     - 1.1974 / 1.2889
+     - 7.194 / 7.064
+     - 1.1974 / 1.2783
      - 0.827 / 0.826
-     - 0.01143 / 0.04389
+     - 0.01143 / 0.04381
      - 4.223 / 4.136
    * - ss_85
      - 0
-     - 5.869 / 5.525
-     - 1.3231 / 1.4237
+     - 5.869 / 5.725
+     - 1.3231 / 1.4188
      - 0.821 / 0.821
-     - 0.01131 / 0.04372
+     - 0.01131 / 0.04366
      - 3.243 / 3.192
    * - ss_85
      - 16
-     - 6.398 / 6.048
-     - 1.2746 / 1.3722
+     - 6.398 / 6.255
+     - 1.2746 / 1.3650
      - 0.823 / 0.823
-     - 0.01143 / 0.04387
+     - 0.01143 / 0.04380
      - 3.735 / 3.669
    * - ss_85
      - 31
-     - 6.790 / 6.437
-     - 1.2394 / 1.3349
+     - 6.790 / 6.647
+     - 1.2394 / 1.3261
      - 0.825 / 0.824
-     - 0.01152 / 0.04398
+     - 0.01152 / 0.04390
      - 4.180 / 4.100
    * - ff_m40
      - 0
-     - 6.953 / 6.575
-     - 1.0576 / 1.1979
+     - 6.953 / 6.848
+     - 1.0576 / 1.1503
      - 0.825 / 0.824
-     - 0.01052 / 0.03994
+     - 0.01052 / 0.03986
      - 3.443 / 3.380
    * - ff_m40
      - 16
-     - 7.446 / 7.065
-     - 1.0251 / 1.1582
+     - 7.446 / 7.337
+     - 1.0251 / 1.1122
      - 0.827 / 0.826
-     - 0.01061 / 0.04005
+     - 0.01061 / 0.03996
      - 3.971 / 3.890
    * - ff_m40
      - 31
-     - 7.804 / 7.422
-     - 1.0019 / 1.1297
+     - 7.804 / 7.692
+     - 1.0019 / 1.0847
      - 0.829 / 0.828
-     - 0.01068 / 0.04012
+     - 0.01068 / 0.04003
      - 4.449 / 4.349
    * - ff_27
      - 0
-     - 6.672 / 6.271
-     - 1.0871 / 1.2342
+     - 6.672 / 6.539
+     - 1.0871 / 1.1853
      - 0.823 / 0.823
-     - 0.01070 / 0.04010
+     - 0.01070 / 0.04002
      - 3.441 / 3.380
    * - ff_27
      - 16
-     - 7.164 / 6.763
-     - 1.0528 / 1.1925
+     - 7.164 / 7.030
+     - 1.0528 / 1.1453
      - 0.825 / 0.825
-     - 0.01079 / 0.04022
+     - 0.01079 / 0.04013
      - 3.953 / 3.876
    * - ff_27
      - 31
-     - 7.526 / 7.126
-     - 1.0278 / 1.1622
+     - 7.526 / 7.392
+     - 1.0278 / 1.1161
      - 0.827 / 0.826
-     - 0.01086 / 0.04030
+     - 0.01086 / 0.04020
      - 4.416 / 4.322
    * - ff_85
      - 0
-     - 6.289 / 5.873
-     - 1.1203 / 1.2755
+     - 6.289 / 6.138
+     - 1.1203 / 1.2249
      - 0.822 / 0.821
-     - 0.01079 / 0.04018
+     - 0.01079 / 0.04011
      - 3.393 / 3.338
    * - ff_85
      - 16
-     - 6.781 / 6.367
-     - 1.0846 / 1.2322
+     - 6.781 / 6.632
+     - 1.0846 / 1.1835
      - 0.824 / 0.823
-     - 0.01090 / 0.04031
+     - 0.01090 / 0.04023
      - 3.889 / 3.818
    * - ff_85
      - 31
-     - 7.149 / 6.736
-     - 1.0585 / 1.2005
+     - 7.149 / 7.002
+     - 1.0585 / 1.1530
      - 0.825 / 0.825
-     - 0.01097 / 0.04040
+     - 0.01097 / 0.04031
      - 4.335 / 4.250
 
-
-Over the nine corners, the extracted block gives S21 of 6.048 dB at least at code 16 (ss_85; schematic 6.398 dB), K of 1.1297 at least (ff_m40, code 31; schematic 1.0019), abs(Delta) of 0.8277 at most (ff_m40; schematic 0.8287), a damping ratio of 0.0399 at least (ff_m40, code 0; schematic 0.0105) and pdc of 3.890 mW at most at code 16 (ff_m40; schematic 3.971 mW). ``signoff run signoff/pa.toml`` judged the same rows on the extracted block and met each: s21_db, kf_min, kf_min_wide, delta_max, delta_max_wide, pdc_idle_mw, damping_min, ring_closed (closed = 1) and op_ok_sp, op_ok_kick and op_ok_idle (1 at every corner). These rows have left the pending list; pa_top judges them again. The layout costs 0.35 dB of S21 at ss_85 and raises K and the damping ratio: the wiring resistance in series with C_b, the gate and the source damps the modes that limit K and damping on the schematic. The supply mode of the bond wire with C_b stays near 0.9 GHz, with a damping ratio four times the schematic's.
+Over the nine corners, the extracted block gives S21 of 6.255 dB at least at code 16 (ss_85; schematic 6.398 dB), K of 1.0847 at least (ff_m40, code 31; schematic 1.0019), abs(Delta) of 0.8276 at most (ff_m40; schematic 0.8287), a damping ratio of 0.0399 at least (ff_m40, code 0; schematic 0.0105) and pdc of 3.890 mW at most at code 16 (ff_m40; schematic 3.971 mW). ``signoff run signoff/pa.toml`` judged the same rows on the extracted block and met each: s21_db, kf_min, kf_min_wide, delta_max, delta_max_wide, pdc_idle_mw, damping_min, ring_closed (closed = 1) and op_ok_sp, op_ok_kick and op_ok_idle (1 at every corner). These rows have left the pending list; pa_top judges them again. The layout costs 0.14 dB of S21 at ss_85 and raises K and the damping ratio: the wiring resistance in series with C_b, the gate and the source damps the modes that limit K and damping on the schematic. The supply mode of the bond wire with C_b stays near 0.9 GHz, with a damping ratio four times the schematic's.
 
 10.6 Faults
 -----------
 
-The six faults of ``signoff/pa.toml`` were caught in the run of 9ac0c9c, each in a copy of the project built with ``make gds netlist``.
+The six faults of ``signoff/pa.toml`` were caught in the run of 72aa1f8, each in a copy of the project built with ``make gds netlist``.
 
 .. list-table::
    :header-rows: 1
@@ -1409,16 +1408,16 @@ The six faults of ``signoff/pa.toml`` were caught in the run of 9ac0c9c, each in
      - Caught by
    * - r_bias_tenth
      - rppd_14k5 cut to 2.05 um a stripe (about 1.45 kohm), dict and schematic
-     - spec:s21_db, 4.651 dB at ss_85 (4.651 to 5.387 dB over the corners)
+     - spec:s21_db, 4.833 dB at ss_85 (4.833 to 5.629 dB over the corners)
    * - cb_twentieth_kf
      - cmim_27p5 cut to 2 by 2 units (1.36 pF), dict and schematic
-     - spec:kf_min, 0.350 at ff_m40 (0.350 to 0.700)
+     - spec:kf_min, 0.311 at ff_m40 (0.311 to 0.667)
    * - strap_open_lvs
      - the source-to-OUT TopMetal1 strap cut 3 um wide beside the follower, OUT pin kept
      - lvs: port OUT lacks the follower's source and body, one net more in the layout
    * - strap_open_gain
      - the same cut
-     - spec:s21_db, -52.26 dB at ff_m40 (-52.26 to -51.62 dB), op_ok 0
+     - spec:s21_db, -51.85 dB at ff_27 (-51.85 to -50.12 dB), op_ok 0
    * - ring_spacing
      - the block ring's bottom side 0.1 um from the follower's substrate ring
      - drc, Act.b
@@ -1426,9 +1425,9 @@ The six faults of ``signoff/pa.toml`` were caught in the run of 9ac0c9c, each in
      - the block ring's right side deleted
      - spec:ring_closed, closed = 0
 
-With the strap open, the follower's source is a node that only the transistors reach, and in a first run ngspice found no operating point for it at ss_27, which voided the row there and left the fault uncaught. The PA benches now shunt every node to ground with 1 Tohm (``.option rshunt=1e12``); with it the fault reads about -52 dB at every corner. Every row value of the intact block at every corner moved by 4.6e-6 of itself at most between a run without the shunts on the same layout (the working tree that became 4a4431b, kept as ``build/pa_run_ext1``) and the run of 9ac0c9c. The fault cb_twentieth, C_b against ripple_rej_db, waits for pa_ripple.
+With the strap open, the follower's source is a node that only the transistors reach, and in a first run ngspice found no operating point for it at ss_27, which voided the row there and left the fault uncaught. The PA benches now shunt every node to ground with 1 Tohm (``.option rshunt=1e12``); with it the fault reads about -51 dB at every corner. Every row value of the intact block at every corner moved by 4.6e-6 of itself at most between a run without the shunts on the same layout (the working tree that became 4a4431b, kept as ``build/pa_run_ext1``) and the run of 9ac0c9c. The fault cb_twentieth, C_b against ripple_rej_db, waits for pa_ripple.
 
 10.7 CPU time
 -------------
 
-``signoff sim signoff/pa.toml BENCH`` on the extracted block under ``taskset -c 0,1`` (``/usr/bin/time``, user and system time of signoff and its children, nine corners, while other jobs ran on other cores) took 24.3 CPU-s for pa_sp (18.1 s of wall time), 176.8 CPU-s for pa_kick (117.8 s) and 12.1 CPU-s for pa_idle (12.9 s). pa_kick is about 20 CPU-s a corner for its three codes, twice the schematic's 10 CPU-s (Section 4.5), and the extracted follower is simulated finger by finger as on the schematic. The architecture asks for these times on the extracted pa_top with the DAC, which waits for pa_top.
+``signoff sim signoff/pa.toml BENCH`` on the extracted block under ``taskset -c 0,1`` (``/usr/bin/time``, user and system time of signoff and its children, nine corners, while other jobs ran on other cores) took 24.3 CPU-s for pa_sp (18.0 s of wall time), 188.2 CPU-s for pa_kick (108.2 s) and 13.0 CPU-s for pa_idle (11.9 s). pa_kick is about 21 CPU-s a corner for its three codes, twice the schematic's 10 CPU-s (Section 4.5), and the extracted follower is simulated finger by finger as on the schematic. The architecture asks for these times on the extracted pa_top with the DAC, which waits for pa_top.
