@@ -253,7 +253,7 @@ R_Bias is estimated at 10 kohm from the feasibility network of the architecture.
 
 All four cells are 1 um wide, so that the head resistance (70 ohm for both heads) and the width offset of the model stay small beside the body. Their GDS files are 5.7 to 6.4 KB.
 
-The parts of the PA are cells of their own with ``ring 0``, placed in the PA block's ring: rppd_81, the gate stopper (w 4 um, l 0.985 um, 81.3 ohm), rppd_202 and rppd_67, the gate and source damping resistors (w 1 um, l 0.515 um, 202 ohm, and w 4 um, l 0.765 um, 67.1 ohm), and rppd_14k5, R_Bias in two stripes of 27.465 um (b = 1), which the kit model at 27 C reads as 14.508 kohm (``make pa-parts`` on 9ac0c9c) against 14.51 kohm for the straight 56.2 um of the window study. Their GDS files are 2.4 to 3.4 KB.
+The parts of the PA are cells of their own with ``ring 0``, placed in the PA block's ring: rppd_81, the gate stopper (w 4 um, l 0.985 um, 81.3 ohm), rppd_202 and rppd_67, the gate and source damping resistors (w 1 um, l 0.515 um, 202 ohm, and w 4 um, l 0.765 um, 67.1 ohm), and rppd_14k5, R_Bias in two stripes of 27.465 um (b = 1), which the kit model at 27 C reads as 14.508 kohm (``make pa-parts`` on 9ac0c9c) against 14.51 kohm for the straight 56.2 um of the window study. Their GDS files are 2.4 to 2.7 KB.
 
 4.3 Other dicts
 ---------------

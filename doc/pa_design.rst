@@ -1184,7 +1184,7 @@ The OUT path is rated on its narrowest pieces; right of the follower the TopMeta
      - 0.80 ohm
      - 0.5 ohm, over
 
-Four nodes are over their budget. The budget of gate to OUT and gate to VDD was the 60-finger cell's coupling scaled to 18 fingers (design review, V4), and the 26-finger follower's own cell gives most of the 15.8 and 4.9 fF; its stacked source and drain columns give most of the 122 fF between OUT and VDD. OUT to VSS holds the TopMetal1 OUT strap over C_b's Metal5 return. The budget form of Section 9 read 6.077 dB at ss_85 and code 16; the extracted block reads 6.255 dB, because the layout's wiring resistance in the damping networks and its extra K allowed less loss than the budget form's, as Section 10.5 shows. Nothing was eased for it.
+Four nodes are over their budget. The budget of gate to OUT and gate to VDD was the 60-finger cell's coupling scaled to 18 fingers (design review, V4), and the 26-finger follower's own cell gives most of the 15.8 and 4.9 fF; its stacked source and drain columns give most of the 122 fF between OUT and VDD. OUT to VSS holds the TopMetal1 OUT strap over C_b's Metal5 return. The budget form of Section 9 read 6.077 dB at ss_85 and code 16; the extracted block reads 6.255 dB, above it although four nodes are over their budget; which of the extracted parasitics make up the difference was not run apart. Nothing was eased for it.
 
 The follower's gate is one node behind 0.76 ohm in the extraction, and rg_ohm of the drawn follower is 1.9655 ohm (``kit/rfgate.tcl``). With it in series between that node and the gates of all 26 fingers (``make pa-gate``, ways extracted and extracted_rg), S21 at ss_85 reads 6.2547 dB without and 6.2323 dB with it (-0.022 dB), and K at ff_m40, code 31 reads 1.0847 without and 1.0965 with it (+0.012). The rows therefore hold with the drawn gate resistance as well.
 
@@ -1393,7 +1393,7 @@ The following table gives each figure at nine corners and three codes as schemat
      - 0.01097 / 0.04031
      - 4.335 / 4.250
 
-Over the nine corners, the extracted block gives S21 of 6.255 dB at least at code 16 (ss_85; schematic 6.398 dB), K of 1.0847 at least (ff_m40, code 31; schematic 1.0019), abs(Delta) of 0.8276 at most (ff_m40; schematic 0.8287), a damping ratio of 0.0399 at least (ff_m40, code 0; schematic 0.0105) and pdc of 3.890 mW at most at code 16 (ff_m40; schematic 3.971 mW). ``signoff run signoff/pa.toml`` judged the same rows on the extracted block and met each: s21_db, kf_min, kf_min_wide, delta_max, delta_max_wide, pdc_idle_mw, damping_min, ring_closed (closed = 1) and op_ok_sp, op_ok_kick and op_ok_idle (1 at every corner). These rows have left the pending list; pa_top judges them again. The layout costs 0.14 dB of S21 at ss_85 and raises K and the damping ratio: the wiring resistance in series with C_b, the gate and the source damps the modes that limit K and damping on the schematic. The supply mode of the bond wire with C_b stays near 0.9 GHz, with a damping ratio four times the schematic's.
+Over the nine corners, the extracted block gives S21 of 6.255 dB at least at code 16 (ss_85; schematic 6.398 dB), K of 1.0847 at least (ff_m40, code 31; schematic 1.0019), abs(Delta) of 0.8276 at most (ff_m40; schematic 0.8287), a damping ratio of 0.0399 at least (ff_m40, code 0; schematic 0.0105) and pdc of 3.890 mW at most at code 16 (ff_m40; schematic 3.971 mW). ``signoff run signoff/pa.toml`` judged the same rows on the extracted block and met each: s21_db, kf_min, kf_min_wide, delta_max, delta_max_wide, pdc_idle_mw, damping_min, ring_closed (closed = 1) and op_ok_sp, op_ok_kick and op_ok_idle (1 at every corner). These rows have left the pending list; pa_top judges them again. The layout costs 0.14 dB of S21 at ss_85 and raises K and the damping ratio. Which parasitics raise them was not run apart; a draft whose C_b returned to VSS through single-cut stacks and the Metal1 ring (Section 10.1) left no mode above 1e-4 of the kick's prompt peak after 6 ns, so resistance in series with C_b is one of them. The supply mode of the bond wire with C_b stays near 0.9 GHz, with a damping ratio four times the schematic's.
 
 10.6 Faults
 -----------

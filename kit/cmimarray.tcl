@@ -65,9 +65,7 @@ proc jasrf::cmimarray::cut_pitch {} { return 1.26 }
 # Cuts along one side of a MIM of the given length, and the offset of the
 # first cut's lower edge from the MIM's edge
 proc jasrf::cmimarray::cuts {length} {
-    set count [expr {int(floor(($length - 2 * [cut_border] + [cut_pitch] - [cut_size]) / [cut_pitch] + 1e-9))}]
-    set span [expr {$count * [cut_pitch] - ([cut_pitch] - [cut_size])}]
-    return [list $count [jasrf::snap [expr {($length - $span) / 2.0}]]]
+    return [jasrf::squares $length [cut_border] [cut_size] [expr {[cut_pitch] - [cut_size]}]]
 }
 
 proc jasrf::cmimarray::unit {name w l} {

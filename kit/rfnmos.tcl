@@ -336,9 +336,9 @@ proc jasrf::rfnmos::paths {params} {
         set contacts [tile_count $wf]
         set vias $contacts
     } else {
-        set contacts [jasrf::cuts_along [expr {$wf - 2 * $enclose}] 0 [jasrf::rule Cnt.a] 0.34]
-        set vias [jasrf::cuts_along [expr {$wf - 2 * $end - 2 * [jasrf::rule V1.c1]}] \
-            [jasrf::via_border] [jasrf::rule V1.a] 0.41]
+        set contacts [lindex [jasrf::squares [expr {$wf - 2 * $enclose}] 0 [jasrf::rule Cnt.a] 0.18] 0]
+        set vias [lindex [jasrf::squares [expr {$wf - 2 * $end - 2 * [jasrf::rule V1.c1]}] \
+            [jasrf::via_border] [jasrf::rule V1.a] [jasrf::rule V1.b]] 0]
     }
     set rows [list [list "contacts of one column" "$contacts cuts" \
         [expr {$contacts * [jasrf::cut_rating 0]}] $column]]
@@ -346,32 +346,30 @@ proc jasrf::rfnmos::paths {params} {
         lappend rows [list "Via$level of one column" "$vias cuts" \
             [expr {$vias * [jasrf::cut_rating $level]}] $column]
     }
+    lappend rows [list "column, Metal2 to Metal$stack" "[jasrf::fmt $width] um" \
+        [stack_rating $width $stack] $column]
+    lappend rows [list "drain or source bar, Metal2 to Metal$stack" "[jasrf::fmt $bar] um" \
+        [stack_rating $bar $stack] $imean]
+    return $rows
+}
+
+# A line of the given width on each of Metal2 to Metal(stack)
+proc jasrf::rfnmos::stack_rating {width stack} {
     set rating 0.0
     for {set level 2} {$level <= $stack} {incr level} {
         set rating [expr {$rating + [jasrf::metal_rating $level $width]}]
     }
-    lappend rows [list "column, Metal2 to Metal$stack" "[jasrf::fmt $width] um" $rating $column]
-    set rating 0.0
-    for {set level 2} {$level <= $stack} {incr level} {
-        set rating [expr {$rating + [jasrf::metal_rating $level $bar]}]
-    }
-    lappend rows [list "drain or source bar, Metal2 to Metal$stack" "[jasrf::fmt $bar] um" $rating $imean]
-    return $rows
+    return $rating
 }
 
-# One line a path for the build log
+# One line a path for the build log, in the form of jasrf::path_table
 proc jasrf::rfnmos::path_lines {params} {
-    set lines {}
-    foreach row [paths $params] {
-        lassign $row path drawn rating current
-        if {[dict get $params imean] > 0} {
-            lappend lines [format "path %s: %s, rating %.2f mA, current %.2f mA, ratio %.2f" \
-                $path $drawn $rating $current [expr {$current / $rating}]]
-        } else {
-            lappend lines [format "path %s: %s, rating %.2f mA (no design current, imean 0)" \
-                $path $drawn $rating]
-        }
+    if {[dict get $params imean] > 0} {
+        return [jasrf::path_table rfnmos [paths $params] [dict get $params imean]]
     }
-    return $lines
+    return [lmap row [paths $params] {
+        lassign $row path drawn rating
+        format "path %s: %s, rating %.2f mA (no design current, imean 0)" $path $drawn $rating
+    }]
 }
 

@@ -119,9 +119,7 @@ proc jasrf::rppd::contact_pitch {} {
 }
 
 proc jasrf::rppd::contacts {length} {
-    set count [expr {int(floor(($length + [jasrf::rule Cnt.b]) / [contact_pitch] + 1e-9))}]
-    set span [expr {$count * [contact_pitch] - [jasrf::rule Cnt.b]}]
-    return [list $count [jasrf::snap [expr {($length - $span) / 2.0}]]]
+    return [jasrf::squares $length 0 [jasrf::rule Cnt.a] [jasrf::rule Cnt.b]]
 }
 
 # One tile a cell, named after the cell that draws the heads

@@ -155,26 +155,33 @@ proc jasrf::cut_rating {level} {
     return [dict get $ratings $level]
 }
 
-# Cuts in one row along a drawn length, as Magic's squares-grid writes
-# them: border, cut size and pitch in um
-proc jasrf::cuts_along {length border size pitch} {
-    return [expr {int(floor(($length - 2 * $border + ($pitch - $size)) / $pitch + 1e-9))}]
+# Cuts in one row along a drawn length, as Magic's squares-grid output rule
+# writes them (border, cut size and space in um): the count, and the offset
+# of the first cut's edge from the start of the length, with the row centred.
+proc jasrf::squares {length border size space} {
+    set pitch [expr {$size + $space}]
+    set count [expr {int(floor(($length - 2 * $border + $space) / $pitch + 1e-9))}]
+    set span [expr {$count * $pitch - $space}]
+    return [list $count [snap [expr {($length - $span) / 2.0}]]]
 }
 
-# Build log lines of a block's current paths, each a list of path, drawn
-# size and rating in mA, at the design current imean, which every path
-# carries whole. A path whose rating is below imean stops the build in one
-# line that names it.
+# Build log lines of current paths, each a list of path, drawn size, rating
+# in mA and, where given, the current it carries; without one a path
+# carries the whole design current imean. A path whose rating is below its
+# current stops the build in one line that names it.
 proc jasrf::path_table {prefix rows imean} {
     set lines {}
     foreach row $rows {
-        lassign $row path drawn rating
-        if {$imean > $rating + 1e-9} {
-            error [format "%s: the %s (%s) is rated %.2f mA, below the design current of %s mA" \
-                $prefix $path $drawn $rating $imean]
+        lassign $row path drawn rating current
+        if {$current eq ""} {
+            set current $imean
+        }
+        if {$current > $rating + 1e-9} {
+            error [format "%s: the %s (%s) is rated %.2f mA, below its current of %s mA" \
+                $prefix $path $drawn $rating $current]
         }
         lappend lines [format "%s: path %s: %s, rating %.2f mA, current %.2f mA, ratio %.2f" \
-            $prefix $path $drawn $rating $imean [expr {$imean / $rating}]]
+            $prefix $path $drawn $rating $current [expr {$current / $rating}]]
     }
     return $lines
 }

@@ -233,7 +233,12 @@ test em-garbled {a word where the current belongs} -body {
 test em-table {a block's paths: the rating itself passes, just below it fails} {
     set rows {{{OUT strap} {4 um} 60.0} {{TopVia2 field} {4 cuts} 40.0}}
     list [llength [jasrf::path_table pa $rows 40.0]] [catch {jasrf::path_table pa $rows 40.1} message] $message
-} {2 1 {pa: the TopVia2 field (4 cuts) is rated 40.00 mA, below the design current of 40.1 mA}}
+} {2 1 {pa: the TopVia2 field (4 cuts) is rated 40.00 mA, below its current of 40.1 mA}}
+
+test em-table-own-current {a row's own current is judged in place of the design current} {
+    set rows {{{column} {0.26 um} 2.4 1.3} {{bar} {4 um} 32.0 17.0}}
+    list [jasrf::path_table rfnmos $rows 17.0] [catch {jasrf::path_table rfnmos {{{column} {0.26 um} 2.4 2.5}} 17.0} message] $message
+} {{{rfnmos: path column: 0.26 um, rating 2.40 mA, current 1.30 mA, ratio 0.54} {rfnmos: path bar: 4 um, rating 32.00 mA, current 17.00 mA, ratio 0.53}} 1 {rfnmos: the column (0.26 um) is rated 2.40 mA, below its current of 2.5 mA}}
 
 test em-table-order {the first path past its rating is named, in either order} {
     set a {{strap} {1 um} 15.0}
@@ -241,7 +246,7 @@ test em-table-order {the first path past its rating is named, in either order} {
     catch {jasrf::path_table pa [list $a $b] 12.0} one
     catch {jasrf::path_table pa [list $b $a] 16.0} two
     list $one $two
-} {{pa: the via (1 cut) is rated 10.00 mA, below the design current of 12.0 mA} {pa: the via (1 cut) is rated 10.00 mA, below the design current of 16.0 mA}}
+} {{pa: the via (1 cut) is rated 10.00 mA, below its current of 12.0 mA} {pa: the via (1 cut) is rated 10.00 mA, below its current of 16.0 mA}}
 
 # Cut tiles of the MIM and of the rppd heads, against Magic's output rules
 # worked by hand: mimcc squares-grid 360 420 840 puts

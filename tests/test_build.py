@@ -213,7 +213,7 @@ def test_pa_gds_under_50_kb():
 
 
 def flat_count(gds, cell, layer):
-    klayout = pytest.importorskip("klayout.db")
+    import klayout.db as klayout
     layout = klayout.Layout()
     layout.read(str(gds))
     region = klayout.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*layer)))

@@ -104,15 +104,17 @@ def source_resistance(resistors, fingers, pin="OUT"):
     if not sources:
         raise BudgetError("no finger has a drain or source terminal on net OUT")
     edges = [(x, y, ohm) for x, y, ohm in resistors if net(x) == net(pin) and net(y) == net(pin)]
-    # the part of the net that the pin reaches
+    # the part of the net that the pin reaches through resistors
+    neighbours = {}
+    for x, y, _ in edges:
+        neighbours.setdefault(x, set()).add(y)
+        neighbours.setdefault(y, set()).add(x)
     reach, todo = {pin}, [pin]
     while todo:
-        node = todo.pop()
-        for x, y, _ in edges:
-            for here, there in ((x, y), (y, x)):
-                if here == node and there not in reach:
-                    reach.add(there)
-                    todo.append(there)
+        for there in neighbours.get(todo.pop(), ()):
+            if there not in reach:
+                reach.add(there)
+                todo.append(there)
     if pin in sources:
         return 0.0
     if not reach & sources:
