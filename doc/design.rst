@@ -701,7 +701,7 @@ A plain thin-oxide mirror misses at any length. At ff_85 its threshold is low en
 
 mirror_nc1_l2 reads 1.71% at ff_85 on its extracted netlist, as its bare devices do, and passes drc, lvs, pex and the ring bench in the run above. It is added to the bench beside the four plain mirrors, which stay under the row.
 
-The three missed plain-topology attempts are written as records for the out_of_reach list of mirror_error_pct, which only the owner of the specification sets, under ``doc/attempts/`` as ``mirror_error_pct_plain_l8.rst``, ``mirror_error_pct_plain_l32.rst`` and ``mirror_error_pct_self_cascode.rst``. Each gives V(IN) and both sides at the nine corners from a run of ``tools/mirror_attempts.py`` on e97a7fa (2026-12-23), whose worst figures are those of the table above.
+The three missed plain-topology attempts are written as records under ``doc/attempts/``, and the locked limits list them as out of reach for mirror_error_pct. The row stays on the pending list as unmet. The records are ``mirror_error_pct_plain_l8.rst``, ``mirror_error_pct_plain_l32.rst`` and ``mirror_error_pct_self_cascode.rst``. Each gives V(IN) and both sides at the nine corners from a run of ``tools/mirror_attempts.py`` on e97a7fa (2026-12-23), whose worst figures are those of the table above.
 
 8.5 prim_pair and prim_pair_p
 -----------------------------

@@ -693,7 +693,7 @@ The following items bear on these rows and are not in the figures of the extract
 - The follower's finger gate resistance, which no extraction holds: Section 10.4 gives S21 and K with rg_ohm in series, and the rfmode=1 bound was run on the schematic only (Section 6).
 - The DAC's supply current beyond its 0.4 mW limit, and the DAC's own reference in place of the bench's (pa_top).
 - A growing mode within about 1% of the frequency of the supply mode merges with it in the fit and is not caught on its own (Section 4.3, listed miss).
-- The large-signal and ripple rows, and the mean current at P1dB against which the current paths are sized (17 mA from the feasibility design).
+- The large-signal and ripple rows, and the mean current at P1dB against which the current paths are sized (17 mA from the feasibility design). PAE at P1dB misses 30% at ss_85 and tt_85 on the extracted block, in a stepped-tone run that is not one of the project's benches.
 
 9 Current window
 ================

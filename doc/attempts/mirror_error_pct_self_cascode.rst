@@ -1,7 +1,7 @@
 mirror_error_pct attempt self_cascode
 =====================================
 
-This record covers one attempt at the primitives row mirror_error_pct (limit 3%, the error of Iout / Iin - 1 with the output 0.3 V above and below the input node). The attempt misses the row. The row stays on ``signoff/pending`` until the owner of the specification records it out of reach.
+This record covers one attempt at the primitives row mirror_error_pct (limit 3%, the error of Iout / Iin - 1 with the output 0.3 V above and below the input node). The attempt misses the row. The locked limits list this record in the out_of_reach list of the row, which stays on ``signoff/pending`` as unmet.
 
 1 Design
 --------
