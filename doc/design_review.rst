@@ -49,7 +49,7 @@ The plan of the kit and its two blocks went through a design review before desig
    * - R7
      - A wildcard fault row with no failing fault under it fails the run, and stretch rows would gate a release.
      - major
-     - The locked list names each fault. A fault row is dropped while its fault is caught and put back when it is missed, stretch rows are not listed, and out_of_reach is set in the lock by its owner.
+     - The locked list names each fault. A fault row is dropped while its fault is caught and put back when it is missed, stretch rows stand under the project's own keys (stretch:), which signoff does not judge, and out_of_reach is set in the lock by its owner.
      - ``signoff run`` with its lock check in CI at every landing. In this landing the rows primitives:faults:ring_spacing and ring_broken are dropped, since both faults are caught.
    * - R8
      - A layout fault built through plain ``make`` writes the pex view, which ``signoff extract`` refuses for a layout that fails LVS.
